@@ -1,0 +1,109 @@
+* cp bench: UP and DN currents of the pump core (cp + ea) against the control voltage, tt to corners
+*
+* Two copies of cp + ea share one swept vc source, each through its own 0 V ammeter:
+*   copy a: UP on, DN off -> I_up flows out of vc_a into the source
+*   copy b: DN on, UP off -> I_dn flows from the source into vc_b
+* In both copies the servo sees only the replica (the steering paths conduct only with UP and DN
+* both off), so each copy's vgp is the one the pump has with both switches on.
+* Switch inputs are driven at DC from {vddd} or 0 V through 1 kOhm (the PFD's output resistance);
+* ibias is 10 uA into the pin with 10 MOhm in parallel, as the SoC's bias.
+* Figures:
+*   mismatch_pct   (I_up - I_dn) / I_dn x 100, signed, at the worst point (largest magnitude)
+*                  for vc in 0.5 to 1.3 V
+*   i_up_min_ua    least I_up for vc in 0 to 0.5 V (start-up floor, review R1)
+*   i_up_ua, i_dn_ua at vc = 0.9 V; i_cp_ua, i_ea_ua: supply currents of cp and ea of copy a at 0.9 V
+*   (cp's includes the 5 uA it sources into ea's ib pin)
+.include ../cells/cp.spice
+.include ../cells/ea.spice
+.csparam vddc = {vdd}
+
+* supplies: analog vdda split per block to read the currents; digital levels from {vddd}
+vcpa vdda_cpa 0 {vdd}
+veaa vdda_eaa 0 {vdd}
+vcpb vdda_cpb 0 {vdd}
+veab vdda_eab 0 {vdd}
+vhi  dhi 0 {vddd}
+
+* swept control voltage and the two ammeters
+vcs vcs 0 dc 0.9
+vsa vcs vc_a dc 0
+vsb vcs vc_b dc 0
+
+* ---- copy a: UP on (up = 1, upb = 0), DN off (dn = 0, dnb = 1) ----
+rupa  up_a  dhi 1k
+rupba upb_a 0   1k
+rdna  dn_a  0   1k
+rdnba dnb_a dhi 1k
+iiba 0 ib_a dc 10u
+rrba ib_a 0 10meg
+xcpa up_a upb_a dn_a dnb_a vc_a rep_a vgp_a ib_a ibea_a vdda_cpa 0 cp
+xeaa rep_a vc_a vgp_a ibea_a vdda_eaa 0 ea
+
+* ---- copy b: DN on (dn = 1, dnb = 0), UP off (up = 0, upb = 1) ----
+rupb  up_b  0   1k
+rupbb upb_b dhi 1k
+rdnb  dn_b  dhi 1k
+rdnbb dnb_b 0   1k
+iibb 0 ib_b dc 10u
+rrbb ib_b 0 10meg
+xcpb up_b upb_b dn_b dnb_b vc_b rep_b vgp_b ib_b ibea_b vdda_cpb 0 cp
+xeab rep_b vc_b vgp_b ibea_b vdda_eab 0 ea
+
+.control
+set num_threads=1
+save vcs i(vsa) i(vsb) i(vcpa) i(veaa)
+* ngspice under signoff's start-up file (ngbehavior=hsa) needs gmin stepping at each point of this
+* high-gain servo (about 0.15 s a point for both copies), so the sweep is two coarse grids:
+* 0 to 0.5 V by 25 mV for the start-up floor, then 0.5 V to vdda by 50 mV for the matching window
+dc vcs 0 0.5 0.025
+if length(v(vcs)) < 21
+  echo "cp bench: dc sweep 0 to 0.5 V failed"
+  quit
+end
+let iupl = -i(vsa)
+let iupmin = vecmin(iupl) * 1e6
+set iupmin_s = $&iupmin
+dc vcs 0.5 $&vddc 0.05
+if length(v(vcs)) < 17
+  echo "cp bench: dc sweep 0.5 V to vdda failed"
+  quit
+end
+let vcv = v(vcs)
+let iup = -i(vsa)
+let idn = i(vsb)
+let mm = (iup - idn) / idn * 100
+* window 0.5 to 1.3 V: worst signed mismatch
+let win = vcv le 1.3005
+let mmw = mm * win
+let mx = vecmax(mmw)
+let mn = vecmin(mmw)
+let worst = mx
+if -mn > mx
+  let worst = mn
+end
+let icp = -i(vcpa)
+let iea = -i(veaa)
+meas dc iup_09 find iup at=0.9
+meas dc idn_09 find idn at=0.9
+meas dc icp_09 find icp at=0.9
+meas dc iea_09 find iea at=0.9
+echo "mismatch_pct = $&worst"
+echo "i_up_min_ua = $iupmin_s"
+if iup_09 > 0
+  let a = iup_09 * 1e6
+  echo "i_up_ua = $&a"
+end
+if idn_09 > 0
+  let a = idn_09 * 1e6
+  echo "i_dn_ua = $&a"
+end
+if icp_09 > 0
+  let a = icp_09 * 1e6
+  let b = iea_09 * 1e6
+  let c = (icp_09 + iea_09) * 1e6
+  echo "i_cp_ua = $&a"
+  echo "i_ea_ua = $&b"
+  echo "i_supply_ua = $&c"
+end
+.endc
+.end

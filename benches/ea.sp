@@ -1,0 +1,122 @@
+* ea bench: phase margin of the pump's servo loop (cp + ea + lf), and the EA's input-pair overlap
+*
+* Loop: cp + ea + lf as in the synthesizer; vc set at DC through 1 MOhm from a source, so the loop
+* filter, not a source, holds vc at the servo's frequencies (review R8). The loop is broken at vgp
+* between ea's output (vgpe) and cp's vgp by Tian's two-injection method: a 0 V AC source vi in
+* series (+ on the cp side) and an AC current ii into the cp side, two AC runs:
+*   T = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2)),  v = V(vgp), i = I(vi),
+*   run 1 vi = 1, ii = 0; run 2 vi = 0, ii = 1.
+* (Sign convention checked on a two-pole loop of known margin: DC gain and 52.9 deg reproduced.)
+* Every loop through vgp is in T: the EA path through rep, the Miller path, and with UP on the second
+* path from vgp through the UP source into the filter and back through the EA's inn.
+* Cases: switches both on (the reset overlap: UP and DN into vc) and both off (the idle state: UP and
+* DN steered into rep), vc at 0.5, 0.9 and 1.3 V. Switch inputs at DC through 1 kOhm.
+* Figures: pm_deg (worst of the six cases), pm_<state>_<vc> and ugf_<state>_<vc>_mhz for each.
+* cp holds its off-state drain nodes on rep, which is this same loop: there is no second amplifier.
+*
+* Overlap of the input pairs (review R15): a second EA alone (ib: 5 uA with 10 MOhm, as cp's mirror),
+* its output held at vdda/2, inputs at vcm +- 1 mV, vcm swept 0 to vdda: Gm = dI_out / dV_diff.
+* Figures: gm_min_us, gm_max_us, gm_min_ratio = min / max over 0 to vdda (one pair alone at the
+* ends, both in the middle: about 0.4 is the expected shape; a dead band would give near 0).
+.include ../cells/cp.spice
+.include ../cells/ea.spice
+.include ../cells/lf.spice
+.param vcset=0.9 swon=1 vac1=1 iac1=0
+.csparam vddc = {vdd}
+
+vdda vdda 0 {vdd}
+* switch levels: both on (swon = 1) or both off (swon = 0), from the digital supply through 1 kOhm
+vup  sup  0 {swon*vddd}
+vupb supb 0 {(1-swon)*vddd}
+rup  up  sup  1k
+rupb upb supb 1k
+rdn  dn  sup  1k
+rdnb dnb supb 1k
+* ibias: 10 uA into the pin, 10 MOhm in parallel
+iib 0 ibias dc 10u
+rib ibias 0 10meg
+
+xcp up upb dn dnb vc rep vgp ibias ibea vdda 0 cp
+xea rep vc vgpe ibea vdda 0 ea
+xlf vc 0 lf
+* vc set at DC through 1 MOhm (the filter holds vc above 3 kHz)
+vset vcs 0 {vcset}
+rset vcs vc 1meg
+
+* Tian break at vgp
+vi vgp vgpe dc 0 ac {vac1}
+ii 0 vgp dc 0 ac {iac1}
+
+* ---- EA alone for the input-pair sweep: output held at vdda/2, inputs at vcm +- 1 mV ----
+vcm cm 0 dc 0.9
+ecp inpx cm 0 0 0
+vdp inp2 inpx dc 0.001
+vdm inn2 inpx dc -0.001
+vo2 out2 0 {vdd/2}
+iib2 vdda ib2 dc 5u
+rib2 ib2 vdda 10meg
+xea2 inp2 inn2 out2 ib2 vdda 0 ea
+
+.control
+set num_threads=1
+let pmw = 1000
+let nok = 0
+foreach st 1 0
+  foreach vv 0.5 0.9 1.3
+    alterparam swon = $st
+    alterparam vcset = $vv
+    alterparam vac1 = 1
+    alterparam iac1 = 0
+    reset
+    save vgp vi#branch
+    ac dec 20 1e3 1e9
+    let v1 = v(vgp)
+    let i1 = i(vi)
+    set p1 = $curplot
+    alterparam vac1 = 0
+    alterparam iac1 = 1
+    reset
+    save vgp vi#branch
+    ac dec 20 1e3 1e9
+    let v2 = v(vgp)
+    let i2 = i(vi)
+    let tl = -1/(1 - 1/(2*({$p1}.i1*v2 - {$p1}.v1*i2) + {$p1}.v1 + i2))
+    let tm = mag(tl)
+    let tp = 180/pi*cph(tl)
+    let tdc = tm[0]
+    meas ac fu when tm=1 fall=1
+    meas ac phu find tp when tm=1 fall=1
+    if tdc > 1
+      let pm = 180 + phu
+      let fum = fu / 1e6
+      if $st = 1
+        set sname = on
+      else
+        set sname = off
+      end
+      set vname = "$vv"
+      echo "pm_{$sname}_{$vname} = $&pm"
+      echo "ugf_{$sname}_{$vname}_mhz = $&fum"
+      echo "tdc_{$sname}_{$vname} = $&tdc"
+      let nok = nok + 1
+      if pm < pmw
+        let pmw = pm
+      end
+    end
+  end
+end
+if nok = 6
+  echo "pm_deg = $&pmw"
+end
+* ---- overlap: Gm of the EA alone against the common mode ----
+save i(vo2) cm
+dc vcm 0 $&vddc 0.05
+let gm = i(vo2) / 0.002
+let gmmin = vecmin(gm) * 1e6
+let gmmax = vecmax(gm) * 1e6
+let ratio = gmmin / gmmax
+echo "gm_min_us = $&gmmin"
+echo "gm_max_us = $&gmmax"
+echo "gm_min_ratio = $&ratio"
+.endc
+.end

@@ -1,0 +1,67 @@
+* pfd: rising-edge action, reset pulse and UP/DN skew (review R2, R7, R12)
+* ref: 32 MHz, 200 ps edges through 50 Ohm. fb: a pulse shaped like the divider's mo1 (3 ns wide,
+* 60 ps edges, through 200 Ohm, about a divider gate's output resistance), its 50% point offset from
+* ref's by toff (the 70 ps in its delay aligns the 50% points of the 200 ps and 60 ps edges).
+* Load: the pump's switches (cp + ea, biased as in the loop) and its filter.
+.param toff=0
+.param tref=31.25n
+vdd vddd 0 {vddd}
+vdda vdda 0 {vdd}
+rdda vdda 0 100k
+vsrc_ref refs 0 pulse(0 {vddd} 5n 200p 200p {tref/2-200p} {tref})
+rref refs ref 50
+vsrc_fb fbs 0 pulse(0 {vddd} {5n+70p+toff} 60p 60p 3n {tref})
+rfb fbs fb 200
+xpfd ref fb up upb dn dnb vddd 0 pfd
+* LOAD-PLACEHOLDER: switch gates of the pump
+cup up 0 10f
+cupb upb 0 10f
+cdn dn 0 10f
+cdnb dnb 0 10f
+.control
+save v(vddd) v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xpfd.refi) v(xpfd.fbi) i(vdd)
+* each run's figures are printed from that run's own measures (a plot's vectors end with it)
+* run 1, aligned: both pulses last the reset time; UP/DN skew and complementary skews
+alterparam toff = 0
+reset
+tran 2p 80n 0 5p
+meas tran vdd_v avg v(vddd) from=0 to=5n
+let vh = vdd_v/2
+set vhs = "$&vh"
+meas tran wup0 trig v(up) val=$vhs rise=2 targ v(up) val=$vhs fall=2
+meas tran wdn0 trig v(dn) val=$vhs rise=2 targ v(dn) val=$vhs fall=2
+meas tran tup0 when v(up)=$vhs rise=2
+meas tran tdn0 when v(dn)=$vhs rise=2
+meas tran tupb0 when v(upb)=$vhs fall=2
+meas tran tdnb0 when v(dnb)=$vhs fall=2
+meas tran idd avg i(vdd) from=40n to=71.25n
+let reset_ps = wdn0*1e12
+let reset_up_ps = wup0*1e12
+let skew_ps = (tup0 - tdn0)*1e12
+let cskew_up_ps = (tup0 - tupb0)*1e12
+let cskew_dn_ps = (tdn0 - tdnb0)*1e12
+let i_pfd_ua = -idd*1e6
+echo "reset_ps = $&reset_ps"
+echo "reset_up_ps = $&reset_up_ps"
+echo "skew_ps = $&skew_ps"
+echo "cskew_up_ps = $&cskew_up_ps"
+echo "cskew_dn_ps = $&cskew_dn_ps"
+echo "i_pfd_ua = $&i_pfd_ua"
+* run 2, ref leads by 1 ns: UP for the lead plus the reset, DN for the reset alone
+alterparam toff = 1n
+reset
+tran 2p 80n 0 5p
+meas tran wupa trig v(up) val=$vhs rise=2 targ v(up) val=$vhs fall=2
+meas tran wdna trig v(dn) val=$vhs rise=2 targ v(dn) val=$vhs fall=2
+let ref_lead_ps = (wupa - wdna)*1e12
+echo "ref_lead_ps = $&ref_lead_ps"
+* run 3, fb leads by 1.5 ns (a different amount, so that a swap shows)
+alterparam toff = -1.5n
+reset
+tran 2p 80n 0 5p
+meas tran wupb trig v(up) val=$vhs rise=2 targ v(up) val=$vhs fall=2
+meas tran wdnb trig v(dn) val=$vhs rise=2 targ v(dn) val=$vhs fall=2
+let fb_lead_ps = (wdnb - wupb)*1e12
+echo "fb_lead_ps = $&fb_lead_ps"
+.endc
+.end

@@ -1,0 +1,243 @@
+"""Measurements of the synthesizer's transient: edge times, periods, edge counts, lock time,
+static phase offset and power. This is product code: the `loop` bench runs it as its post-script.
+
+    python3 -m hogback.measure loop [--file loop.txt] [--n 28] [--fref 32e6] [--tstop 4e-6]
+
+It reads the table that benches/loop.sp writes with wrdata (one time column, then the named
+vectors), and prints figures as `name = value`:
+
+  locked          1 if the record ends locked, else 0
+  lock_time_ns    start of the first reference cycle after which every cycle to the end has exactly
+                  N rising `out` edges and a mean `out` frequency within +-0.1% of N fref (R6);
+                  99999 if the record never locks (a failing figure)
+  f_out_mhz       mean `out` frequency over the last 16 reference cycles
+  spo_ps          static phase offset, t(fb) - t(ref) at the PFD's pins at half vddd (second review,
+                  case 2), each fb edge paired with the nearest ref edge wrapped to +-T/2 (R9): the
+                  larger in magnitude of the mean over the last 16 cycles and the final value of an
+                  exponential tail fitted over the last 32 (second review, case 3). 9999 (a failing
+                  figure) if the drift over the last 16 cycles exceeds 1 ps a cycle, the fit is poor,
+                  or the record does not end locked.
+  spo_core_ps     the same between refi and fbi (after the PFD's input stages), for diagnosis
+  power_mw        mean supply power over the last 1 us
+
+A record that is missing, truncated (ends before --tstop), garbled or lacks a vector is an error:
+the command exits with status 2 and says why; it never prints a figure from such a record.
+"""
+import argparse
+import gzip
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ["out", "ref", "fb", "refi", "fbi", "i_vdda", "i_vddd"]
+SETTLE_CYCLES = 16      # window of the offset and the final frequency
+FIT_CYCLES = 32         # window of the exponential tail fit
+MAX_DRIFT_PS = 1.0      # per cycle, over the settled window (R9)
+FIT_RMS_PS = 2.0        # a poorer fit than this is no measurement
+TOL = 1e-3              # +-0.1% of N fref
+NOT_LOCKED_NS = 99999.0
+FAILED_PS = 9999.0
+
+
+class BadRecord(Exception):
+    """The record cannot be measured."""
+
+
+def read_record(path, tstop=None):
+    """Read a wrdata table with a header line of vector names. Returns {name: array}."""
+    path = Path(path)
+    if not path.exists():
+        raise BadRecord(f"{path}: no such record")
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt") as handle:
+        header = handle.readline().split()
+        if not header:
+            raise BadRecord(f"{path}: empty record")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BadRecord(f"{path}: garbled line in the record ({error})") from None
+    names = [_vector_name(word) for word in header]
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise BadRecord(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns against a header of {len(names)}")
+    record = {name: data[:, k] for k, name in enumerate(names)}
+    if "time" not in record:
+        raise BadRecord(f"{path}: no time column")
+    missing = [name for name in COLUMNS if name not in record]
+    if missing:
+        raise BadRecord(f"{path}: vectors missing: {', '.join(missing)}")
+    t = record["time"]
+    if not np.all(np.isfinite(data)):
+        raise BadRecord(f"{path}: non-finite values in the record")
+    if np.any(np.diff(t) <= 0):
+        raise BadRecord(f"{path}: time does not increase")
+    if tstop is not None and t[-1] < tstop * (1 - 1e-6):
+        raise BadRecord(f"{path}: truncated: ends at {t[-1] * 1e9:.3f} ns, before {tstop * 1e9:.3f} ns")
+    return record
+
+
+def _vector_name(word):
+    """v(out) -> out, v(xdut.fb) -> fb, i(vdda) -> i_vdda, time -> time."""
+    word = word.lower()
+    if word.startswith("v(") and word.endswith(")"):
+        return word[2:-1].split(".")[-1]
+    if word.startswith("i(") and word.endswith(")"):
+        return "i_" + word[2:-1].split(".")[-1]
+    if word.endswith("#branch"):
+        return "i_" + word[: -len("#branch")]
+    return word
+
+
+def rising_edges(t, v, level):
+    """Times at which v crosses level going up, by linear interpolation between samples."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    below = v[:-1] < level
+    above = v[1:] >= level
+    k = np.nonzero(below & above)[0]
+    frac = (level - v[k]) / (v[k + 1] - v[k])
+    return t[k] + frac * (t[k + 1] - t[k])
+
+
+def cycle_counts(ref_edges, out_edges):
+    """For each reference cycle [ref_k, ref_k+1): the number of out edges and their mean frequency."""
+    counts, freqs = [], []
+    for start, end in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = out_edges[(out_edges >= start) & (out_edges < end)]
+        counts.append(len(inside))
+        freqs.append((len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 2 else 0.0)
+    return np.array(counts, int), np.array(freqs)
+
+
+def lock_time(ref_edges, out_edges, n, fref):
+    """Start of the first reference cycle after which every cycle holds exactly n out edges and a
+    mean frequency within +-0.1% of n fref. None if the last cycle is not locked."""
+    counts, freqs = cycle_counts(ref_edges, out_edges)
+    good = (counts == n) & (np.abs(freqs / (n * fref) - 1) <= TOL)
+    if len(good) == 0 or not good[-1]:
+        return None
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if len(bad) else 0
+    return ref_edges[first]
+
+
+def phase_offsets(ref_edges, fb_edges, period):
+    """t(fb) - t(ref) for each fb edge, paired with the nearest ref edge and wrapped to +-T/2 (R9).
+    Returns (fb edge times, offsets)."""
+    if len(ref_edges) == 0 or len(fb_edges) == 0:
+        raise BadRecord("no ref or fb edges to pair")
+    k = np.searchsorted(ref_edges, fb_edges)
+    lo = ref_edges[np.clip(k - 1, 0, len(ref_edges) - 1)]
+    hi = ref_edges[np.clip(k, 0, len(ref_edges) - 1)]
+    nearest = np.where(np.abs(fb_edges - lo) <= np.abs(fb_edges - hi), lo, hi)
+    d = fb_edges - nearest
+    d = (d + period / 2) % period - period / 2
+    return fb_edges, d
+
+
+def tail_fit(offsets):
+    """Fit offsets[k] = a + b exp(-k / tau) (k in cycles) by a search over tau with linear least
+    squares for a and b at each tau; the constant model (b = 0) is among the candidates.
+    Returns (a, rms of the residual)."""
+    y = np.asarray(offsets, float)
+    k = np.arange(len(y), dtype=float)
+    best = (float(np.mean(y)), float(np.sqrt(np.mean((y - np.mean(y)) ** 2))))
+    for tau in np.geomspace(1.0, 4.0 * len(y), 120):
+        basis = np.column_stack([np.ones_like(k), np.exp(-k / tau)])
+        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        rms = float(np.sqrt(np.mean((basis @ coef - y) ** 2)))
+        if rms < best[1] - 1e-18:
+            best = (float(coef[0]), rms)
+    return best
+
+
+def static_offset(ref_edges, fb_edges, period):
+    """The static phase offset over the settled window, in seconds, or (None, reason)."""
+    _, d = phase_offsets(ref_edges, fb_edges, period)
+    if len(d) < FIT_CYCLES:
+        return None, f"only {len(d)} fb edges, {FIT_CYCLES} needed"
+    window = d[-SETTLE_CYCLES:]
+    drift = abs(window[-1] - window[0]) / (SETTLE_CYCLES - 1)
+    slope = abs(np.polyfit(np.arange(SETTLE_CYCLES), window, 1)[0])
+    mean = float(np.mean(window))
+    final, rms = tail_fit(d[-FIT_CYCLES:])
+    if max(drift, slope) > MAX_DRIFT_PS * 1e-12:
+        return None, f"offset drifts {max(drift, slope) * 1e12:.2f} ps a cycle over the last {SETTLE_CYCLES} cycles"
+    if rms > FIT_RMS_PS * 1e-12:
+        return None, f"the tail fit is poor (rms {rms * 1e12:.2f} ps)"
+    return (final if abs(final) > abs(mean) else mean), None
+
+
+def measure_loop(record, n, fref, vdda, vddd):
+    """All the loop bench's figures from one record. Returns a list of (name, value) and notes."""
+    t = record["time"]
+    level = vddd / 2
+    ref_edges = rising_edges(t, record["ref"], level)
+    fb_edges = rising_edges(t, record["fb"], level)
+    out_edges = rising_edges(t, record["out"], vdda / 2)
+    if len(ref_edges) < FIT_CYCLES + 2:
+        raise BadRecord(f"only {len(ref_edges)} reference edges")
+    period = 1.0 / fref
+    figures, notes = [], []
+    t_lock = lock_time(ref_edges, out_edges, n, fref)
+    figures.append(("locked", 1 if t_lock is not None else 0))
+    figures.append(("lock_time_ns", t_lock * 1e9 if t_lock is not None else NOT_LOCKED_NS))
+    counts, freqs = cycle_counts(ref_edges[-SETTLE_CYCLES - 1:], out_edges)
+    figures.append(("f_out_mhz", float(np.mean(freqs)) / 1e6))
+    figures.append(("edges_last_cycle", int(counts[-1])))
+    for name, (a, b) in (("spo_ps", ("ref", "fb")), ("spo_core_ps", ("refi", "fbi"))):
+        if t_lock is None:
+            figures.append((name, FAILED_PS))
+            notes.append(f"{name}: the record does not end locked")
+            continue
+        # the core's inputs are inverted copies: their falling edges are the active ones
+        if a == "refi":
+            ea, eb = rising_edges(t, vddd - record[a], level), rising_edges(t, vddd - record[b], level)
+        else:
+            ea, eb = ref_edges, fb_edges
+        offset, why = static_offset(ea, eb[eb > t_lock], period)
+        figures.append((name, offset * 1e12 if offset is not None else FAILED_PS))
+        if why:
+            notes.append(f"{name}: {why}")
+    last = t >= t[-1] - 1e-6
+    power = vdda * np.abs(np.trapezoid(record["i_vdda"][last], t[last])) + vddd * np.abs(np.trapezoid(record["i_vddd"][last], t[last]))
+    figures.append(("power_mw", power / (t[last][-1] - t[last][0]) * 1e3))
+    return figures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hogback.measure")
+    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("--file", default="loop.txt")
+    parser.add_argument("--n", type=int, default=28)
+    parser.add_argument("--fref", type=float, default=32e6)
+    parser.add_argument("--tstop", type=float, default=None)
+    parser.add_argument("--vdda", type=float, default=None, help="default: $SIGNOFF_VDD")
+    parser.add_argument("--vddd", type=float, default=None, help="default: $SIGNOFF_VDDD, else vdda")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(args.file) if Path(args.file).is_absolute() else folder / args.file
+    try:
+        vdda = args.vdda if args.vdda is not None else float(os.environ["SIGNOFF_VDD"])
+        vddd = args.vddd if args.vddd is not None else float(os.environ.get("SIGNOFF_VDDD", vdda))
+    except (KeyError, ValueError):
+        print("measure: no supply voltage (give --vdda or set SIGNOFF_VDD)", file=sys.stderr)
+        return 2
+    try:
+        record = read_record(path, args.tstop)
+        figures, notes = measure_loop(record, args.n, args.fref, vdda, vddd)
+    except BadRecord as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for note in notes:
+        print(f"note: {note}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+"""Known-answer tests of hogback/measure.py, on the records that tests/make_cases.py writes
+into tests/cases/ (N = 4, 32 MHz, 64 reference cycles, 1.8 V) and on small arrays."""
+import gzip
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hogback import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+TEND = 1e-9 + 64 / 32e6 + 0.5e-9
+
+
+def figures(case, *extra):
+    """Run the command as the bench does; return its figures, its notes and its exit status."""
+    done = subprocess.run([sys.executable, "-m", "hogback.measure", "loop", "--file", str(case), "--n", "4",
+                           "--vdda", "1.8", *extra], capture_output=True, text=True, cwd=ROOT)
+    values = {}
+    for line in done.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values, done.stdout + done.stderr, done.returncode
+
+
+def test_rising_edges_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * t)            # rises through 0.9 V at 0, 1, ... 9 ns
+    edges = measure.rising_edges(t, v, 0.9)
+    assert np.allclose(edges, np.arange(1, 10) * 1e-9, atol=1e-13)
+    # a factor of 2 in frequency doubles the count
+    assert len(measure.rising_edges(t, 0.9 + 0.9 * np.sin(2 * np.pi * 2e9 * t), 0.9)) == 19
+
+
+@pytest.mark.parametrize("lead, expected", [(17e-12, 17e-12), (-23e-12, -23e-12), (15.6e-9, 15.6e-9), (15.7e-9, -15.55e-9)])
+def test_phase_offsets_nearest_and_wrapped(lead, expected):
+    ref = np.arange(10) * 31.25e-9
+    fb = ref[2:8] + lead
+    _, d = measure.phase_offsets(ref, fb, 31.25e-9)
+    assert np.allclose(d, expected, atol=1e-15)
+
+
+def test_fb_lagging_gives_positive_offset():
+    values, text, status = figures(CASES / "fb_lags_17ps.txt.gz")
+    assert status == 0, text
+    assert values["locked"] == 1
+    assert values["spo_ps"] == pytest.approx(17, abs=0.2)
+    assert values["spo_core_ps"] == pytest.approx(22, abs=0.2)      # refi/fbi carry 5 ps more
+    assert values["f_out_mhz"] == pytest.approx(128, rel=1e-4)
+    assert values["power_mw"] == pytest.approx(0.54, rel=1e-3)
+
+
+def test_fb_leading_gives_negative_offset():
+    values, text, status = figures(CASES / "fb_leads_23ps.txt.gz")
+    assert status == 0, text
+    assert values["spo_ps"] == pytest.approx(-23, abs=0.2)
+
+
+def test_twice_the_frequency_is_not_locked():
+    values, text, status = figures(CASES / "double_freq.txt.gz")
+    assert status == 0, text
+    assert values["locked"] == 0
+    assert values["lock_time_ns"] == measure.NOT_LOCKED_NS
+    assert values["edges_last_cycle"] == 8
+    assert values["spo_ps"] == measure.FAILED_PS
+
+
+def test_n_minus_one_edges_breaks_lock():
+    values, text, status = figures(CASES / "missing_out_edge.txt.gz")
+    assert status == 0, text
+    # cycle 60 has N - 1 edges: lock only from the start of cycle 61
+    assert values["lock_time_ns"] == pytest.approx(1 + 61 * 31.25, abs=0.01)
+
+
+def test_lock_time_is_start_of_first_good_cycle():
+    values, text, status = figures(CASES / "late_lock.txt.gz")
+    assert status == 0, text
+    assert values["lock_time_ns"] == pytest.approx(1 + 20 * 31.25, abs=0.01)
+
+
+def test_missing_fb_edge_keeps_pairing():
+    values, text, status = figures(CASES / "missing_fb_edge.txt.gz")
+    assert status == 0, text
+    assert values["spo_ps"] == pytest.approx(11, abs=0.2)
+
+
+def test_unsettled_record_gives_failing_figure():
+    values, text, status = figures(CASES / "unsettled.txt.gz")
+    assert status == 0, text
+    assert values["spo_ps"] == measure.FAILED_PS
+    assert "drifts" in text
+
+
+def test_slow_tail_reports_the_final_offset():
+    # the window mean is about 33 ps; the static offset is 37 ps
+    values, text, status = figures(CASES / "slow_tail.txt.gz")
+    assert status == 0, text
+    assert values["spo_ps"] == pytest.approx(37, abs=1.0)
+
+
+def test_tail_fit_prefers_the_larger_of_mean_and_final():
+    k = np.arange(32)
+    final, rms = measure.tail_fit(-40e-12 + 20e-12 * np.exp(-k / 8))
+    assert final == pytest.approx(-40e-12, abs=0.5e-12) and rms < 1e-14
+
+
+def test_truncated_record_fails(tmp_path):
+    lines = gzip.open(CASES / "fb_lags_17ps.txt.gz", "rt").read().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    values, text, status = figures(cut, "--tstop", f"{TEND:.6e}")
+    assert status == 2 and not values
+    assert "truncated" in text
+
+
+def test_complete_record_passes_the_length_check():
+    values, text, status = figures(CASES / "fb_lags_17ps.txt.gz", "--tstop", f"{TEND:.6e}")
+    assert status == 0, text
+
+
+def test_garbled_record_fails(tmp_path):
+    lines = gzip.open(CASES / "fb_lags_17ps.txt.gz", "rt").read().splitlines()
+    lines[100] = lines[100][:20] + " x?q " + lines[100][25:]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("\n".join(lines) + "\n")
+    values, text, status = figures(bad)
+    assert status == 2 and not values
+    assert "garbled" in text
+
+
+def test_missing_vector_fails(tmp_path):
+    lines = gzip.open(CASES / "fb_lags_17ps.txt.gz", "rt").read().splitlines()
+    lines[0] = lines[0].replace("v(xdut.fb)", "v(xdut.other)")
+    bad = tmp_path / "renamed.txt"
+    bad.write_text("\n".join(lines) + "\n")
+    values, text, status = figures(bad)
+    assert status == 2 and "missing: fb" in text
+
+
+def test_missing_and_empty_records_fail(tmp_path):
+    values, text, status = figures(tmp_path / "nothing.txt")
+    assert status == 2 and "no such record" in text
+    (tmp_path / "empty.txt").write_text("")
+    values, text, status = figures(tmp_path / "empty.txt")
+    assert status == 2 and "empty" in text

@@ -1,0 +1,59 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry: what failed, in which run, why, and what changed. Figures are from the schematic
+(`signoff sim signoff/hogback.toml BENCH --corner CORNER`) unless said otherwise.
+
+## pfd
+
+1. **Reset pulse 570 ps at tt** (first cut, `signoff sim ... pfd --corner tt`). The reset-delay
+   chain used four inverters with L = 0.3 um. At ss the pulse would exceed the 500 ps that the
+   offset budget allows (R2, R12). Fix: minimum-length inverters; 290 ps at tt.
+2. **UP/DN skew 19 ps at tt with the pins' 50% points aligned** (first cut). A single 1/2 um input
+   inverter turned the difference between ref's 200 ps edge and fb's 60 ps edge into 14 ps between
+   refi and fbi (the delay of a gate grows with its input's transition time), and the core added
+   about 4 ps. A larger first stage alone made it worse (its threshold sat above mid-supply).
+   Fix: three-stage input, the first wide and lightly loaded with its threshold a little below
+   mid-supply (NMOS 3 um, PMOS 4 um): 7.5 ps at tt. The bench also had fb's 50% point 70 ps early
+   (a 60 ps edge against a 200 ps one from the same start time); fixed by aligning 50% points.
+
+## vco
+
+Runs: `signoff sim signoff/hogback.toml vco --corner CORNER` (each corner at both supplies and
+temperatures) and scratch sweeps of the same cell; schematic.
+
+1. **pfet_01v8 as the ring PMOS.** At a fixed current, f fell 15 to 30% at ss, -40 C, 1.62 V: the
+   high-threshold PMOS in series with its starving device lacked drive (R15). Fix: pfet_01v8_lvt
+   in the ring at l = 0.35 um (l = 0.15 has no lvt model bin: "could not find a valid modelname").
+2. **Starving devices 1:1 with the bias diodes** limited the ring current. Fix: starving devices at
+   twice the diodes, the reference branches at half the ring current (saves power).
+3. **A limiter in the offset-current path** (NMOS, w/l = 1/2, gate at vdda) dropped 0.33 V and held
+   the V-to-I device off up to vc = 0.9 V. Fix: no limiter in that path.
+4. **PMOS current limiter** (lvt, gate at vss): its limit moves 4 to 6 times from ff_cold at 1.98 V
+   to ss at 1.62 V; every size that cut f(vdda) at ff_cold cut f(1.3 V) at ss to 520 to 910 MHz.
+   Dropped.
+5. **NMOS limiter under the degeneration resistor** (gate at vdda) saturates softly: it lowered
+   f(1.3 V) at ss_hot, 1.62 V by 24%, as much as f(vdda) at ff_cold (22%). Dropped. Open (R3): any
+   transistor-set limit spreads 2.5 to 3 times over process and supply while the band allows 1.6;
+   f(vdda) is 2345 MHz at ff_cold, 1.98 V, and the divider chain must follow it (`divmax`).
+6. **Offset current I0 = V(vbp)/R0 too large** in the first cut: f(0.5 V) was 1504 MHz at 1.62 V
+   and 2120 MHz at 1.98 V. Fix: lvt ring and R0 of 240 squares: 646 and 729 MHz at ff, 85 C.
+
+## cp and ea (the pump core)
+
+Runs: `signoff sim signoff/hogback.toml cp|ea --corner CORNER`, schematic.
+
+1. **Compensation capacitor inside the EA, from its output to its own non-inverting input.** That
+   is a positive local loop that bypasses the break: Tian's loop gain had a right-half-plane pole
+   and the margins read 330 to 424 deg, meaningless. Fix: Cc with its nulling resistor moved into
+   cp, across the replica PMOS from rep to vgp (R11).
+2. **PM of -22 to 39 deg with UP on.** The path vgp -> UP source -> loop filter -> the EA's
+   inverting input opposes the replica path; their ratio at crossover is about 0.7. Fix: the EA's
+   vc input is low-passed at about 0.5 MHz (res_high_po about 100 kOhm, MIM 3.2 pF): 68 to 72 deg
+   at tt.
+3. **Start-up floor 39.4 uA at ss_cold** (limit 40): a pfet_01v8 enable next to vc, gate at 0 V,
+   ate the 1.62 V headroom. Fix: an NMOS enable.
+4. **An lvt PMOS enable leaked 0.85 uA (1.7% mismatch)**: its gate (det) sits only 0.2 V below
+   vdda. Fix: an inverter squares det up and drives the NMOS enable.
+5. **DC sweeps slow under signoff's start-up file** (`ngbehavior=hsa`): each point of this servo
+   needs gmin stepping, 0.15 s a point (181 points, 27 s). Fix: two coarse grids (0 to 0.5 V by
+   25 mV, then by 50 mV to vdda), 8.5 s a run.

@@ -1,10 +1,13 @@
-* cp bench: UP and DN currents of the pump core (cp + ea) against the control voltage, tt to corners
+* cp bench: UP and DN currents of the pump core (cp + ea) against the control voltage
 *
 * Two copies of cp + ea share one swept vc source, each through its own 0 V ammeter:
-*   copy a: UP on, DN off -> I_up flows out of vc_a into the source
-*   copy b: DN on, UP off -> I_dn flows from the source into vc_b
-* In both copies the servo sees only the replica (the steering paths conduct only with UP and DN
-* both off), so each copy's vgp is the one the pump has with both switches on.
+*   copy a: UP and DN both on (as in the reset pulse, when the pump's matching acts): the net
+*           current I_up - I_dn flows out of vc_a into the source
+*   copy b: DN on, UP off: I_dn flows from the source into vc_b. The DN source is a plain mirror of
+*           ibias, so I_dn does not depend on the servo; copy b's UP current is steered into rep
+*           and moves that copy's vgp, which I_dn does not see.
+* In copy a no current is steered into rep, so its servo sees only the replica, as with both
+* switches on in the loop. I_up = (I_up - I_dn) from copy a + I_dn from copy b, at the same vc.
 * Switch inputs are driven at DC from {vddd} or 0 V through 1 kOhm (the PFD's output resistance);
 * ibias is 10 uA into the pin with 10 MOhm in parallel, as the SoC's bias.
 * Figures:
@@ -29,11 +32,11 @@ vcs vcs 0 dc 0.9
 vsa vcs vc_a dc 0
 vsb vcs vc_b dc 0
 
-* ---- copy a: UP on (up = 1, upb = 0), DN off (dn = 0, dnb = 1) ----
+* ---- copy a: UP on (up = 1, upb = 0) and DN on (dn = 1, dnb = 0) ----
 rupa  up_a  dhi 1k
 rupba upb_a 0   1k
-rdna  dn_a  0   1k
-rdnba dnb_a dhi 1k
+rdna  dn_a  dhi 1k
+rdnba dnb_a 0   1k
 iiba 0 ib_a dc 10u
 rrba ib_a 0 10meg
 xcpa up_a upb_a dn_a dnb_a vc_a rep_a vgp_a ib_a ibea_a vdda_cpa 0 cp
@@ -60,7 +63,7 @@ if length(v(vcs)) < 21
   echo "cp bench: dc sweep 0 to 0.5 V failed"
   quit
 end
-let iupl = -i(vsa)
+let iupl = -i(vsa) + i(vsb)
 let iupmin = vecmin(iupl) * 1e6
 set iupmin_s = $&iupmin
 dc vcs 0.5 $&vddc 0.05
@@ -69,8 +72,8 @@ if length(v(vcs)) < 17
   quit
 end
 let vcv = v(vcs)
-let iup = -i(vsa)
 let idn = i(vsb)
+let iup = -i(vsa) + idn
 let mm = (iup - idn) / idn * 100
 * window 0.5 to 1.3 V: worst signed mismatch
 let win = vcv le 1.3005

@@ -1,23 +1,27 @@
 * pfd: rising-edge action, reset pulse and UP/DN skew (review R2, R7, R12)
-* ref: 32 MHz, 200 ps edges through 50 Ohm. fb: a pulse shaped like the divider's mo1 (3 ns wide,
-* 60 ps edges, through 200 Ohm, about a divider gate's output resistance), its 50% point offset from
-* ref's by toff (the 70 ps in its delay aligns the 50% points of the 200 ps and 60 ps edges).
+* ref: 32 MHz, 200 ps edges through 50 Ohm. fb: a pulse shaped like the divider's mo1 (one VCO period
+* wide, 1.1 ns at lock, 120 ps ramps, about 100 ps 10 to 90%, through 200 Ohm, about the divider's
+* output driver), its 50% point offset from ref's by toff (the 40 ps in its delay aligns the 50%
+* points of the 200 ps and 120 ps ramps).
 * Load: the pump's switches (cp + ea, biased as in the loop) and its filter.
+* i_pfd_ua is the mean vddd current over one reference cycle at zero offset.
 .param toff=0
 .param tref=31.25n
 vdd vddd 0 {vddd}
 vdda vdda 0 {vdd}
-rdda vdda 0 100k
 vsrc_ref refs 0 pulse(0 {vddd} 5n 200p 200p {tref/2-200p} {tref})
 rref refs ref 50
-vsrc_fb fbs 0 pulse(0 {vddd} {5n+70p+toff} 60p 60p 3n {tref})
+vsrc_fb fbs 0 pulse(0 {vddd} {5n+40p+toff} 120p 120p 1.1n {tref})
 rfb fbs fb 200
 xpfd ref fb up upb dn dnb vddd 0 pfd
-* LOAD-PLACEHOLDER: switch gates of the pump
-cup up 0 10f
-cupb upb 0 10f
-cdn dn 0 10f
-cdnb dnb 0 10f
+* load: the pump's switches (cp with its error amplifier, biased as in the loop, the filter on vc
+* preset to 0.9 V)
+ibias vdda ibias dc 10u
+ribias vdda ibias 10meg
+xcp up upb dn dnb vc rep vgp ibias ib_ea vdda 0 cp
+xea rep vc vgp ib_ea vdda 0 ea
+xlf vc 0 lf
+.ic v(vc)=0.9 v(xlf.vz)=0.9
 .control
 save v(vddd) v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xpfd.refi) v(xpfd.fbi) i(vdd)
 * each run's figures are printed from that run's own measures (a plot's vectors end with it)
@@ -28,8 +32,12 @@ tran 2p 80n 0 5p
 meas tran vdd_v avg v(vddd) from=0 to=5n
 let vh = vdd_v/2
 set vhs = "$&vh"
-meas tran wup0 trig v(up) val=$vhs rise=2 targ v(up) val=$vhs fall=2
-meas tran wdn0 trig v(dn) val=$vhs rise=2 targ v(dn) val=$vhs fall=2
+meas tran wup0_r when v(up)=$vhs rise=2
+meas tran wup0_f when v(up)=$vhs fall=1 td=$&wup0_r
+let wup0 = wup0_f - wup0_r
+meas tran wdn0_r when v(dn)=$vhs rise=2
+meas tran wdn0_f when v(dn)=$vhs fall=1 td=$&wdn0_r
+let wdn0 = wdn0_f - wdn0_r
 meas tran tup0 when v(up)=$vhs rise=2
 meas tran tdn0 when v(dn)=$vhs rise=2
 meas tran tupb0 when v(upb)=$vhs fall=2
@@ -51,16 +59,24 @@ echo "i_pfd_ua = $&i_pfd_ua"
 alterparam toff = 1n
 reset
 tran 2p 80n 0 5p
-meas tran wupa trig v(up) val=$vhs rise=2 targ v(up) val=$vhs fall=2
-meas tran wdna trig v(dn) val=$vhs rise=2 targ v(dn) val=$vhs fall=2
+meas tran wupa_r when v(up)=$vhs rise=2
+meas tran wupa_f when v(up)=$vhs fall=1 td=$&wupa_r
+let wupa = wupa_f - wupa_r
+meas tran wdna_r when v(dn)=$vhs rise=2
+meas tran wdna_f when v(dn)=$vhs fall=1 td=$&wdna_r
+let wdna = wdna_f - wdna_r
 let ref_lead_ps = (wupa - wdna)*1e12
 echo "ref_lead_ps = $&ref_lead_ps"
 * run 3, fb leads by 1.5 ns (a different amount, so that a swap shows)
 alterparam toff = -1.5n
 reset
 tran 2p 80n 0 5p
-meas tran wupb trig v(up) val=$vhs rise=2 targ v(up) val=$vhs fall=2
-meas tran wdnb trig v(dn) val=$vhs rise=2 targ v(dn) val=$vhs fall=2
+meas tran wupb_r when v(up)=$vhs rise=2
+meas tran wupb_f when v(up)=$vhs fall=1 td=$&wupb_r
+let wupb = wupb_f - wupb_r
+meas tran wdnb_r when v(dn)=$vhs rise=2
+meas tran wdnb_f when v(dn)=$vhs fall=1 td=$&wdnb_r
+let wdnb = wdnb_f - wdnb_r
 let fb_lead_ps = (wdnb - wupb)*1e12
 echo "fb_lead_ps = $&fb_lead_ps"
 .endc

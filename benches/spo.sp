@@ -2,8 +2,8 @@
 * 1. The VCO (loaded as in the loop: first divider cell and 50 fF) finds the control voltage at
 *    which it runs at 28 x 32 MHz = 896 MHz, in four secant steps from 0.8 and 1.0 V.
 * 2. PFD + pump + error amplifier + filter, the filter preset to that voltage (.ic), ref at 32 MHz
-*    (200 ps edges through 50 Ohm) and fb a pulse shaped like the divider's mo1 (3 ns, 60 ps edges
-*    through 200 Ohm), at three phase offsets. The net charge of one reference cycle is read
+*    (200 ps edges through 50 Ohm) and fb a pulse shaped like the divider's mo1 (one VCO period, 1.1 ns,
+*    120 ps ramps through 200 Ohm), at three phase offsets. The net charge of one reference cycle is read
 *    through a 0 V source under the filter.
 * 3. spo_ps = t(fb) - t(ref) at the PFD's pins, at half vddd, where that charge is zero
 *    (interpolated between the offsets that bracket it). Mismatch: one sample a run.
@@ -24,7 +24,7 @@ coutv outv 0 50f
 * ---- PFD, pump, amplifier and filter ----
 vrefs refs 0 pulse(0 {vddd} 5n 200p 200p {tref/2-200p} {tref})
 rref refs ref 50
-vfbs fbs 0 pulse(0 {vddd} {5n+70p+toff} 60p 60p 3n {tref})
+vfbs fbs 0 pulse(0 {vddd} {5n+40p+toff} 120p 120p 1.1n {tref})
 rfb fbs fb 200
 xpfd ref fb up upb dn dnb vddd 0 pfd
 xcp up upb dn dnb vc rep vgp ibias ib_ea vdda 0 cp
@@ -35,41 +35,41 @@ vsense lfg 0 0
 .control
 * Values pass between runs as strings: a plot's vectors end with the next run.
 save v(ckv) v(ref) v(fb) i(vsense) v(vc) v(vddd)
-* -- 1. lock voltage: four secant steps on f(vctl) = 896 MHz (fVCO from 20 periods of ck) --
+* -- 1. lock voltage: four secant steps on f(vctl) = 896 MHz (fVCO from 15 periods of ck) --
 alterparam vctl = 0.8
 reset
-tran 5p 40n 0 5p
-meas tran ta when v(ckv)=0.9 rise=10
-meas tran tb when v(ckv)=0.9 rise=30
-let f = 20/(tb - ta)
+tran 5p 30n 0 10p
+meas tran ta when v(ckv)=0.9 rise=3
+meas tran tb when v(ckv)=0.9 rise=18
+let f = 15/(tb - ta)
 set f1 = "$&f"
 meas tran vh avg v(vddd) from=0 to=1n
 let vhalf = vh/2
 set vhs = "$&vhalf"
 alterparam vctl = 1.0
 reset
-tran 5p 40n 0 5p
-meas tran ta when v(ckv)=0.9 rise=10
-meas tran tb when v(ckv)=0.9 rise=30
-let f = 20/(tb - ta)
+tran 5p 30n 0 10p
+meas tran ta when v(ckv)=0.9 rise=3
+meas tran tb when v(ckv)=0.9 rise=18
+let f = 15/(tb - ta)
 set f2 = "$&f"
 let vn = 1.0 - ($f2 - 896e6)*(1.0 - 0.8)/($f2 - $f1)
 set v3 = "$&vn"
 alterparam vctl = $v3
 reset
-tran 5p 40n 0 5p
-meas tran ta when v(ckv)=0.9 rise=10
-meas tran tb when v(ckv)=0.9 rise=30
-let f = 20/(tb - ta)
+tran 5p 30n 0 10p
+meas tran ta when v(ckv)=0.9 rise=3
+meas tran tb when v(ckv)=0.9 rise=18
+let f = 15/(tb - ta)
 set f3 = "$&f"
 let vn = $v3 - ($f3 - 896e6)*($v3 - 1.0)/($f3 - $f2)
 set v4 = "$&vn"
 alterparam vctl = $v4
 reset
-tran 5p 40n 0 5p
-meas tran ta when v(ckv)=0.9 rise=10
-meas tran tb when v(ckv)=0.9 rise=30
-let f = 20/(tb - ta)
+tran 5p 30n 0 10p
+meas tran ta when v(ckv)=0.9 rise=3
+meas tran tb when v(ckv)=0.9 rise=18
+let f = 15/(tb - ta)
 set f4 = "$&f"
 let vlock_v = $v4
 let f_at_vlock_mhz = $f4/1e6
@@ -80,9 +80,9 @@ alterparam vctl = 0
 alterparam vlock = $v4
 alterparam toff = -40p
 reset
-tran 2p 100n 0 10p
-meas tran tr when v(ref)=$vhs rise=3
-meas tran tf when v(fb)=$vhs rise=3
+tran 2p 55n 0 10p
+meas tran tr when v(ref)=$vhs rise=2
+meas tran tf when v(fb)=$vhs rise=2
 let t1 = tr - 15n
 let t2 = tr + 16.25n
 meas tran q integ i(vsense) from=$&t1 to=$&t2
@@ -91,9 +91,9 @@ set d0 = "$&dt"
 set q0 = "$&q"
 alterparam toff = 0
 reset
-tran 2p 100n 0 10p
-meas tran tr when v(ref)=$vhs rise=3
-meas tran tf when v(fb)=$vhs rise=3
+tran 2p 55n 0 10p
+meas tran tr when v(ref)=$vhs rise=2
+meas tran tf when v(fb)=$vhs rise=2
 let t1 = tr - 15n
 let t2 = tr + 16.25n
 meas tran q integ i(vsense) from=$&t1 to=$&t2
@@ -102,9 +102,9 @@ set d1 = "$&dt"
 set q1 = "$&q"
 alterparam toff = 40p
 reset
-tran 2p 100n 0 10p
-meas tran tr when v(ref)=$vhs rise=3
-meas tran tf when v(fb)=$vhs rise=3
+tran 2p 55n 0 10p
+meas tran tr when v(ref)=$vhs rise=2
+meas tran tf when v(fb)=$vhs rise=2
 let t1 = tr - 15n
 let t2 = tr + 16.25n
 meas tran q integ i(vsense) from=$&t1 to=$&t2

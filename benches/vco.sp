@@ -6,20 +6,19 @@
 * Figures: f_lo_mhz (vc = 0.5 V), f_hi_mhz (1.3 V), f_vdda_mhz (vc = vdda), kvco_ghz_per_v
 * (f(0.95 V) - f(0.85 V)) / 0.1 V, i_vco_ua (mean supply current at vc = 0.9 V, buffers included).
 * Frequency: 10 periods of ck, from its 6th to its 16th rising crossing of vdd/2.
-.include ../cells/vco.spice
-.include ../cells/lf.spice
 .param vlo=0.5 vhi=1.3 vka=0.85 vkb=0.95 vmid=0.9
 vsup vdd 0 {vdd}
-* first-divider-cell load on ck: cells/div23t.spice is not written yet, so its clock input is an
-* estimated equivalent capacitor of 10 fF (a TSPC 2/3 cell clocks about eight gates of ~1 um);
-* plus the ck wire of the top level (cwck in cells/hogback.spice, 5 fF). Once div23t exists, replace
-* each cdiv* by: xdK ckK vdd 0 coK moK vdd 0 div23t (mi high, p = 0 as at N = 28)
+* ck drives the first divider cell (div23t, mi high and p = 0 as at N = 28, its outputs into an
+* estimated 5 fF each, about the next cell's clock input) plus the ck wire of the top level (cwck in
+* cells/hogback.spice, 5 fF)
 * one sense source per copy, for its supply current
 .subckt vcoload vcs ck out vdd
 rvc vcs vc 10k
 xlf vc 0 lf
 xv vc ck out vdd 0 vco
-cdiv ck 0 10f
+xdiv ck vdd 0 dco dmo vdd 0 div23t
+cdco dco 0 5f
+cdmo dmo 0 5f
 cwck ck 0 5f
 cout out 0 50f
 .ends vcoload

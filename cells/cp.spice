@@ -35,13 +35,14 @@
 * size, so the drop is the same on every path and a source's drain sits at the same voltage whether
 * its current goes to vc or is steered away:
 *   on path   : source -> switch (upb / dn) -> always-on dummy switch -> vc
-*   steering  : source -> switch (up / dnb) -> switch (dn / upb) -> rep
+*   steering  : source -> switch (up / dnb) -> always-on dummy switch -> rep
 *   replica   : source -> always-on switch -> always-on switch -> rep
-* The steering path conducts only when UP and DN are both off (the locked idle state), and then both
-* the UP and DN currents flow into rep, which the EA already holds at vc: the off-state drain nodes are
-* held at vc by the one amplifier that the servo needs anyway, and rep's balance is the replica's
-* (2 + 1 P units against 2 + 1 N units), so vgp does not move. While only one of UP and DN is on
-* (the phase-error part of a pulse, tens of ps at lock) the other source's drain floats for that time.
+* Each source's current goes to vc while its own command is on and into rep otherwise: its drain
+* always has a path and sits at vc (rep is held at vc by the EA, the one amplifier that the servo
+* needs anyway). In the locked idle state both currents flow into rep and cancel there, so rep's
+* balance is the replica's (2 + 1 P units against 2 + 1 N units) and vgp does not move. While one
+* side is on alone (the phase-error window, a few ps at lock) rep takes the other's current for
+* that time: a charge of I x window into the servo's 3.2 pF Miller node, a fraction of a mV.
 *   PMOS switch unit pfet_01v8 w=2 l=0.15; main paths 2 units in parallel, replica 1.
 *   NMOS switch unit nfet_01v8 w=1 l=0.15; main paths 2 units in parallel, replica 1.
 *   Each switch is strong where its source has little headroom (PMOS at high vc, NMOS at low vc).
@@ -102,11 +103,15 @@ xsuon1 pu1 upb pd vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xsuon2 pu1 upb pd vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsudm1 vc vss pu1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsudm2 vc vss pu1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- UP steering path, on only when up = 0 and dn = 0: pd -> switch (up) -> switch (dn) -> rep ----
+* ---- UP steering path, on whenever up = 0: pd -> switch (up) -> dummy (gate vss, always on) -> rep ----
+* Each source steers on its own command alone, so its drain always has a path. (A first cut
+* steered only when up = 0 and dn = 0: while one side was on alone, the other source's drain
+* floated and stored the window's charge, which it took back from vc as it switched on; the
+* pump's gain at lock fell to 20 uA-equivalent against 50, docs/design-notes.md.)
 xsust1 pu2 up pd vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsust2 pu2 up pd vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsusd1 rep dn pu2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsusd2 rep dn pu2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsusd1 rep vss pu2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsusd2 rep vss pu2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- replica P: pr -> two always-on unit switches -> rep ----
 xsrp1 pr1 vss pr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrp2 rep vss pr1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -116,11 +121,11 @@ xsdon1 nd1 dn nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xsdon2 nd1 dn nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsddm1 vc vdda nd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsddm2 vc vdda nd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- DN steering path, on only when dn = 0 and up = 0: nd -> switch (dnb) -> switch (upb) -> rep ----
+* ---- DN steering path, on whenever dn = 0: nd -> switch (dnb) -> dummy (gate vdda, always on) -> rep ----
 xsdst1 nd2 dnb nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsdst2 nd2 dnb nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdsu1 rep upb nd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdsu2 rep upb nd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdsu1 rep vdda nd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdsu2 rep vdda nd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- replica N: nr -> two always-on unit switches -> rep ----
 xsrn1 nr1 vdda nr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrn2 rep vdda nr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,6 +2,7 @@
 static phase offset and power. This is product code: the `loop` bench runs it as its post-script.
 
     python3 -m hogback.measure loop [--file loop.txt] [--n 28] [--fref 32e6] [--tstop 4e-6]
+    python3 -m hogback.measure nsel [--file nsel27.txt:27 --file nsel29.txt:29] [--tstop 1.5e-6]
 
 It reads the table that benches/loop.sp writes with wrdata (one time column, then the named
 vectors), and prints figures as `name = value`:
@@ -19,6 +20,13 @@ vectors), and prints figures as `name = value`:
                   or the record does not end locked.
   spo_core_ps     the same between refi and fbi (after the PFD's input stages), for diagnosis
   power_mw        mean supply power over the last 1 us
+
+nsel (second review, case 1) reads one record for each N and prints, over the last 8 reference
+cycles of each record:
+
+  nsel_miscounts  cycles whose number of rising `out` edges differs from that record's N, summed
+  nsel_ferr_ppm   the largest |mean out frequency / (N fref) - 1| of the records, in ppm
+  f_nK_mhz        each record's mean `out` frequency
 
 A record that is missing, truncated (ends before --tstop), garbled or lacks a vector is an error:
 the command exits with status 2 and says why; it never prints a figure from such a record.
@@ -208,10 +216,32 @@ def measure_loop(record, n, fref, vdda, vddd):
     return figures, notes
 
 
+NSEL_CYCLES = 8
+
+
+def measure_nsel(records, fref, vdda):
+    """Edge counts and frequency error over the last cycles of one record for each N."""
+    figures, miscounts, worst = [], 0, 0.0
+    for n, record in records:
+        t = record["time"]
+        ref_edges = rising_edges(t, record["ref"], vdda / 2)
+        out_edges = rising_edges(t, record["out"], vdda / 2)
+        if len(ref_edges) < NSEL_CYCLES + 1:
+            raise BadRecord(f"N = {n}: only {len(ref_edges)} reference edges")
+        counts, _ = cycle_counts(ref_edges[-NSEL_CYCLES - 1:], out_edges)
+        window = out_edges[(out_edges >= ref_edges[-NSEL_CYCLES - 1]) & (out_edges < ref_edges[-1])]
+        f = (len(window) - 1) / (window[-1] - window[0]) if len(window) >= 2 else 0.0
+        miscounts += int(np.sum(counts != n))
+        worst = max(worst, abs(f / (n * fref) - 1))
+        figures.append((f"f_n{n}_mhz", f / 1e6))
+    return [("nsel_miscounts", miscounts), ("nsel_ferr_ppm", worst * 1e6)] + figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hogback.measure")
-    parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--file", default="loop.txt")
+    parser.add_argument("bench", choices=["loop", "nsel"])
+    parser.add_argument("--file", action="append", default=None,
+                        help="loop: the record (default loop.txt); nsel: RECORD:N, once for each N")
     parser.add_argument("--n", type=int, default=28)
     parser.add_argument("--fref", type=float, default=32e6)
     parser.add_argument("--tstop", type=float, default=None)
@@ -219,7 +249,7 @@ def main(argv=None):
     parser.add_argument("--vddd", type=float, default=None, help="default: $SIGNOFF_VDDD, else vdda")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(args.file) if Path(args.file).is_absolute() else folder / args.file
+    files = args.file or (["loop.txt"] if args.bench == "loop" else ["nsel27.txt:27", "nsel29.txt:29"])
     try:
         vdda = args.vdda if args.vdda is not None else float(os.environ["SIGNOFF_VDD"])
         vddd = args.vddd if args.vddd is not None else float(os.environ.get("SIGNOFF_VDDD", vdda))
@@ -227,8 +257,16 @@ def main(argv=None):
         print("measure: no supply voltage (give --vdda or set SIGNOFF_VDD)", file=sys.stderr)
         return 2
     try:
-        record = read_record(path, args.tstop)
-        figures, notes = measure_loop(record, args.n, args.fref, vdda, vddd)
+        if args.bench == "loop":
+            figures, notes = measure_loop(read_record(_path(folder, files[0]), args.tstop), args.n, args.fref, vdda, vddd)
+        else:
+            records = []
+            for item in files:
+                name, _, n = item.rpartition(":")
+                if not name or not n.isdigit():
+                    raise BadRecord(f"--file {item}: give RECORD:N")
+                records.append((int(n), read_record(_path(folder, name), args.tstop)))
+            figures, notes = measure_nsel(records, args.fref, vdda), []
     except BadRecord as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2
@@ -237,6 +275,10 @@ def main(argv=None):
     for note in notes:
         print(f"note: {note}")
     return 0
+
+
+def _path(folder, name):
+    return Path(name) if Path(name).is_absolute() else folder / name
 
 
 if __name__ == "__main__":

@@ -147,3 +147,38 @@ def test_missing_and_empty_records_fail(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     values, text, status = figures(tmp_path / "empty.txt")
     assert status == 2 and "empty" in text
+
+
+def nsel(*files):
+    done = subprocess.run([sys.executable, "-m", "hogback.measure", "nsel", *sum((["--file", f] for f in files), []),
+                           "--vdda", "1.8"], capture_output=True, text=True, cwd=ROOT)
+    values = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+    return values, done.stdout + done.stderr, done.returncode
+
+
+def test_nsel_counts_each_record_against_its_own_n():
+    values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:4", f"{CASES / 'missing_out_edge.txt.gz'}:4")
+    assert status == 0, text
+    assert values["nsel_miscounts"] == 1            # the one short cycle (60) is among the last 8
+    values, text, status = nsel(f"{CASES / 'fb_leads_23ps.txt.gz'}:4")
+    assert status == 0 and values["nsel_miscounts"] == 0, text
+    assert values["f_n4_mhz"] == pytest.approx(128, rel=1e-4)
+    assert values["nsel_ferr_ppm"] < 100
+
+
+def test_nsel_wrong_ratio_is_counted_in_both_directions():
+    # a record at 4 edges a cycle judged as N = 5, and one at 8 edges a cycle judged as N = 4
+    values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:5", f"{CASES / 'double_freq.txt.gz'}:4")
+    assert status == 0, text
+    assert values["nsel_miscounts"] == 16
+    assert values["nsel_ferr_ppm"] == pytest.approx(1e6, rel=1e-3)     # twice the frequency: +100%
+
+
+def test_nsel_needs_n_and_a_whole_record(tmp_path):
+    values, text, status = nsel(str(CASES / "fb_lags_17ps.txt.gz"))
+    assert status == 2 and "RECORD:N" in text
+    lines = gzip.open(CASES / "fb_lags_17ps.txt.gz", "rt").read().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[:40]) + "\n")
+    values, text, status = nsel(f"{cut}:4")
+    assert status == 2 and not values

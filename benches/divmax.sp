@@ -1,0 +1,155 @@
+* divmax: the divider chain follows the VCO at vc = vdda (review R3)
+* The vco, its control voltage at the rail through 10 kOhm with the loop filter on vc, drives the
+* chain (div23t, then three div23s) as in cells/hogback.spice: ck with its 5 fF wire, fb = mo1 with
+* its 15 fF wire into the pfd (ref held low through 1 kOhm), the VCO's out into 50 fF.
+* Run 1, N = 16 (p3..p0 = 0000, every cell in /2); run 2, N = 31 (1111, every cell in /3): after the
+* first fb period (settling), the rising edges of ck between successive rising edges of fb are
+* counted over four fb periods; a period whose count is not N, or whose fb edge was not found,
+* is a miscount. Run 3, N = 28 (1100): the chain's mean vddd current over two fb periods, with the
+* VCO still at vc = vdda (for information: it scales with the VCO frequency).
+* Figures: miscounts (both N), f_vco_mhz (ck, run 1), ratio_16 and ratio_31 (ck edges over the four
+* counted fb periods / 4), i_chain_n28_ua and f_vco_n28_mhz.
+* Program bits come from DC sources through 1 kOhm (the N controller's outputs).
+.include ../cells/vco.spice
+.include ../cells/lf.spice
+.include ../cells/pfd.spice
+.include ../cells/div23t.spice
+.include ../cells/div23s.spice
+.csparam vdl = {vddd}
+.csparam vhalf = {vdd/2}
+* supplies: VCO from {vdd}; chain from {vddd} alone (its current); pfd load from its own {vddd}
+vsup vdda 0 {vdd}
+vchain vdd_div 0 {vddd}
+vpfd vdd_pfd 0 {vddd}
+* control voltage at the rail, through 10 kOhm, the loop filter on vc as in the loop
+vvc svc 0 {vdd}
+rvc svc vc 10k
+xlf vc 0 lf
+xv vc ck out vdda 0 vco
+cout out 0 50f
+* estimated wire load: ck, ~50 um from the VCO to the first cell (as cwck in cells/hogback.spice)
+cwck ck 0 5f
+* the chain, wired as in cells/hogback.spice
+vp0 sp0 0 dc 0
+vp1 sp1 0 dc 0
+vp2 sp2 0 dc 0
+vp3 sp3 0 dc 0
+rp0 sp0 p0 1k
+rp1 sp1 p1 1k
+rp2 sp2 p2 1k
+rp3 sp3 p3 1k
+xd1 ck m2 p0 c1 fb vdd_div 0 div23t
+xd2 c1 m3 p1 c2 m2 vdd_div 0 div23s
+xd3 c2 m4 p2 c3 m3 vdd_div 0 div23s
+xd4 c3 vdd_div p3 c4 m4 vdd_div 0 div23s
+* estimated wire load: fb, ~150 um from the divider to the PFD (as cwfb in cells/hogback.spice)
+cwfb fb 0 15f
+rref 0 ref 1k
+xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
+* defined start: a ring node of the VCO low; each cell's qb high, sw low, latch M holding m = 0
+* (mb high), and the static cells' master nodes low
+.ic v(xv.r1)=0
++ v(xd1.qb)={vddd} v(xd1.sw)=0 v(xd1.mb)={vddd}
++ v(xd2.qb)={vddd} v(xd2.sw)=0 v(xd2.mb)={vddd} v(xd2.ma)=0 v(xd2.bm)=0
++ v(xd3.qb)={vddd} v(xd3.sw)=0 v(xd3.mb)={vddd} v(xd3.ma)=0 v(xd3.bm)=0
++ v(xd4.qb)={vddd} v(xd4.sw)=0 v(xd4.mb)={vddd} v(xd4.ma)=0 v(xd4.bm)=0
+.control
+save v(ck) v(fb) i(vchain)
+setplot const
+let miss = 0
+let fvco = 0
+let vh = vhalf
+foreach nn 16 31
+  * program bits p3..p0 of N - 16, each at vddd or 0
+  let b = $nn - 16
+  let v0 = (b - 2*floor(b/2))*const.vdl
+  let b = floor(b/2)
+  let v1 = (b - 2*floor(b/2))*const.vdl
+  let b = floor(b/2)
+  let v2 = (b - 2*floor(b/2))*const.vdl
+  let b = floor(b/2)
+  let v3 = (b - 2*floor(b/2))*const.vdl
+  alter vp0 dc = $&v0
+  alter vp1 dc = $&v1
+  alter vp2 dc = $&v2
+  alter vp3 dc = $&v3
+  * six fb periods; run 1 assumes at least 1 GHz, run 2 uses the frequency run 1 measured
+  if const.fvco > 0
+    let tstop = 6.5*$nn/const.fvco + 3n
+  else
+    let tstop = 6.5*$nn/1e9 + 3n
+  end
+  tran 10p $&tstop 0 20p
+  * rising edges of ck as a vector: 1 at the first point above vdd/2
+  let ckd = v(ck) gt const.vh
+  let ln = length(ckd)
+  let rise = ckd[1,ln-1]*(1 - ckd[0,ln-2])
+  let tr = time[1,ln-1]
+  let nedge = 0
+  let nper = 0
+  let kk = 2
+  while kk < 6
+    let ta = -1
+    let tb = -1
+    let kk1 = kk + 1
+    meas tran ta when v(fb)=$&const.vh rise=$&kk
+    meas tran tb when v(fb)=$&const.vh rise=$&kk1
+    if (ta > 0) & (tb > ta)
+      let msk = (tr gt ta)*(tr le tb)
+      let rm = rise*msk
+      let cnt = mean(rm)*length(rm)
+      let nedge = nedge + cnt
+      let nper = nper + 1
+      if abs(cnt - $nn) > 0.5
+        let const.miss = const.miss + 1
+      end
+    else
+      let const.miss = const.miss + 1
+    end
+    let kk = kk + 1
+  end
+  if nper eq 4
+    let ratio = nedge/4
+    echo "ratio_$nn = $&ratio"
+  end
+  if $nn eq 16
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(ck)=$&const.vh rise=20
+    meas tran t2 when v(ck)=$&const.vh rise=60
+    if (t1 > 0) & (t2 > t1)
+      let const.fvco = 40/(t2 - t1)
+      let fmhz = const.fvco/1e6
+      echo "f_vco_mhz = $&fmhz"
+    end
+  end
+end
+echo "miscounts = $&const.miss"
+* run 3: N = 28, p3..p0 = 1100
+alter vp0 dc = 0
+alter vp1 dc = 0
+let v2 = const.vdl
+alter vp2 dc = $&v2
+alter vp3 dc = $&v2
+if const.fvco > 0
+  let tstop = 4.5*28/const.fvco + 3n
+else
+  let tstop = 4.5*28/1e9 + 3n
+end
+tran 10p $&tstop 0 20p
+let ta = -1
+let tb = -1
+meas tran ta when v(fb)=$&const.vh rise=2
+meas tran tb when v(fb)=$&const.vh rise=4
+let ich = 1
+if (ta > 0) & (tb > ta)
+  meas tran ich avg i(vchain) from=$&ta to=$&tb
+  if ich < 0
+    let iua = -ich*1e6
+    echo "i_chain_n28_ua = $&iua"
+  end
+  let f28 = 2*28/(tb - ta)/1e6
+  echo "f_vco_n28_mhz = $&f28"
+end
+.endc
+.end

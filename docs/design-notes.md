@@ -57,3 +57,38 @@ Runs: `signoff sim signoff/hogback.toml cp|ea --corner CORNER`, schematic.
 5. **DC sweeps slow under signoff's start-up file** (`ngbehavior=hsa`): each point of this servo
    needs gmin stepping, 0.15 s a point (181 points, 27 s). Fix: two coarse grids (0 to 0.5 V by
    25 mV, then by 50 mV to vdda), 8.5 s a run.
+6. **Pump gain at lock 20 uA-equivalent against 50** (`signoff sim ... spo --corner tt`: the
+   net charge per cycle against the phase offset had a slope of 20 uA). The first cut steered
+   each source's off current into rep only while *both* UP and DN were off. While one side was on
+   alone, the other source's drain had no path: it kept drawing (or pushing) its current from its
+   own capacitance for the whole window and took that charge back from vc when it switched on,
+   cancelling most of the window's charge. Fix: each source steers on its own command alone (UP
+   into rep whenever up = 0, DN whenever dn = 0); the second switch of each steering path is an
+   always-on dummy so the drop still matches. Slope now 53 uA. The cp bench's UP-alone copy then
+   saw DN's steered current in rep (UP read 149 uA); the bench now measures I_up - I_dn with both
+   switches on, as in the reset pulse, and I_dn with DN alone.
+
+## loop (whole synthesizer)
+
+1. **Run time.** 200 ns of the loop deck took 87 s on one thread at tt with reltol = 1e-4 (about
+   440 MOSFETs, 10 ps steps): 4 us is about 27 to 29 minutes a corner, against the 15 minutes
+   booked (R10). With ngspice's default reltol (1e-3) it ran at 38 s per 200 ns but stopped with
+   "timestep too small" in the pump's start-up detector at 111 ns; 5e-4 stopped at 49 ns. The
+   deck keeps reltol = 1e-4; the time is recorded in docs/review.md and the budget is missed.
+
+## div23t and div23s (the divider chain)
+
+Runs: `signoff sim signoff/hogback.toml divmax --corner CORNER` and scratch fmax sweeps (a pulse
+source through an inverter buffer, the next cell as load), schematic.
+
+1. **TSPC stages 2 and 3 at 0.84 um** gave 2.3 GHz in /3 at ss_hot, too little margin over the
+   1.4 GHz that fVCO(vdda)/0.8 asks there (R3). Fix: stages 2 and 3 at 1.5 um, the q inverter
+   0.65/1: 3.0 GHz.
+2. **A wider TSPC input PMOS (1.2 to 2 um)** did not move fmax at ss_hot or ss_cold; it only loaded
+   ci. Reverted.
+3. **fb's edge 180 ps** from a minimum NOR (and from a 2/1 inverter) into the PFD's input stage and
+   15 fF of wire. Fix: NAND and a 4/2 inverter: 100 ps (10 to 90%).
+4. **A scratch chain deck with a 2 ps maximum step** ran over 10 minutes for five values of N; a
+   10 to 20 ps step is enough to count edges.
+5. **ngspice vectors made with `let` go with their plot** (lost at the next run): totals that span
+   runs are kept in the `const` plot or passed as strings.

@@ -35,41 +35,41 @@ vsense lfg 0 0
 .control
 * Values pass between runs as strings: a plot's vectors end with the next run.
 save v(ckv) v(ref) v(fb) i(vsense) v(vc) v(vddd)
-* -- 1. lock voltage: four secant steps on f(vctl) = 896 MHz (fVCO from 15 periods of ck) --
+* -- 1. lock voltage: four secant steps on f(vctl) = 896 MHz (fVCO from 10 periods of ck) --
 alterparam vctl = 0.8
 reset
-tran 5p 30n 0 10p
+tran 5p 35n 0 10p
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=18
-let f = 15/(tb - ta)
+meas tran tb when v(ckv)=0.9 rise=13
+let f = 10/(tb - ta)
 set f1 = "$&f"
 meas tran vh avg v(vddd) from=0 to=1n
 let vhalf = vh/2
 set vhs = "$&vhalf"
 alterparam vctl = 1.0
 reset
-tran 5p 30n 0 10p
+tran 5p 35n 0 10p
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=18
-let f = 15/(tb - ta)
+meas tran tb when v(ckv)=0.9 rise=13
+let f = 10/(tb - ta)
 set f2 = "$&f"
 let vn = 1.0 - ($f2 - 896e6)*(1.0 - 0.8)/($f2 - $f1)
 set v3 = "$&vn"
 alterparam vctl = $v3
 reset
-tran 5p 30n 0 10p
+tran 5p 35n 0 10p
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=18
-let f = 15/(tb - ta)
+meas tran tb when v(ckv)=0.9 rise=13
+let f = 10/(tb - ta)
 set f3 = "$&f"
 let vn = $v3 - ($f3 - 896e6)*($v3 - 1.0)/($f3 - $f2)
 set v4 = "$&vn"
 alterparam vctl = $v4
 reset
-tran 5p 30n 0 10p
+tran 5p 35n 0 10p
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=18
-let f = 15/(tb - ta)
+meas tran tb when v(ckv)=0.9 rise=13
+let f = 10/(tb - ta)
 set f4 = "$&f"
 let vlock_v = $v4
 let f_at_vlock_mhz = $f4/1e6

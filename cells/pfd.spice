@@ -52,19 +52,22 @@ xd4 r3 rd vddd vss pfd_invl
 * outputs. ub low = pump up. up = not ub; upb = ub. Two stages each (R12 skew):
 *   up : ub -> inverter -> u1 -> inverter -> u2 -> driver inverter -> up     (three inversions)
 *   upb: ub -> pass gate -> u3 -> inverter -> u4 -> driver inverter -> upb   (two inversions + pass gate)
-* the always-on pass gate stands in for the first inverter's delay
+* the always-on pass gate stands in for the first inverter's delay. The drivers are 2/4 um: the
+* pump loads its four inputs unequally (upb carries the UP and floor switches, about 16 fF; up, dn
+* and dnb about 5 fF each), and with 1/2 um drivers that alone put 11 ps between up and dn at
+* ss_cold (docs/design-notes.md)
 xou1 ub u1 vddd vss pfd_inv wn=0.65 wp=1.3
 xou2 u1 u2 vddd vss pfd_inv wn=0.65 wp=1.3
-xoup u2 up vddd vss pfd_inv wn=1 wp=2
+xoup u2 up vddd vss pfd_inv wn=2 wp=4
 xtu ub u3 vddd vss pfd_tg
 xou4 u3 u4 vddd vss pfd_inv wn=0.65 wp=1.3
-xoupb u4 upb vddd vss pfd_inv wn=1 wp=2
+xoupb u4 upb vddd vss pfd_inv wn=2 wp=4
 xod1 db d1 vddd vss pfd_inv wn=0.65 wp=1.3
 xod2 d1 d2 vddd vss pfd_inv wn=0.65 wp=1.3
-xodn d2 dn vddd vss pfd_inv wn=1 wp=2
+xodn d2 dn vddd vss pfd_inv wn=2 wp=4
 xtd db d3 vddd vss pfd_tg
 xod4 d3 d4 vddd vss pfd_inv wn=0.65 wp=1.3
-xodnb d4 dnb vddd vss pfd_inv wn=1 wp=2
+xodnb d4 dnb vddd vss pfd_inv wn=2 wp=4
 * estimated wire loads: about 20 um of metal 1 on each core node (0.1 fF/um with fringe)
 cwa a vss 2f
 cwb b vss 2f

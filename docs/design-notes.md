@@ -92,3 +92,13 @@ source through an inverter buffer, the next cell as load), schematic.
    10 to 20 ps step is enough to count edges.
 5. **ngspice vectors made with `let` go with their plot** (lost at the next run): totals that span
    runs are kept in the `const` plot or passed as strings.
+
+## pfd at the corners
+
+3. **UP/DN skew 19.7 ps at ss_cold, 16 ps at ss_hot** (`signoff sim ... pfd --corner ss_cold`;
+   limit of the plan 10 ps). Traced edge by edge at ss_cold: pins aligned to 1 ps, refi/fbi 9.7 ps
+   apart (the input stages' slope sensitivity, larger at ss), the core adds nothing, and the output
+   stages added 11 ps: the pump loads upb with about 16 fF and up, dn, dnb with about 5 fF each.
+   Fix so far: 2/4 um output drivers: 15.5 ps at ss_cold, 5.1 ps at tt, -0.4 ps at ff_cold
+   (scratch run of the same decks). Resizing the first input stage (3/3 to 6/8 um) moved ss_cold
+   by less than 4 ps. Still open: the input stages' ~10 ps at ss (signoff/pending).

@@ -5,6 +5,10 @@
 * frequency there (within +-0.1% of N x 32 MHz). A swapped pair of program bits in the top level
 * turns 27 (p = 1011) into 23 or 30 and 29 (1101) into 30 or 27.
 .include cells/hogback.spice
+* Gear integration: with the trapezoidal rule the run stopped at ss_hot with "timestep too small"
+* at the reference's falling-edge breakpoint (48.875 ns), with the pump's nodes near 0 V
+* (docs/design-notes.md); reltol = 1e-4 comes from signoff/hogback.toml.
+.option method=gear
 .param b3=1 b2=0 b1=1 b0=1
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -102,3 +102,21 @@ source through an inverter buffer, the next cell as load), schematic.
    Fix so far: 2/4 um output drivers: 15.5 ps at ss_cold, 5.1 ps at tt, -0.4 ps at ff_cold
    (scratch run of the same decks). Resizing the first input stage (3/3 to 6/8 um) moved ss_cold
    by less than 4 ps. Still open: the input stages' ~10 ps at ss (signoff/pending).
+2. **"Timestep too small" at ss_hot** (`signoff sim ... loop --corner ss_hot`, 19 s into the run):
+   at 48.875 ns, the breakpoint where the reference's falling edge starts, with vc, rep and the
+   pump's source drains within a few mV of 0 V (the loop just out of rest). A filter capacitor on
+   the start-up detector moved the trouble to the replica's drain; gmin = 1e-11 and rshunt = 1e12
+   did not help; Gear integration did (150 ns scratch runs of the same deck). The loop and nsel
+   decks use `.option method=gear`; the tt lock of 2252 ns above was with the trapezoidal rule.
+
+## spo_mismatch at tt
+
+1. **3 sigma of the offset under mismatch 62.8 ps at tt** (`signoff sim ... spo --corner tt -j 4`,
+   30 samples: mean 4.4 ps, sigma 19.5 ps; limit +-60 ps). The pump's own spread (sigma of
+   I_up - I_dn about 1.1% over a ~300 ps reset) accounts for about 3 ps of sigma; the rest is the
+   PFD's ref and fb paths (three input inverters, the input NANDs and three output stages per
+   side, mostly 0.65 to 1 um devices at L = 0.15 um), which the offset now includes since it is
+   measured at the pins (second review, case 2). Tried: every PFD inverter after the first input
+   stage and every NAND2/NAND3 twice as wide. The reset pulse grew to 350 ps at tt and 505 ps at
+   ss_hot; with two reset inverters instead of four the PFD held DN for a whole cycle at ss_cold
+   (the reset no longer outlasted the slower latch). Reverted; the row stays pending.

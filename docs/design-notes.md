@@ -120,3 +120,12 @@ source through an inverter buffer, the next cell as load), schematic.
    stage and every NAND2/NAND3 twice as wide. The reset pulse grew to 350 ps at tt and 505 ps at
    ss_hot; with two reset inverters instead of four the PFD held DN for a whole cycle at ss_cold
    (the reset no longer outlasted the slower latch). Reverted; the row stays pending.
+2. **spo_mismatch -271 to +217 ps at ss_hot** (`signoff sim ... spo --corner ss_hot -j 3`, 30
+   samples). 26 samples lie within -27 to +33 ps; four (14, 17, 20, 23) read -149 to -273 ps with a
+   charge of 17 to 32 fC at zero offset and a charge slope of about 100 uA instead of 50. In those
+   samples the pump's start-up detector trips at lock: it enables the fixed 50 uA floor when the
+   servo's UP current seems below 45 uA, only 10% under the 50 uA pump, and its one-unit PMOS
+   against 0.9 NMOS unit has less margin than that under mismatch at ss_hot. The floor is not in
+   the replica, so the servo cannot correct it. Not mended yet (signoff/pending): the threshold
+   cannot simply move down, since below it I_up must still be >= 40 uA (R1); a floor mirrored in the
+   replica branch (so the servo absorbs it) is the candidate fix.

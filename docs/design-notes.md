@@ -129,3 +129,10 @@ source through an inverter buffer, the next cell as load), schematic.
    the replica, so the servo cannot correct it. Not mended yet (signoff/pending): the threshold
    cannot simply move down, since below it I_up must still be >= 40 uA (R1); a floor mirrored in the
    replica branch (so the servo absorbs it) is the candidate fix.
+
+## CI
+
+1. **The loop at ff_cold ran out of its 40 minutes** in the CI run of commit c19df4d (eight runs
+   side by side; 32 minutes alone), so `lock_time` and `spo_lock` printed no figure there. Both
+   rows were pending already. Not mended: the loop deck's cost (about 440 MOSFETs at 10 ps steps)
+   is the next issue's, with the CI budget (62 minutes against 45).

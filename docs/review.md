@@ -9,7 +9,7 @@ is *shown* only where the named run was made and read; *open* where it was not, 
 
 | id | finding (short) | shown by | figure and run | status |
 |---|---|---|---|---|
-| R1 | from rest the servo shuts UP off | `cp` bench row `cp_startup` (i_up_min_ua, vc 0 to 0.5 V, both switches on); `loop` from vc = 0 | i_up_min_ua 44.7 (tt), 43.8 (ss_cold), 44.9 (ss_hot), 45.6 (ff_cold) uA, `signoff sim signoff/hogback.toml cp --corner C --samples 0`; the loop locks from vc = 0 at tt in 2252 ns (`signoff sim ... loop --corner tt`) | shown |
+| R1 | from rest the servo shuts UP off | `cp` bench row `cp_startup` (i_up_min_ua, vc 0 to 0.5 V, both switches on); `loop` from vc = 0 | i_up_min_ua worst 43.8 uA (ss_cold), CI run of c19df4d; the loop locks from vc = 0 at tt in 2221 ns (same run) | shown; the detector behind the floor trips at lock in some mismatch samples at ss (design notes), open |
 | R2 | offset budget at tt only; ref and fb edges differ | `pfd` bench (reset_ps, skew_ps; fb shaped like mo1, ref with 200 ps edges), rows `pfd_reset`, `pfd_skew`; identical three-stage input stages | reset 297 (tt), 435 (ss_cold), 423 (ss_hot), 218 (ff_cold) ps; skew 5.1 (tt), 15.5 (ss_cold), 16 (ss_hot), -0.4 (ff_cold) ps, `signoff sim ... pfd --corner C` | open: skew above 10 ps at ss (signoff/pending) |
 | R3 | lock-up at the rail: the chain must follow the VCO | `divmax` bench, row `divmax` (VCO at vc = vdda into the chain at N = 31 and 16) | miscounts 0 at tt, ss_hot, ss_cold, ff_cold; fVCO(vdda) 1619, 1120, 1224, 2342 MHz (`signoff sim ... divmax --corner C`); scratch fmax of div23t 4.3/3.0/2.7/5.8 GHz and div23s 2.1/1.4/1.2/3.1 GHz at tt/ss_hot/ss_cold/ff_cold | shown at the four corners; crossings not run yet |
 | R4 | model tables miss the path from rest | model sweeps from vc = 0 | the model is not built | open (not built yet) |
@@ -18,9 +18,9 @@ is *shown* only where the named run was made and read; *open* where it was not, 
 | R7 | the NAND PFD's active edge | `pfd` bench rows `pfd_ref_lead` (UP for ref leading 1 ns) and `pfd_fb_lead` (DN for fb leading 1.5 ns) | 1005/1512 ps (tt), 999/1521 (ss_cold), 997/1527 (ss_hot), 1005/1506 (ff_cold) | shown |
 | R8 | the ea bench held vc with a source | `ea` bench: cp + ea + lf, vc through 1 MOhm, both switches on and both off | ea_pm 67.8 deg at tt | shown |
 | R9 | offset at the wrong place, paired by index | measure.py: nearest-edge pairing wrapped to +-T/2, settled window; tests `test_missing_fb_edge_keeps_pairing`, both lead orders, `test_unsettled_record_gives_failing_figure` | `make test` (pytest, 22 tests) | shown |
-| R10 | CI time undercounted | run times per bench at tt, one thread | see "Run cost" below | open: the loop takes 26 min a corner against 15 booked |
+| R10 | CI time undercounted | run times per bench at tt, one thread; the whole CI's wall time | see "Run cost" below | open: the loop takes 26 to 34 min a corner against 15 booked; CI 62 min against 45 |
 | R11 | the servo cannot be compensated at vgp alone | `ea` bench (Tian), Miller Cc 3.2 pF with 5.1 kOhm from rep to vgp in cells/cp.spice | ea_pm 67.8 (tt), 77.8 (ss_cold), 73.3 (ss_hot), 61.3 (ff_cold) deg, `signoff sim ... ea --corner C --samples 0` | shown; thin at ff_cold |
-| R12 | the loop's offset row at ss_cold, unsettled window | `loop` rows at every corner; `spo` at each corner's lock voltage | tt: lock 2252 ns, spo 7.7 ps; ss_cold: lock 3315 ns, offset unsettled (9999, a failing figure); spo bench 5.8 (tt), 3.3 (ss_hot), 9.3 (ff_cold) ps without mismatch | open at the corners (signoff/pending) |
+| R12 | the loop's offset row at ss_cold, unsettled window | `loop` rows at every corner; `spo` at each corner's lock voltage | CI run of c19df4d: tt lock 2221 ns, spo 2.8 ps; ss_hot and ss_cold lock 3283 ns, offset unsettled (9999, a failing figure); ff_cold 1877 ns and 8.8 ps from `signoff sim ... loop --corner ff_cold` (timed out in CI); spo bench without mismatch 5.8 (tt), 3.3 (ss_hot), 1.4 (ss_cold), 9.3 (ff_cold) ps | open at the corners (signoff/pending) |
 | R13 | loop sizing formula and spread | cells/lf.spice comments: Ct = Icp KVCO sqrt(b) / (N (2 pi fc)^2) = 48 pF, C1 46 pF, C2 1.9 pF, R 8.6 kOhm | written; loop_pm needs the model | formula shown; PM open (model not built) |
 | R14 | no sigma allocation under mismatch | cells/cp.spice comments: DN 400 um^2, UP 420 um^2, replica 200/210 um^2 as unit instances; `spo_mismatch`, `cp_match_mismatch` | cp: 3 sigma -3.36% at tt (30 samples, first cut); spo: mean 4.4, sigma 19.5, 3 sigma 62.8 ps at tt (`signoff sim ... spo --corner tt -j 4`) | open: spo_mismatch misses at tt |
 | R15 | pfet_01v8's threshold is high | lvt EA input pair and VCO mirrors; `ea` bench input-pair sweep (gm_min_ratio); VCO f(vc) to vdda at ss_cold | ss_cold: EA total input gm 41 to 90 uS over vcm 0 to vdda (gm_min_ratio 0.46), `signoff sim ... ea --corner ss_cold --samples 0`; VCO at ss, -40 C, 1.62 V: f rises from 470 MHz (vc 0 to 0.5 V) to 1081 (1.3 V) and 1224 MHz (vdda), monotonic (scratch sweep of cells/vco.spice) | shown |
@@ -51,4 +51,8 @@ Times of one run on one thread at tt, from `signoff sim signoff/hogback.toml BEN
 | pfd | 17 s | 4 | 1 |
 
 About 280 core-minutes against the 240 booked; the loop misses its 15-minute budget by 11 minutes
-(73%). The whole CI's wall time is in the closing note of the issue.
+(73%) on a quiet machine. The whole CI (`.ci/run` on a clean clone of commit c19df4d, 8 cores) took
+3746 s (62 minutes) against the 45 booked, 17 minutes over: signoff started the nsel bench last,
+after the loop and spo runs, and with eight runs side by side the loop at ff_cold ran out of its
+40 minutes (`minutes = 40` in signoff/hogback.toml), so `lock_time` and `spo_lock` print no figure
+in that run (both rows are pending; their per-corner figures are from single-corner runs).

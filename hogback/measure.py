@@ -219,12 +219,12 @@ def measure_loop(record, n, fref, vdda, vddd):
 NSEL_CYCLES = 8
 
 
-def measure_nsel(records, fref, vdda):
+def measure_nsel(records, fref, vdda, vddd):
     """Edge counts and frequency error over the last cycles of one record for each N."""
     figures, miscounts, worst = [], 0, 0.0
     for n, record in records:
         t = record["time"]
-        ref_edges = rising_edges(t, record["ref"], vdda / 2)
+        ref_edges = rising_edges(t, record["ref"], vddd / 2)
         out_edges = rising_edges(t, record["out"], vdda / 2)
         if len(ref_edges) < NSEL_CYCLES + 1:
             raise BadRecord(f"N = {n}: only {len(ref_edges)} reference edges")
@@ -266,7 +266,7 @@ def main(argv=None):
                 if not name or not n.isdigit():
                     raise BadRecord(f"--file {item}: give RECORD:N")
                 records.append((int(n), read_record(_path(folder, name), args.tstop)))
-            figures, notes = measure_nsel(records, args.fref, vdda), []
+            figures, notes = measure_nsel(records, args.fref, vdda, vddd), []
     except BadRecord as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

@@ -15,16 +15,21 @@ ROOT = CASES.parent.parent
 TEND = 1e-9 + 64 / 32e6 + 0.5e-9
 
 
-def figures(case, *extra):
-    """Run the command as the bench does; return its figures, its notes and its exit status."""
-    done = subprocess.run([sys.executable, "-m", "hogback.measure", "loop", "--file", str(case), "--n", "4",
-                           "--vdda", "1.8", *extra], capture_output=True, text=True, cwd=ROOT)
+def run_measure(*args):
+    """Run the command as a bench does; return its figures, its output and its exit status."""
+    done = subprocess.run([sys.executable, "-m", "hogback.measure", *args, "--vdda", "1.8"],
+                          capture_output=True, text=True, cwd=ROOT)
     values = {}
     for line in done.stdout.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             values[name] = float(value)
     return values, done.stdout + done.stderr, done.returncode
+
+
+def figures(case, *extra):
+    """The loop measurement of one record at N = 4."""
+    return run_measure("loop", "--file", str(case), "--n", "4", *extra)
 
 
 def test_rising_edges_known_answer():
@@ -150,10 +155,8 @@ def test_missing_and_empty_records_fail(tmp_path):
 
 
 def nsel(*files):
-    done = subprocess.run([sys.executable, "-m", "hogback.measure", "nsel", *sum((["--file", f] for f in files), []),
-                           "--vdda", "1.8"], capture_output=True, text=True, cwd=ROOT)
-    values = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
-    return values, done.stdout + done.stderr, done.returncode
+    """The nsel measurement of records given as RECORD:N."""
+    return run_measure("nsel", *sum((["--file", f] for f in files), []))
 
 
 def test_nsel_counts_each_record_against_its_own_n():

@@ -20,7 +20,7 @@ is *shown* only where the named run was made and read; *open* where it was not, 
 | R9 | offset at the wrong place, paired by index | measure.py: nearest-edge pairing wrapped to +-T/2, settled window; tests `test_missing_fb_edge_keeps_pairing`, both lead orders, `test_unsettled_record_gives_failing_figure` | `make test` (pytest, 22 tests) | shown |
 | R10 | CI time undercounted | run times per bench at tt, one thread; the whole CI's wall time | see "Run cost" below | open: the loop takes 26 to 34 min a corner against 15 booked; CI 62 min against 45 |
 | R11 | the servo cannot be compensated at vgp alone | `ea` bench (Tian), Miller Cc 3.2 pF with 5.1 kOhm from rep to vgp in cells/cp.spice | ea_pm 67.8 (tt), 77.8 (ss_cold), 73.3 (ss_hot), 61.3 (ff_cold) deg, `signoff sim ... ea --corner C --samples 0` | shown; thin at ff_cold |
-| R12 | the loop's offset row at ss_cold, unsettled window | `loop` rows at every corner; `spo` at each corner's lock voltage | CI run of c19df4d: tt lock 2221 ns, spo 2.8 ps; ss_hot and ss_cold lock 3283 ns, offset unsettled (9999, a failing figure); ff_cold 1877 ns and 8.8 ps from `signoff sim ... loop --corner ff_cold` (timed out in CI); spo bench without mismatch 5.8 (tt), 3.3 (ss_hot), 1.4 (ss_cold), 9.3 (ff_cold) ps | open at the corners (signoff/pending) |
+| R12 | the loop's offset row at ss_cold, unsettled window | `loop` rows at every corner; `spo` at each corner's lock voltage | CI run of c19df4d: tt lock 2221 ns, spo 2.8 ps; ss_hot and ss_cold lock 3283 ns, offset unsettled (9999, a failing figure); ff_cold 1877 ns and 8.8 ps from `signoff sim ... loop --corner ff_cold` at commit 1f7740a (trapezoidal rule, earlier PFD drivers; timed out in CI); spo bench without mismatch 5.8 (tt), 3.3 (ss_hot), 1.4 (ss_cold), 9.3 (ff_cold) ps | open at the corners (signoff/pending) |
 | R13 | loop sizing formula and spread | cells/lf.spice comments: Ct = Icp KVCO sqrt(b) / (N (2 pi fc)^2) = 48 pF, C1 46 pF, C2 1.9 pF, R 8.6 kOhm | written; loop_pm needs the model | formula shown; PM open (model not built) |
 | R14 | no sigma allocation under mismatch | cells/cp.spice comments: DN 400 um^2, UP 420 um^2, replica 200/210 um^2 as unit instances; `spo_mismatch`, `cp_match_mismatch` | cp: 3 sigma -3.36% at tt (30 samples, first cut); spo: mean 4.4, sigma 19.5, 3 sigma 62.8 ps at tt (`signoff sim ... spo --corner tt -j 4`) | open: spo_mismatch misses at tt |
 | R15 | pfet_01v8's threshold is high | lvt EA input pair and VCO mirrors; `ea` bench input-pair sweep (gm_min_ratio); VCO f(vc) to vdda at ss_cold | ss_cold: EA total input gm 41 to 90 uS over vcm 0 to vdda (gm_min_ratio 0.46), `signoff sim ... ea --corner ss_cold --samples 0`; VCO at ss, -40 C, 1.62 V: f rises from 470 MHz (vc 0 to 0.5 V) to 1081 (1.3 V) and 1224 MHz (vdda), monotonic (scratch sweep of cells/vco.spice) | shown |

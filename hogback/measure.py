@@ -10,7 +10,10 @@ vectors), and prints figures as `name = value`:
   locked          1 if the record ends locked, else 0
   lock_time_ns    start of the first reference cycle after which every cycle to the end has exactly
                   N rising `out` edges and a mean `out` frequency within +-0.1% of N fref (R6);
-                  99999 if the record never locks (a failing figure)
+                  99999 if the record never locks (a failing figure). A cycle's edges are counted
+                  from half a VCO period after its ref edge to half a VCO period after the next:
+                  at lock an `out` edge sits within a few ps of each ref edge, and a window that
+                  starts there flips between N - 1 and N + 1 on a ps of drift (review V1).
   f_out_mhz       mean `out` frequency over the last 16 reference cycles
   spo_ps          static phase offset, t(fb) - t(ref) at the PFD's pins at half vddd (second review,
                   case 2), each fb edge paired with the nearest ref edge wrapped to +-T/2 (R9): the
@@ -110,10 +113,12 @@ def rising_edges(t, v, level):
     return t[k] + frac * (t[k + 1] - t[k])
 
 
-def cycle_counts(ref_edges, out_edges):
-    """For each reference cycle [ref_k, ref_k+1): the number of out edges and their mean frequency."""
+def cycle_counts(ref_edges, out_edges, n):
+    """For each reference cycle, the number of out edges in [ref_k + T/(2n), ref_k+1 + T/(2n)) and
+    their mean frequency."""
     counts, freqs = [], []
-    for start, end in zip(ref_edges[:-1], ref_edges[1:]):
+    shift = float(np.median(np.diff(ref_edges))) / (2 * n) if len(ref_edges) > 1 else 0.0
+    for start, end in zip(ref_edges[:-1] + shift, ref_edges[1:] + shift):
         inside = out_edges[(out_edges >= start) & (out_edges < end)]
         counts.append(len(inside))
         freqs.append((len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 2 else 0.0)
@@ -123,7 +128,7 @@ def cycle_counts(ref_edges, out_edges):
 def lock_time(ref_edges, out_edges, n, fref):
     """Start of the first reference cycle after which every cycle holds exactly n out edges and a
     mean frequency within +-0.1% of n fref. None if the last cycle is not locked."""
-    counts, freqs = cycle_counts(ref_edges, out_edges)
+    counts, freqs = cycle_counts(ref_edges, out_edges, n)
     good = (counts == n) & (np.abs(freqs / (n * fref) - 1) <= TOL)
     if len(good) == 0 or not good[-1]:
         return None
@@ -193,7 +198,7 @@ def measure_loop(record, n, fref, vdda, vddd):
     t_lock = lock_time(ref_edges, out_edges, n, fref)
     figures.append(("locked", 1 if t_lock is not None else 0))
     figures.append(("lock_time_ns", t_lock * 1e9 if t_lock is not None else NOT_LOCKED_NS))
-    counts, freqs = cycle_counts(ref_edges[-SETTLE_CYCLES - 1:], out_edges)
+    counts, freqs = cycle_counts(ref_edges[-SETTLE_CYCLES - 1:], out_edges, n)
     figures.append(("f_out_mhz", float(np.mean(freqs)) / 1e6))
     figures.append(("edges_last_cycle", int(counts[-1])))
     for name, (a, b) in (("spo_ps", ("ref", "fb")), ("spo_core_ps", ("refi", "fbi"))):
@@ -228,7 +233,7 @@ def measure_nsel(records, fref, vdda, vddd):
         out_edges = rising_edges(t, record["out"], vdda / 2)
         if len(ref_edges) < NSEL_CYCLES + 1:
             raise BadRecord(f"N = {n}: only {len(ref_edges)} reference edges")
-        counts, _ = cycle_counts(ref_edges[-NSEL_CYCLES - 1:], out_edges)
+        counts, _ = cycle_counts(ref_edges[-NSEL_CYCLES - 1:], out_edges, n)
         window = out_edges[(out_edges >= ref_edges[-NSEL_CYCLES - 1]) & (out_edges < ref_edges[-1])]
         f = (len(window) - 1) / (window[-1] - window[0]) if len(window) >= 2 else 0.0
         miscounts += int(np.sum(counts != n))

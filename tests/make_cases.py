@@ -8,6 +8,7 @@ vectors). Edges are trapezoids with 40 ps ramps at 1.8 V; a small N (4) keeps th
 the counting is the same as at N = 28. Each case's known answer is in CASES below and in the tests.
 """
 import gzip
+import io
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,9 @@ CASES = {
     "missing_fb_edge": "locked, fb 11 ps late, one fb pulse missing in cycle 50: pairing must hold",
     "unsettled": "offset still moving 3 ps a cycle at the end: failing figure",
     "slow_tail": "final offset 37 ps approached from below with a 9.5-cycle tail (second review, case 3)",
+    "straddle_2ps": "locked, an out edge 2 ps before or after each ref edge in turn: locked from the start (V1)",
+    "ratio_n_minus_1": "out at (N - 1) fref, an edge 2 ps from each ref edge: never locked (V1)",
+    "ratio_n_plus_1": "out at (N + 1) fref, an edge 2 ps from each ref edge: never locked (V1)",
 }
 
 
@@ -70,12 +74,22 @@ def make(name):
     elif name == "slow_tail":
         k = np.arange(CYCLES + 1) - (CYCLES - 32)
         offsets[:] = 37e-12 - 17e-12 * np.exp(-k / 9.5)
+    # first out edge of each cycle after its ref edge; at lock it sits within a few ps of it (V1)
+    lag = np.full(CYCLES + 1, 0.1e-9)
+    if name == "straddle_2ps":
+        lag[:] = np.where(np.arange(CYCLES + 1) % 2, -2e-12, 2e-12)
+    elif name == "ratio_n_minus_1":
+        out_period[:] = T / (N - 1)
+        lag[:] = np.where(np.arange(CYCLES + 1) % 2, -2e-12, 2e-12)
+    elif name == "ratio_n_plus_1":
+        out_period[:] = T / (N + 1)
+        lag[:] = np.where(np.arange(CYCLES + 1) % 2, -2e-12, 2e-12)
     fb = ref + offsets
     # out edges: N per cycle, starting at each ref edge (a locked loop's out is phase-locked to fb)
     out = []
     for c in range(CYCLES):
         count = int(round(T / out_period[c]))
-        out += [ref[c] + 0.1e-9 + j * out_period[c] for j in range(count) if not (c == drop_out and j == 2)]
+        out += [ref[c] + lag[c] + j * out_period[c] for j in range(count) if not (c == drop_out and j == 2)]
     fb_rises = [f for c, f in enumerate(fb[:-1]) if c != drop_fb]
     refi_fall = ref + 50e-12
     fbi_fall = fb + 50e-12 + (5e-12 if name == "fb_lags_17ps" else 0.0)
@@ -94,9 +108,12 @@ def make(name):
     columns += [np.full_like(grid, -100e-6), np.full_like(grid, -200e-6)]   # 0.18 + 0.36 = 0.54 mW
     names = ["time", "v(out)", "v(xdut.ref)", "v(xdut.fb)", "v(xdut.refi)", "v(xdut.fbi)", "i(vdda)", "i(vddd)"]
     HERE.mkdir(exist_ok=True)
-    with gzip.open(HERE / f"{name}.txt.gz", "wt", compresslevel=9) as handle:
+    # mtime 0: the same inputs give the same file
+    with gzip.GzipFile(HERE / f"{name}.txt.gz", "wb", compresslevel=9, mtime=0) as raw:
+        handle = io.TextIOWrapper(raw)
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([grid] + columns), fmt="%.10e")
+        handle.flush()
     return tend
 
 

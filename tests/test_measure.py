@@ -87,6 +87,33 @@ def test_lock_time_is_start_of_first_good_cycle():
     assert values["lock_time_ns"] == pytest.approx(1 + 20 * 31.25, abs=0.01)
 
 
+def test_edges_straddling_ref_do_not_unlock():
+    # an out edge 2 ps either side of each ref edge: a window starting at the ref edge would see
+    # N + 1 and N - 1 edges in turn; the window half a VCO period later sees N (review V1)
+    values, text, status = figures(CASES / "straddle_2ps.txt.gz")
+    assert status == 0, text
+    assert values["locked"] == 1
+    assert values["lock_time_ns"] == pytest.approx(1, abs=0.01)
+    assert values["edges_last_cycle"] == 4
+
+
+@pytest.mark.parametrize("case, edges", [("ratio_n_minus_1", 3), ("ratio_n_plus_1", 5)])
+def test_wrong_ratio_never_locks(case, edges):
+    values, text, status = figures(CASES / f"{case}.txt.gz")
+    assert status == 0, text
+    assert values["locked"] == 0
+    assert values["lock_time_ns"] == measure.NOT_LOCKED_NS
+    assert values["edges_last_cycle"] == edges
+
+
+def test_count_window_starts_half_a_vco_period_after_ref():
+    ref = np.arange(4) * 31.25e-9
+    out = np.concatenate([ref[:3] - 1e-12, ref[:3] + 15e-9])
+    counts, _ = measure.cycle_counts(ref, np.sort(out), 4)
+    # ref + 3.9 ns opens each window: the edge 1 ps before ref_k+1 belongs to cycle k
+    assert list(counts) == [2, 2, 1]
+
+
 def test_missing_fb_edge_keeps_pairing():
     values, text, status = figures(CASES / "missing_fb_edge.txt.gz")
     assert status == 0, text

@@ -11,7 +11,8 @@
 * path from vgp through the UP source into the filter and back through the EA's inn.
 * Cases: switches both on (the reset overlap: UP and DN into vc) and both off (the idle state: UP and
 * DN steered into rep), vc at 0.5, 0.9 and 1.3 V. Switch inputs at DC through 1 kOhm.
-* Figures: pm_deg (worst of the six cases), pm_<state>_<vc> and ugf_<state>_<vc>_mhz for each.
+* Figures: pm_deg (worst of the six cases; -180 if any case fails), pm_<state>_<vc> and
+* ugf_<state>_<vc>_mhz for each.
 * cp holds its off-state drain nodes on rep, which is this same loop: there is no second amplifier.
 *
 * Overlap of the input pairs (review R15): a second EA alone (ib: 5 uA with 10 MOhm, as cp's mirror),
@@ -84,30 +85,35 @@ foreach st 1 0
     let tm = mag(tl)
     let tp = 180/pi*cph(tl)
     let tdc = tm[0]
+    if $st = 1
+      set sname = on
+    else
+      set sname = off
+    end
+    set vname = "$vv"
+    * a failed meas keeps the previous case's value: clear both first (review V8)
+    let fu = -1
+    let phu = 0
     meas ac fu when tm=1 fall=1
     meas ac phu find tp when tm=1 fall=1
-    if tdc > 1
+    if tdc > 1 and fu > 0
       let pm = 180 + phu
       let fum = fu / 1e6
-      if $st = 1
-        set sname = on
-      else
-        set sname = off
-      end
-      set vname = "$vv"
-      echo "pm_{$sname}_{$vname} = $&pm"
       echo "ugf_{$sname}_{$vname}_mhz = $&fum"
-      echo "tdc_{$sname}_{$vname} = $&tdc"
       let nok = nok + 1
-      if pm < pmw
-        let pmw = pm
-      end
+    else
+      echo "note: case {$sname} {$vname}: the loop gain never falls through 1 (dc gain $&tdc)"
+      let pm = -180
+    end
+    echo "pm_{$sname}_{$vname} = $&pm"
+    echo "tdc_{$sname}_{$vname} = $&tdc"
+    if pm < pmw
+      let pmw = pm
     end
   end
 end
-if nok = 6
-  echo "pm_deg = $&pmw"
-end
+* any failed case makes pm_deg a failing figure
+echo "pm_deg = $&pmw"
 * ---- overlap: Gm of the EA alone against the common mode ----
 save i(vo2) cm
 dc vcm 0 $&vddc 0.05

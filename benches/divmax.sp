@@ -25,7 +25,14 @@ vpfd vdd_pfd 0 {vddd}
 vvc svc 0 {vdd}
 rvc svc vc 10k
 xlf vc 0 lf
-xv vc ck out vdda 0 vco
+xv vc ck out nb vdda 0 vco
+* nb: the SoC's 10 uA with 10 MOhm into the pump's ibias diode (four units w = 4, l = 10, as in cp)
+ib vdda nb dc 10u
+rib vdda nb 10meg
+xmb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cout out 0 50f
 * estimated wire load: ck, ~50 um from the VCO to the first cell (as cwck in cells/hogback.spice)
 cwck ck 0 5f

@@ -4,7 +4,8 @@
 * output driver), its 50% point offset from ref's by toff (the 40 ps in its delay aligns the 50%
 * points of the 200 ps and 120 ps ramps).
 * Load: the pump's switches (cp + ea, biased as in the loop) and its filter.
-* i_pfd_ua is the mean vddd current over one reference cycle at zero offset.
+* i_pfd_ua is the mean vddd current over one reference cycle at zero offset. wdiff_ps is the
+* time upb is low less the time dn is high at zero offset: the PFD's own share of the pump's offset.
 .param toff=0
 .param tref=31.25n
 vdd vddd 0 {vddd}
@@ -22,6 +23,10 @@ xcp up upb dn dnb vc rep vgp ibias ib_ea vdda 0 cp
 xea rep vc vgp ib_ea vdda 0 ea
 xlf vc 0 lf
 .ic v(vc)=0.9 v(xlf.vz)=0.9
+* the core starts idle (a = d = 0 holds ub = db = 1): under mismatch its latches can otherwise
+* start with DN set, and with ref leading by 1 ns the first ref edge then only clears it, so that
+* every later fb edge sets DN for a whole cycle (ref_lead_ps -30258 in 2 of 30 samples at tt)
+.ic v(xpfd.a)=0 v(xpfd.d)=0
 .control
 save v(vddd) v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xpfd.refi) v(xpfd.fbi) i(vdd)
 * each run's figures are printed from that run's own measures (a plot's vectors end with it)
@@ -32,37 +37,61 @@ tran 2p 80n 0 5p
 meas tran vdd_v avg v(vddd) from=0 to=5n
 let vh = vdd_v/2
 set vhs = "$&vh"
-meas tran wup0_r when v(up)=$vhs rise=2
+* edges are taken after a time (the second reference cycle), not counted from 0: under mismatch
+* the core's latches can start either way, and dn may be high at 0 (a count then slips a cycle).
+* Every measure is preset to a value that fails its figure, so a measure that fails leaves no
+* stale or passing number: start times 1 s, end times 3 s (a width of 2 s), dn's start 2 s
+let wup0_r = 1
+let wup0_f = 3
+let wdn0_r = 2
+let wdn0_f = 3
+let tup0 = 1
+let tdn0 = 2
+let tupb0 = 3
+let tdnb0 = 3
+let wupb0_f = 1
+let wupb0_r = 3
+let idd = 1
+meas tran wup0_r when v(up)=$vhs rise=1 td=36n
 meas tran wup0_f when v(up)=$vhs fall=1 td=$&wup0_r
 let wup0 = wup0_f - wup0_r
-meas tran wdn0_r when v(dn)=$vhs rise=2
+meas tran wdn0_r when v(dn)=$vhs rise=1 td=36n
 meas tran wdn0_f when v(dn)=$vhs fall=1 td=$&wdn0_r
 let wdn0 = wdn0_f - wdn0_r
-meas tran tup0 when v(up)=$vhs rise=2
-meas tran tdn0 when v(dn)=$vhs rise=2
-meas tran tupb0 when v(upb)=$vhs fall=2
-meas tran tdnb0 when v(dnb)=$vhs fall=2
+meas tran wupb0_f when v(upb)=$vhs fall=1 td=36n
+meas tran wupb0_r when v(upb)=$vhs rise=1 td=$&wupb0_f
+let wupb0 = wupb0_r - wupb0_f
+meas tran tup0 when v(up)=$vhs rise=1 td=36n
+meas tran tdn0 when v(dn)=$vhs rise=1 td=36n
+meas tran tupb0 when v(upb)=$vhs fall=1 td=36n
+meas tran tdnb0 when v(dnb)=$vhs fall=1 td=36n
 meas tran idd avg i(vdd) from=40n to=71.25n
 let reset_ps = wdn0*1e12
 let reset_up_ps = wup0*1e12
 let skew_ps = (tup0 - tdn0)*1e12
 let cskew_up_ps = (tup0 - tupb0)*1e12
 let cskew_dn_ps = (tdn0 - tdnb0)*1e12
+let wdiff_ps = (wupb0 - wdn0)*1e12
 let i_pfd_ua = -idd*1e6
 echo "reset_ps = $&reset_ps"
 echo "reset_up_ps = $&reset_up_ps"
 echo "skew_ps = $&skew_ps"
 echo "cskew_up_ps = $&cskew_up_ps"
 echo "cskew_dn_ps = $&cskew_dn_ps"
+echo "wdiff_ps = $&wdiff_ps"
 echo "i_pfd_ua = $&i_pfd_ua"
 * run 2, ref leads by 1 ns: UP for the lead plus the reset, DN for the reset alone
 alterparam toff = 1n
 reset
 tran 2p 80n 0 5p
-meas tran wupa_r when v(up)=$vhs rise=2
+let wupa_r = 1
+let wupa_f = 3
+let wdna_r = 1
+let wdna_f = 1
+meas tran wupa_r when v(up)=$vhs rise=1 td=36n
 meas tran wupa_f when v(up)=$vhs fall=1 td=$&wupa_r
 let wupa = wupa_f - wupa_r
-meas tran wdna_r when v(dn)=$vhs rise=2
+meas tran wdna_r when v(dn)=$vhs rise=1 td=36n
 meas tran wdna_f when v(dn)=$vhs fall=1 td=$&wdna_r
 let wdna = wdna_f - wdna_r
 let ref_lead_ps = (wupa - wdna)*1e12
@@ -71,10 +100,14 @@ echo "ref_lead_ps = $&ref_lead_ps"
 alterparam toff = -1.5n
 reset
 tran 2p 80n 0 5p
-meas tran wupb_r when v(up)=$vhs rise=2
+let wupb_r = 1
+let wupb_f = 1
+let wdnb_r = 1
+let wdnb_f = 3
+meas tran wupb_r when v(up)=$vhs rise=1 td=34n
 meas tran wupb_f when v(up)=$vhs fall=1 td=$&wupb_r
 let wupb = wupb_f - wupb_r
-meas tran wdnb_r when v(dn)=$vhs rise=2
+meas tran wdnb_r when v(dn)=$vhs rise=1 td=34n
 meas tran wdnb_f when v(dn)=$vhs fall=1 td=$&wdnb_r
 let wdnb = wdnb_f - wdnb_r
 let fb_lead_ps = (wdnb - wupb)*1e12

@@ -76,7 +76,4 @@ xmb2 gb xa vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 xmbc1 xa vcn ga vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbc2 out vcn gb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire load: internal fold nodes
-cw_fa fa vss 2f
-cw_fb fb vss 2f
 .ends ea

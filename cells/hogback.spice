@@ -19,7 +19,7 @@ xpfd ref fb up upb dn dnb vddd vss pfd
 xcp up upb dn dnb vc rep vgp ibias ib_ea vdda vss cp
 xea rep vc vgp ib_ea vdda vss ea
 xlf vc vss lf
-xvco vc ck out vdda vss vco
+xvco vc ck out ibias vdda vss vco
 * Vaucher chain: cell k takes its clock from cell k-1's co and its modulus input from cell k+1's mo;
 * fb = mo of the first cell (retimed by the VCO clock); the last cell's mi is tied high.
 xd1 ck m2 n0 c1 fb vddd vss div23t

@@ -16,8 +16,10 @@
 * R: w = 1 um (sigma small, 1/f noise low), l = 25.6 um: body 325 * 25.85 / 1 = 8.4 k plus two heads
 * of about 0.15 k = 8.6 kOhm at tt.
 xr1 vc vz vss sky130_fd_pr__res_high_po w=1 l=25.6
-* C1 = 46 pF: 16 units of 38 x 38 um (2.89 pF each; 1444 um^2, 23,100 um^2 in all), units so that
-* the drawn array can be common-plate tiles; bottom plate on vss.
+* C1 = 40.4 pF: 14 units of 38 x 38 um (2.89 pF each, 20,200 um^2 in all); bottom plate on vss.
+* Sized so that the zero's time constant R C1 (the settling tail, review W1) is 0.35 us at tt and
+* about 0.45 us at ss_hot's high passives and temperature (46 pF gave 0.51 us there and a lock
+* 3 to 4% inside the limit).
 xc1a vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xc1b vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xc1c vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -32,10 +34,8 @@ xc1k vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xc1l vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xc1m vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xc1n vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xc1o vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xc1p vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-* C2 = 1.9 pF: one 31 x 31 um unit (1.92 pF).
-xc2 vc vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* C2 = 1.65 pF: one 29 x 29 um unit (b = 1 + C1/C2 = 25 as before)
+xc2 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * estimated wire load: vc runs from the pump to the filter and the VCO, about 300 um of metal 2
 cw_vc vc vss 30f
 .ends lf

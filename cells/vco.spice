@@ -1,14 +1,13 @@
 * vco: three-stage current-starved ring oscillator with a degenerated-NMOS V-to-I and full-swing
 * buffers to ck (first divider cell) and out (LO pin, 50 fF).
 *
-* Frequency law. Each stage's edge is a starved current charging its node; with lvt PMOS in the
-* ring the frequency for a given current is nearly independent of process and supply
-* (scratch sweep of this ring with a fixed I_ref of 30 uA: 1019 MHz at tt 1.62 V, 1064 MHz at tt
-* 1.98 V, 1001 MHz at ss -40 C 1.62 V, 1000 MHz at ff 85 C 1.98 V; ~22 MHz per uA of I_ref near
-* lock), so the spread of f(vc) is set by the V-to-I.
-* V-to-I: I_ref = (vc - Vgs(xmvi)) / Rs + I0, with I0 = V(vbp) / R0 an offset current that puts
-* the tt lock point near 0.84 V with KVCO about 1.0 GHz/V (a plain degenerated NMOS starts near
-* 0.55 V and would need about 2 GHz/V to reach 896 MHz by 0.9 V).
+* Frequency law. Each stage's edge is a starved current charging its node, helped by the charge
+* that the starving device's node shares with it. f(I_ref) is sublinear, and its slope at lock
+* is not constant: 17 to 36 MHz per uA of I_ref over process, 1.62 to 1.98 V and -40 to 85 C
+* (scratch sweep of this ring with an ideal I_ref), higher at 1.98 V and at -40 C. That slope,
+* not the V-to-I (1.2x), sets most of the KVCO spread (docs/design-notes.md).
+* V-to-I: I_ref = (vc - Vgs(xmvi)) / Rs + I0, with I0 a mirror of the SoC's ibias, so that the
+* lock point no longer follows vdda.
 * The ring starving devices carry 2 x I_ref (xmps = 2 x xmpd, xmns = 2 x xmnd).
 *
 * Current limit (review R3). The only limit is the V-to-I compliance: above about vc = 1.3 V at
@@ -18,18 +17,23 @@
 * docs/design-notes.md); f(vdda) at ff_cold is about 2.3 GHz.
 *
 * Devices: MOSFET w, l in um; single fingers, ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
-.subckt vco vc ck out vdda vss
+.subckt vco vc ck out nb vdda vss
 *
 * ---- V-to-I ----
 * xmvi: wide (w/l = 10) so that its overdrive stays small at the lock current (12 uA at
 * tt): the curve is set by Rs, not by the NMOS's beta; l = 1 keeps its Vt spread and 1/f noise low.
 xmvi vbp vc ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Rs: 46 squares of res_high_po, about 15 kOhm at tt: dI_ref/dvc ~ 46 uA/V above 0.8 V, which
-* with ~22 MHz per uA of I_ref gives KVCO ~ 1.0 GHz/V at tt (1.06 measured between 0.85 and 0.95 V).
-xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=46
-* R0: 240 squares, about 78 kOhm: I0 = V(vbp)/R0 ~ 14 uA at tt (f(vc = 0.5 V) ~ 610 MHz at tt),
-* sized so that f(0.5 V) <= 800 MHz at ff 85 C 1.98 V and f(1.3 V) >= 1000 MHz at ss 85 C 1.62 V.
-xr0 vbp vss vss sky130_fd_pr__res_high_po w=1 l=240
+* Rs: 55 squares of res_high_po, about 18 kOhm at tt: dI_ref/dvc ~ 37 uA/V near lock, KVCO
+* ~ 1.0 GHz/V at tt (46 squares gave 1.11 GHz/V at 1.8 V, 27 C).
+xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=55
+* I0: 6 units of the pump's ibias diode (w = 4, l = 10, 2.5 uA each), gate nb = ibias: 15 uA from
+* vbp whatever vdda, puts the lock near 0.8 V at tt; the same unit as the diode in cp.
+xm0a vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0b vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0c vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0d vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0e vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0f vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * xmpd: the PMOS diode, lvt so that vbp stays high enough for xmvi to stay saturated up to
 * vc ~ 1.3 V at ss_cold 1.62 V (R15); w = 4, l = 0.5 for a small Vov (vdda - vbp = 0.75 V at tt).
 xmpd vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,12 +4,14 @@
 #   make loop                        the main job: the whole loop at tt, its figures and a PNG
 #   make test                        the project's own tests (pytest)
 #   make cases                       regenerate the known-answer records in tests/cases/
+#   make layout                      GDS of the pump core (cp, ea) into build/gds/
+#   make crossings                   the blocks' short benches at the crossings, once (outside CI)
 #   make signoff                     the whole sign-off on both configurations (long)
 PYTHON ?= python3
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: tables sim loop test cases signoff plots
+.PHONY: tables sim loop test cases signoff plots layout crossings
 
 tables:
 	$(PYTHON) -m hogback.gmid build/tables
@@ -27,6 +29,18 @@ test:
 cases:
 	$(PYTHON) tests/make_cases.py
 
-signoff:
+layout:
+	$(PYTHON) layout/cpcore.py build/gds
+
+signoff: layout
 	signoff run signoff/hogback.toml
 	signoff run signoff/cpcore.toml
+
+CROSSINGS = ss_cold_low,ff_hot_low_supply,sf_low_supply,fs_low_supply,ff_cold_high
+
+crossings: layout
+	signoff sim crossings/crossings.toml spo cp ea vco divmax pfd --corner $(CROSSINGS) --samples 0 -j 3 | tee build/crossings.log
+
+plots: layout
+	$(PYTHON) -m hogback.plots layout build/gds/cp.gds docs/layout_cp.png
+	$(PYTHON) -m hogback.plots layout build/gds/ea.gds docs/layout_ea.png

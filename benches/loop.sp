@@ -2,10 +2,10 @@
 * The post-script (python3 -m hogback.measure loop) reads loop.txt and prints lock_time_ns, spo_ps
 * (at the PFD's ref and fb pins), spo_core_ps (at refi/fbi), f_out_mhz and power_mw.
 .include cells/hogback.spice
-* Gear: the trapezoidal rule stopped at ss_hot with "timestep too small" near rest. KLU and
-* reltol = 3e-4 (over signoff's 1e-4) cut the run by 14%, with the same lock time, edge counts and
-* an offset within 0.2 ps at tt (docs/design-notes.md, run cost).
-.option method=gear reltol=3e-4 klu
+* Gear: the trapezoidal rule stopped at ss_hot with "timestep too small" near rest. KLU gives the
+* same lock time, edge counts and offset at tt; with reltol 3e-4 as well it stopped at ss_hot
+* (docs/design-notes.md, run cost).
+.option method=gear klu
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * the SoC's 10 uA bias, a current source with 10 MOhm of output resistance, fed from vdda so that

@@ -6,7 +6,7 @@
 * turns 27 (p = 1011) into 23 or 30 and 29 (1101) into 30 or 27.
 .include cells/hogback.spice
 * integration as in the loop deck
-.option method=gear reltol=3e-4 klu
+.option method=gear klu
 .param b3=1 b2=0 b1=1 b0=1 vpre=0.80
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

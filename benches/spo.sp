@@ -107,6 +107,10 @@ end
 let dt = tf - tr
 set d0 = "$&dt"
 set q0 = "$&q"
+* the start-up floor's enable at this lock voltage (review V5): its gate, 0 V when off
+let en = 9
+meas tran en avg v(xcp.en) from=1n to=25n
+set en0 = "$&en"
 alterparam toff = 40p
 reset
 tran 2p 25n 0 10p
@@ -139,6 +143,7 @@ if fl > 880 and fl < 912 and slope > 20e-6
   let i_eff_ua = slope*1e6
   echo "spo_ps = $&spo_ps"
   echo "i_eff_ua = $&i_eff_ua"
+  echo "floor_en_v = $en0"
 else
   echo "note: no lock voltage or no pump gain (f $&fl MHz, slope $&slope A)"
   echo "spo_ps = 9999"

@@ -1,9 +1,11 @@
 """PNG plots of bench records.
 
     python3 -m hogback.plots loop RECORD OUT.png [--n 28] [--title TEXT]
+    python3 -m hogback.plots layout GDS OUT.png
 
 loop: the lock transient from benches/loop.sp's record: the mean `out` frequency of each
 reference cycle (as hogback.measure counts it) and the control voltage, against time.
+layout: the drawn cell of a GDS (wells, diffusion, poly, li, metals 1 to 4, MIM) with its labels.
 """
 import argparse
 import sys
@@ -23,7 +25,7 @@ def plot_loop(record_path, out, n, fref, title):
     vdd = float(np.max(record["ref"]))
     ref_edges = measure.rising_edges(t, record["ref"], vdd / 2)
     out_edges = measure.rising_edges(t, record["out"], vdd / 2)
-    counts, freqs = measure.cycle_counts(ref_edges, out_edges)
+    counts, freqs = measure.cycle_counts(ref_edges, out_edges, n)
     t_lock = measure.lock_time(ref_edges, out_edges, n, fref)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(ref_edges[:-1] * 1e6, freqs / 1e6, ".-", ms=3, lw=0.8)
@@ -45,15 +47,46 @@ def plot_loop(record_path, out, n, fref, title):
     return t_lock
 
 
+# sky130 layer, datatype: colour
+LAYERS = {(64, 20): "#c8c8ff", (65, 20): "#40a040", (65, 44): "#208020", (66, 20): "#d03030",
+          (67, 20): "#a080c0", (68, 20): "#4070ff", (69, 20): "#ff60ff", (70, 20): "#40c0c0",
+          (71, 20): "#c0a040", (89, 44): "#806020"}
+
+
+def plot_layout(gds, out):
+    import gdstk
+    from matplotlib.collections import PolyCollection
+
+    cell = gdstk.read_gds(gds).top_level()[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    fig, axis = plt.subplots(figsize=(5, 5 * (y1 - y0) / (x1 - x0)))
+    shapes = cell.get_polygons()
+    for layer, colour in LAYERS.items():
+        points = [p.points for p in shapes if (p.layer, p.datatype) == layer]
+        axis.add_collection(PolyCollection(points, facecolor=colour, edgecolor="none", alpha=0.5))
+    for label in cell.labels:
+        axis.text(*label.origin, label.text, fontsize=5)
+    axis.autoscale()
+    axis.set_aspect("equal")
+    axis.set_title(f"{cell.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, layout/cpcore.py", fontsize=8)
+    axis.tick_params(labelsize=6)
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hogback.plots")
-    parser.add_argument("kind", choices=["loop"])
+    parser.add_argument("kind", choices=["loop", "layout"])
     parser.add_argument("record")
     parser.add_argument("out")
     parser.add_argument("--n", type=int, default=28)
     parser.add_argument("--fref", type=float, default=32e6)
     parser.add_argument("--title", default="hogback loop from rest, N = 28, schematic, tt")
     args = parser.parse_args(argv)
+    if args.kind == "layout":
+        plot_layout(args.record, args.out)
+        print(f"plots: wrote {args.out}")
+        return 0
     try:
         plot_loop(args.record, args.out, args.n, args.fref, args.title)
     except measure.BadRecord as error:

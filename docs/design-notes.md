@@ -38,6 +38,25 @@ temperatures) and scratch sweeps of the same cell; schematic.
 6. **Offset current I0 = V(vbp)/R0 too large** in the first cut: f(0.5 V) was 1504 MHz at 1.62 V
    and 2120 MHz at 1.98 V. Fix: lvt ring and R0 of 240 squares: 646 and 729 MHz at ff, 85 C.
 
+7. **KVCO spread x2 at fixed vc, lock point following vdda** (V4; review of the landed circuit).
+   I0 = V(vbp)/R0 moved f(0.5 V) about 100 MHz from 1.62 to 1.98 V. Fix: I0 is a mirror of the
+   pump's ibias diode (gate on ibias through the new port nb; 6 units w = 4, l = 10 since the
+   pump's unit changed), 15 uA
+   whatever vdda; Rs 55 squares (46 gave 1.11 GHz/V at tt, 1.8 V). The bench now finds the lock
+   voltage (f = 896 MHz, linear between copies 0.1 V apart) and KVCO there: lock 0.79 to 0.99 V,
+   f(vdda) 2199 MHz at ff_cold 1.98 V (was 2345), 330 uA at tt.
+8. **KVCO at the lock point still spreads 2.55x** (0.58 GHz/V at ss, 85 C, 1.62 V to 1.47 GHz/V
+   at ff, -40 C, 1.98 V; limit of the brief 1.5x). Cause: the ring, not the V-to-I. With an ideal
+   I_ref (scratch sweep, 12 ends), the ring's slope df/dI_ref at 896 MHz is 17 to 36 MHz/uA
+   (2.1x): higher at 1.98 V (charge shared from the starving devices' drains) and at -40 C, and
+   f(I_ref) is sublinear. The V-to-I's gain at lock spreads only 1.2x (Rs corners, ss against ff).
+   Tried in scratch sweeps, none enough: ring switches at 4/2 um (PMOS/NMOS): 1.75x, lock
+   current 35 to 49 uA; 6/3 um: 1.72x at 49 to 73 uA; an ideal 1.4 V ring supply: 1.84x (the
+   supply part goes, 13.6 to 24.9 MHz/uA over temperature and process stays); starving devices at
+   l = 1: their larger drains share so much charge that f hardly follows I_ref at 1.98 V;
+   starving devices next to the output instead of the rails: 200 to 400 MHz, too slow. Open: the
+   ring needs a slope that holds over temperature as well as supply.
+
 ## cp and ea (the pump core)
 
 Runs: `signoff sim signoff/hogback.toml cp|ea --corner CORNER`, schematic.
@@ -136,3 +155,115 @@ source through an inverter buffer, the next cell as load), schematic.
    side by side; 32 minutes alone), so `lock_time` and `spo_lock` printed no figure there. Both
    rows were pending already. Not mended: the loop deck's cost (about 440 MOSFETs at 10 ps steps)
    is the next issue's, with the CI budget (62 minutes against 45).
+
+## pfd: sizing for matching and skew at ss
+
+Runs: `signoff sim signoff/hogback.toml pfd --corner tt,ss_hot,ss_cold,ff_cold -j 2` and scratch
+runs of the same circuit (edge times of every core node, 20 to 30 mismatch samples at tt).
+
+1. **Where the mismatch was** (30 samples, tt, sigma of the UP/DN skew 6.6 ps): input stages
+   2.1 ps, n1/n4 2.3, the n8/n9 NMOS stacks 3.9, the output stages 4.4 (in quadrature). Fix:
+   wider devices only where a pulse edge passes (n1's PMOS on refi, n8/n9's NMOS stack and PMOS on
+   rd, the first two output inverters), minimum latches and a smaller reset NAND4 to stay inside
+   20 uA: sigma 3.4 ps (mean -0.2) at tt, 6.2 ps at ss_cold, 19.2 uA
+   (`signoff sim ... pfd --corner tt --samples 30 -j 2`). The time upb is low less the time dn is
+   high (wdiff_ps, the PFD's share of the offset) has a sigma of 5.5 ps at tt (8.8 before).
+2. **UP/DN skew 15.5 ps at ss_cold**: about 7 ps came from the output stages, because up drives two
+   2 um PMOS switches and dn two 1 um NMOS switches. Fix: dummy gates so that up and dn carry the same
+   devices: 7.0 ps at ss_cold, -0.3 at tt, -4.2 at ff_cold. The input stages' 9.7 ps at ss_cold
+   (refi against fbi) stays: the first stage's PMOS from 4 to 3.5 um moved it by 0.1 ps.
+3. **Wider n8/n9 PMOS on rd lengthened the reset** to 328 ps at tt and 463 ps at ss_cold (a minimum
+   last inverter in the chain drives rd). Fix: last reset inverter 1.3/2.6 um: 285 and 410 ps.
+4. **A 1.3/2.6 um pass gate on ub** (to bring upb's end edge forward) loaded ub more than db: 8 ps
+   between ub and db, skew 23 ps at ss_cold. Reverted; ub and db must carry the same load.
+5. **Two of 30 mismatch samples at tt read a skew of -31250 ps** (`signoff sim ... pfd --corner tt
+   --samples 30`): the bench counted edges from 0 (rise=2), and in those samples the core's latch
+   started with dn high, so dn's count slipped a cycle. Fix: the bench takes each edge after a time
+   (td = 36 ns, 34 ns with fb leading), and presets each measure to a failing value. The same
+   samples then read ref_lead_ps = -30258: starting with DN set, the first ref edge only cleared
+   it and each later fb edge set DN for a whole cycle (the detector one cycle out, as it may be
+   before a loop pulls in). Fix: the bench starts the core idle (.ic a = d = 0). benches/spo.sp
+   feeds the same pulses from the same rest and may carry the same hazard.
+6. **upb's end edge was late.** upb is low 16 ps longer than dn is high at tt and 41 ps at
+   ss_cold (bench figure wdiff_ps; 8 and 24 ps before this change): upb's path (pass gate, two
+   inverters, the 16 fF of the UP and floor switches) is slower than dn's on the reset edge.
+   Fix: upb's driver 1.25/8 um instead of 3/6. The PMOS switch turns off only as upb nears vdda,
+   so a strong pull-up and a weak pull-down match the UP switch's on-time to the DN switch's.
+   Read on the spo bench without mismatch (`signoff sim ... spo --corner C --samples 0`): with
+   3/6 um the offset was -19 (tt), -28 (ss_hot), -38 (ss_cold) and -10 ps (ff_cold); 2/8, 1.5/8,
+   1/8, 1/10 and 0.8/8 um moved tt from -9 to +29 ps and ss_cold from -28 to +14 ps; 1.25/8 um
+   gives +6.1, +6.1, -11.7 and +8.7 ps.
+
+## cp and ea layout
+
+layout/cpcore.py (`make layout`): rows of unit devices, each row with a metal-2 channel above for
+gates and one below for sources and drains, metal-3 spines at the left edge for nets that span
+rows and for the labelled ports. cp: the NMOS units (w = 4, l = 10: 20 DN, 10 replica, 4 ibias
+diode, 2 bias) in four rows of nine, the lower two the upper two turned through 180 degrees, a
+dummy at each row end; one PMOS row for UP and replica PMOS (symmetric, one n-well); switch
+stacks, bias and the vc-sensed start-up rows between, Rref as 5 segments of w = 0.5, l = 24.6.
+ea: the input pairs ABBA (each w = 10 as two units of 5), Rf as 9 straight segments of w = 0.5,
+l = 17 in series. Runs: `signoff run signoff/cpcore.toml --only drc,lvs,pex`.
+
+1. **li.5 at poly contacts** (first run): a 1 um gate head got three contacts, 0.075 um from the
+   li edge. Fix: count head contacts on the head width less 0.16.
+2. **licon.9 + psdm.5a**: PMOS gate contacts 0.19 um from the p+ diffusion (0.235 needed, NMOS
+   needs 0.19). Fix: PMOS heads 0.045 um higher.
+3. **LU.2, LU.3**: ties only at the ends of the 80 and 130 um rows left diffusion 15 um from a tap.
+   Fix: a tie strip under every row, joined to the end taps. The start-up floor source (w = 20) was
+   still too tall; it is drawn as two fingers of 10 (LVS merges them).
+4. **capm.2b, capm.11**: the top plate's metal-3 landing pad 1 um from the bottom plate. Fix: 2 um.
+5. **LVS: "the schematic holds ideal elements"** (cw_* wire loads in cp.spice and ea.spice): the
+   drawn core carries its own wiring. With those lines taken out (a scratch copy in build/) LVS
+   matches and the extracted cp bench at tt reads mismatch 0.0066%, I_up = I_dn = 49.645 uA,
+   floor 44.69 uA, as on the schematic.
+6. **Second schematic** (w = 4, l = 10 NMOS units, vc-sensed start-up): DRC clean and LVS match
+   (88 devices) on the first run; extracted cp at tt: mismatch 0.0065%, I_up = I_dn = 49.54 uA,
+   floor 49.04 uA (schematic 0.0063%, 48.97 uA).
+
+## cp: start-up floor and matching (review V5, V9, W3, W5)
+
+Runs: `signoff sim signoff/hogback.toml cp --corner C` (30 samples), `... ea --corner C`, schematic.
+
+1. **The floor's detector tripped at lock under mismatch** (V5: 4 of 30 samples at ss, -149 to
+   -273 ps). Fix: the enable is sensed on vc. A lvt PMOS pair compares vc with vref (5 uA into
+   80 kOhm of res_high_po, about 0.4 V); its vc side's current against 2.5 uA gives a rail-to-rail
+   lk, and an inverter drives the NMOS enable next to vc. At lock (vc >= 0.79 V at every corner)
+   the pair is fully steered and the enable's gate sits at 0 V. cp_startup at ss_cold: 46.0 uA.
+2. **3 sigma of the UP/DN mismatch 3.32% at ss_cold** (V9, target 2.5% before drawing). The
+   NMOS units went to w = 4, l = 10 (a larger overdrive at the same area) at twice the count:
+   3.26% (mismatch flat over vc: a ratio error, not the amplifier's offset). The PMOS units at
+   w = 8, l = 5 (same gate area, larger overdrive) gave 3.68% and were reverted. Twice the PMOS
+   units gave 3.05% at ss_cold and 63.1 deg at ff_cold, but double the load on vgp (W3), and were
+   not taken. Open: 3.26% on the schematic against the 2.5% target; the 4% row holds.
+3. **A transient ramp in place of the cp bench's DC sweeps** (8.5 to 15 s a run) ran in 3 s but
+   read 0.30% at tt with a 400 us ramp and 0.40% with 1600 us (the DC sweep reads 0.006%): an
+   error of the integration, not of the circuit. Reverted.
+
+## lf
+
+1. **Lock at ss 3 to 4% inside the limit** (W1: 2909 ns at ss_hot, 2878 ns at ss_cold with the
+   V1 window). The tail's time constant is R C1. Fix: C1 from 46 to 40.4 pF (14 units), C2 from
+   1.9 to 1.65 pF: R C1 0.35 us at tt, about 0.45 us at ss_hot.
+
+## Run cost (review V2)
+
+Loop deck at tt on one thread (user time, the first circuit, a copy of the deck signoff wrote),
+against the reference run with reltol = 1e-4 (2220.85 ns, 2.7 ps, 28 edges a cycle):
+
+| setting | user time | lock time | spo | accepted |
+|---|---|---|---|---|
+| KLU | 27.2 min | 2220.85 ns | 2.71 ps | yes |
+| KLU, reltol 3e-4 | 23.4 min | 2220.85 ns | 2.58 ps | no: stopped at ss_hot (2) |
+| KLU, trtol 20 | 23.9 min | 2220.85 ns | 2.92 ps | no gain over the above |
+| KLU, trtol 20, 50 ps bound | 18.4 min | 2158.35 ns | fit too poor (9999) | no |
+| KLU, reltol 3e-4, trtol 20, 50 ps bound | 12.1 min | 2158.35 ns | fit too poor (9999) | no |
+| reltol 1e-3 | stopped at 64.5 ns, "timestep too small" in cp.nr | | | no |
+
+1. **The loop stays above 10 min a corner.** About 440,000 time points over 4 us: the 10 ps bound
+   holds, and the truncation-error control wants as many. Coarser steps move the lock time by two
+   reference cycles and make the settled offset unmeasurable. Open (signoff/pending).
+2. **KLU with reltol 3e-4 stopped at ss_hot** ("timestep too small" at 95.75 ns in cp.nd, the
+   second circuit, `signoff sim ... loop --corner ss_hot`). 200 ns copies of that deck ran
+   through with reltol 1e-4 and KLU, with reltol 3e-4 alone and with neither. The loop and nsel
+   decks keep KLU at reltol 1e-4.

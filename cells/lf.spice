@@ -1,25 +1,26 @@
-* lf: passive second-order loop filter, R in series with C1, C2 shunt, both on vc.
+* lf: passive second-order loop filter, R in series with C1, C2 shunt, both on vc
 *
-* Sizing (architecture "Loop", review R13), at the geometric centre of the KVCO spread:
-*   Icp = 50 uA, KVCO = 0.85 GHz/V, N = 28, fc = 2 MHz, b = 1 + C1/C2 = 25
-*   Ct  = Icp KVCO sqrt(b) / (N (2 pi fc)^2)
-*       = 50e-6 * 0.85e9 * 5 / (28 * (2 pi 2e6)^2) = 48 pF
-*   C1  = Ct (b - 1) / b = 46 pF,  C2 = Ct / b = 1.9 pF
-*   R   = sqrt(b) / (2 pi fc C1) = 5 / (1.257e7 * 46e-12) = 8.6 kOhm
-*   zero at 1 / (2 pi R C1) = 0.40 MHz, pole at b times that = 10 MHz;
-*   peak PM = atan(sqrt b) - atan(1 / sqrt b) = 67 deg before reference sampling.
-* The printed formula of the first plan lacked (2 pi)^2 and gave 170 pF (R13).
+* Ct = Icp KVCO sqrt(b) / (N (2 pi fc)^2), b = 1 + C1/C2 = 25, R = sqrt(b) / (2 pi fc C1) (R13).
+* The zero's time constant R C1 is the settling tail whatever KVCO is (W1), so C1 is sized at the
+* high passive corner. Loop gain (Icp/2pi) Z(s) (2 pi KVCO / s) / N e^(-sT/2) at each corner, with
+* R and C from the kit at that corner and KVCO at the lock point from the vco bench (Icp = 50 uA):
 *
-* Devices: res_high_po (325 Ohm/sq body, tc kept in ngspice; res_xhigh_po is avoided, tool notes)
-* and cap_mim_m3_1 (2 fF/um^2), top plate (c0) on the signal node, bottom plate on vss.
+*   corner    R       C1       R C1      KVCO        fc        PM     PM with sampling
+*   tt        8.70k   40.8 pF  0.354 us  0.98 GHz/V  2.32 MHz  67.7   54.6 deg
+*   ss_hot   10.11k   45.7 pF  0.461 us  0.58 GHz/V  1.60 MHz  67.6   58.6 deg
+*   ss_cold   9.52k   45.7 pF  0.435 us  0.76 GHz/V  1.97 MHz  67.6   56.6 deg
+*   ff_cold   7.29k   36.1 pF  0.263 us  1.47 GHz/V  2.93 MHz  67.7   51.2 deg
+*
+* The margin is thin at ff_cold: 51.2 deg against the 52 deg target and the 50 deg row, because
+* KVCO spreads 2.55x over the corners (docs/design-notes.md, vco 8). The model will print loop_pm.
+*
 .subckt lf vc vss
 * R: w = 1 um (sigma small, 1/f noise low), l = 25.6 um: body 325 * 25.85 / 1 = 8.4 k plus two heads
 * of about 0.15 k = 8.6 kOhm at tt.
 xr1 vc vz vss sky130_fd_pr__res_high_po w=1 l=25.6
 * C1 = 40.4 pF: 14 units of 38 x 38 um (2.89 pF each, 20,200 um^2 in all); bottom plate on vss.
-* Sized so that the zero's time constant R C1 (the settling tail, review W1) is 0.35 us at tt and
-* about 0.45 us at ss_hot's high passives and temperature (46 pF gave 0.51 us there and a lock
-* 3 to 4% inside the limit).
+* R C1 is 0.35 us at tt and 0.46 us at ss_hot (46 pF gave 0.51 us there, a lock 3 to 4% inside
+* the limit).
 xc1a vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xc1b vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xc1c vz vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38

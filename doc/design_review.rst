@@ -1,0 +1,195 @@
+Design review
+=============
+
+The one review table of hogback-synth: every finding of the review of the plan (R1 to R15), of
+the second review (S1 to S4), of the review of the landed circuit (V1 to V10) and of that
+revision's own review (W1 to W5). Severity: *high* breaks a locked row or the lock itself,
+*medium* takes a row's margin or the CI budget, *low* is a bench or document fault. Figures are
+from the schematic unless marked *extracted* (cp and ea drawn, layout/cpcore.py). "CI" is the
+run of ``.ci/run`` named in the README's results table; the other runs are
+``signoff sim signoff/hogback.toml BENCH --corner C`` at the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - vc = 0: the replica has no headroom and the servo shuts UP off
+     - high
+     - start-up floor of 50 uA in cp, enabled while vc is below about 0.4 V (a comparator on vc since V5)
+     - row ``cp_startup`` (>= 40 uA for vc 0 to 0.5 V) at every corner in CI; ``loop`` from vc = 0
+   * - R2
+     - reset pulse 1 ns x 4% at ss_cold; ref's slow edge against fb's fast one
+     - high
+     - reset <= 500 ps at ss; identical three-stage input stages
+     - rows ``pfd_reset``, ``pfd_skew`` at every corner in CI
+   * - R3
+     - VCO at vc = vdda faster than the chain follows: lock-up at the rail
+     - high
+     - f(vdda) <= 0.8 fmax of the chain; no limiter that spreads with process (design notes, vco 3 to 5)
+     - row ``divmax`` (N = 31 and 16 at vc = vdda) at every corner in CI and at the crossings
+   * - R4
+     - model tables extrapolated on the path from rest
+     - medium
+     - not built (the model is the next issue's)
+     - signoff/pending ``model``
+   * - R5
+     - the VCO's low end is fastest hot
+     - high
+     - rows run at both ends of supply and temperature (``at``)
+     - rows ``vco_low``, ``vco_high`` in CI
+   * - R6
+     - a wrong divide ratio passes the loop bench
+     - high
+     - exactly N ``out`` edges in each reference cycle
+     - tests ``test_wrong_ratio_never_locks`` (N - 1, N + 1), ``test_twice_the_frequency_is_not_locked``; ``nsel``
+   * - R7
+     - the NAND core acts on falling edges
+     - high
+     - inverting input stages: the PFD acts on rising edges
+     - rows ``pfd_ref_lead``, ``pfd_fb_lead`` at every corner in CI
+   * - R8
+     - the ea bench held vc with a source
+     - medium
+     - cp + ea + lf, vc through 1 MOhm, switches on and off
+     - ``ea`` bench, row ``ea_pm`` in CI
+   * - R9
+     - offset paired by index, at the wrong nodes
+     - medium
+     - nearest-edge pairing wrapped to +-T/2, settled window
+     - ``make test`` (``test_missing_fb_edge_keeps_pairing``, ``test_unsettled_record_gives_failing_figure``)
+   * - R10
+     - CI time undercounted
+     - medium
+     - see V2
+     - ``.ci/run`` prints its core-minutes
+   * - R11
+     - the servo cannot be compensated at vgp alone
+     - high
+     - Miller Cc 3.2 pF with Rz from rep to vgp, in cp
+     - row ``ea_pm`` at every corner, extracted, in CI
+   * - R12
+     - offset row at ss_cold; unsettled window
+     - high
+     - reset and skew limits; lock time target (see W1)
+     - rows ``spo_lock``, ``lock_time`` in CI
+   * - R13
+     - loop sizing formula lacked (2 pi)^2
+     - medium
+     - Ct = Icp KVCO sqrt(b) / (N (2 pi fc)^2), in cells/lf.spice
+     - ``loop_pm`` needs the model (signoff/pending)
+   * - R14
+     - no sigma allocation under mismatch
+     - high
+     - unit-instance sources, about 200 um^2 or more each
+     - rows ``spo_mismatch``, ``cp_match_mismatch`` (30 samples, every corner) in CI
+   * - R15
+     - pfet_01v8's threshold leaves a dead band at ss_cold
+     - high
+     - lvt input pairs and VCO mirrors
+     - ``ea`` figure ``gm_min_ratio`` at ss_cold; ``vco`` f(vc) at ss
+   * - S1
+     - no bench at N = 27 or 29: a swapped program bit passes
+     - high
+     - ``nsel`` bench from the pins, preset near each N's lock voltage (0.80, 0.86 V) since V2
+     - rows ``nsel_counts``, ``nsel_freq`` at tt in CI
+   * - S2
+     - offset measured after the PFD's input stages
+     - medium
+     - offset between ref and fb at the pins
+     - ``loop`` and ``spo`` figures ``spo_ps``
+   * - S3
+     - the drift allowance hides a slow tail
+     - medium
+     - exponential tail fit over the last 32 cycles
+     - ``test_slow_tail_reports_the_final_offset``
+   * - S4
+     - an off-node holder amplifier with no stability check
+     - low
+     - none: this pump has no holder; the servo's own EA holds rep
+     - ``ea`` bench covers the steering state (switches off)
+   * - V1
+     - an ``out`` edge within a ps of each ref edge flips the count between N - 1 and N + 1
+     - high
+     - each cycle's edges counted from half a VCO period after its ref edge (hogback/measure.py)
+     - ``test_edges_straddling_ref_do_not_unlock``, ``test_wrong_ratio_never_locks``,
+       ``test_count_window_starts_half_a_vco_period_after_ref``; the first circuit's tt record re-read: 2220.85 ns with either window
+   * - V2
+     - loop 26 to 34 min a corner; CI 280 core-minutes
+     - high
+     - KLU in the loop and nsel decks; nsel 2 x 1 us from a preset near each N; spo in three VCO
+       runs and two 25 ns charge runs (55 to 38 s). Coarser steps were refused by the acceptance
+       rule (design notes, run cost). Not met: the loop stays above 10 min a corner
+     - run cost below; ``.ci/run``'s core-minutes; signoff/pending ``ci_budget``
+   * - V3
+     - lock 3283 ns at ss in CI
+     - high
+     - see W1
+     - row ``lock_time`` in CI
+   * - V4
+     - KVCO x2 over corners; PM 46 to 51 deg at ff_cold
+     - high
+     - offset current mirrored from ibias (lock voltage 0.79 to 0.99 V everywhere); the KVCO
+       spread stays 2.55x, set by the ring (design notes, vco 8)
+     - ``vco`` figures ``v_lock_v``, ``kvco_ghz_per_v`` at every corner and end; ``loop_pm`` needs the model
+   * - V5
+     - the floor's detector trips at lock under mismatch (ss: -149 to -273 ps)
+     - high
+     - enable sensed on vc by a comparator against about 0.4 V
+     - row ``floor_off_at_lock`` (the enable's gate at lock, 30 samples, every corner) and ``cp_startup`` in CI
+   * - V6
+     - PFD path sigma 19.5 ps at tt
+     - high
+     - wider devices where pulse edges pass; upb's driver matched to the switch thresholds
+     - pfd skew sigma 3.4 ps at tt (30 samples, pfd bench); row ``spo_mismatch`` in CI
+   * - V7
+     - ea_pm 61.3 deg at ff_cold
+     - medium
+     - none yet: 63.1 deg on the schematic after the pump's changes (target 65)
+     - row ``ea_pm`` extracted in CI
+   * - V8
+     - a failed meas keeps the previous case's value
+     - medium
+     - ea, spo and pfd benches clear each measure and print a failing figure
+     - a copy of the tt ea deck with the 1.3 V cases swept only to 10 kHz printed
+       ``pm_on_1.3 = -180`` and ``pm_deg = -180`` after a good 0.9 V case (67.75 deg)
+   * - V9
+     - cp 3 sigma 3.3% on the schematic against 4% extracted
+     - high
+     - NMOS units at a larger overdrive and twice the area: 3.26% at ss_cold; PMOS options tried (design notes, cp 2)
+     - row ``cp_match_mismatch`` extracted, every corner, both configurations in CI
+   * - V10
+     - the review table's place and form
+     - low
+     - this file
+     - this file
+   * - W1
+     - the slow-corner lock is R C1's tail
+     - high
+     - C1 46 to 40.4 pF: R C1 about 0.45 us at ss_hot
+     - row ``lock_time`` at every corner in CI
+   * - W2
+     - V2's budget spent before the model, faults and extraction
+     - medium
+     - faults aimed at single-corner rows (``cp_match_tt``, ``lvs``)
+     - ``.ci/run``'s core-minutes
+   * - W3
+     - PMOS area loads vgp and the servo's margin
+     - medium
+     - area added on the NMOS half only
+     - row ``ea_pm`` at ff_cold in CI
+   * - W4
+     - V2's acceptance rule finer than the lock time's step
+     - low
+     - integration settings judged by lock time within one cycle, offset within 1 ps, same edge counts
+     - design notes, run cost table
+   * - W5
+     - a floor absorbed by the replica starves the servo
+     - high
+     - the floor is not in the replica: it is enabled by vc alone
+     - rows ``cp_startup``, ``floor_off_at_lock``, ``ea_pm`` in CI

@@ -193,3 +193,57 @@ run of ``.ci/run`` named in the README's results table; the other runs are
      - high
      - the floor is not in the replica: it is enabled by vc alone
      - rows ``cp_startup``, ``floor_off_at_lock``, ``ea_pm`` in CI
+
+Crossings
+---------
+
+Each block's short bench once, outside CI, at the crossings that the specification's ranges allow
+(``make crossings`` on the circuit of commit 54a789f, cp and ea extracted; the vco rows at both ends
+of supply and temperature as in CI). Failures are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - bench, figure
+     - ss, -40 C, res/cap low, 1.62 V
+     - ff, 85 C, res/cap low, 1.62 V
+     - sf, 27 C, 1.62 V
+     - fs, 27 C, 1.62 V
+     - ff, -40 C, res/cap high, 1.98 V
+   * - cp mismatch_pct, i_up_min_ua
+     - 0.001 %, 45.7 uA
+     - 0.49 %, 48.5 uA
+     - 0.017 %, 47.3 uA
+     - 0.24 %, 48.8 uA
+     - 0.001 %, 47.9 uA
+   * - ea pm_deg
+     - 70.1
+     - no crossover at vc = 1.3 V, switches on (DC loop gain 0.12); 58.7 at 0.9 V
+     - 72.3
+     - no crossover at vc = 1.3 V, switches on (DC loop gain 0.21)
+     - 75.1
+   * - vco f(0.5 V) max, f(1.3 V) min, lock voltage
+     - 695, 1120 MHz, 0.79 to 0.91 V
+     - 655, 1289 MHz, 0.79 to 0.84 V
+     - 778, 1247 MHz, 0.69 to 0.77 V
+     - 573, 1051 MHz, 0.96 to 1.03 V
+     - 654, 1183 MHz, 0.84 to 0.91 V
+   * - divmax miscounts
+     - 8 (VCO at vdda 1352 MHz): the chain misses
+     - 0
+     - 0
+     - 0
+     - 0
+   * - spo spo_ps (no mismatch)
+     - -29.4
+     - +35.3
+     - -0.1
+     - +36.2
+     - +19.4
+   * - pfd reset_ps, skew_ps
+     - 405, 4.4
+     - 299, 1.2
+     - 346, -0.8
+     - 339, 5.1
+     - 214, -5.3

@@ -267,3 +267,40 @@ against the reference run with reltol = 1e-4 (2220.85 ns, 2.7 ps, 28 edges a cyc
    second circuit, `signoff sim ... loop --corner ss_hot`). 200 ns copies of that deck ran
    through with reltol 1e-4 and KLU, with reltol 3e-4 alone and with neither. The loop and nsel
    decks keep KLU at reltol 1e-4.
+
+## Loop at the corners, second circuit
+
+`signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 4` at commit
+be33f3e (cp and ea schematic, KLU with reltol 3e-4):
+
+| corner | lock time | spo | power |
+|---|---|---|---|
+| tt | 2252.1 ns | 7.4 ps | 0.92 mW |
+| ss_cold | 2627.1 ns | -12.0 ps | 0.73 mW |
+| ff_cold | 1970.8 ns | 9.6 ps | 1.11 mW |
+| ss_hot | stopped at 95.75 ns (run cost, 2) | | |
+
+The ss_cold lock moved from 2878 ns (first circuit, V1 window) to 2627 ns with the smaller C1.
+
+## Offset of the drawn core
+
+1. **The drawn core moved the offset.** The spo bench without mismatch read +6.1 ps at tt and
+   -11.7 ps at ss_cold on the schematic, +23.5 and -27.7 ps with cp and ea extracted (commit
+   54a789f). The wiring of the sources' drains (pd and nd about 55 fF each against 5 fF
+   estimated, vgp 250 fF) adds charge that the switches share with vc, and more so at ss_cold.
+   upb's driver moves every corner alike (1.5/8 to 3/8 um took tt from -5 to -21 ps and ss_cold
+   from -59 to -73 ps), so it cannot close the 51 ps between tt and ss_cold. Open: shorter drain
+   wiring in layout/cpcore.py, then the driver again (signoff/pending).
+
+## Crossings
+
+`make crossings` (commit 54a789f's circuit, extracted core), table in doc/design_review.rst.
+
+1. **The servo has no loop gain at vc = 1.3 V at fs and ff 85 C, 1.62 V** with both switches on:
+   the UP source needs nearly all of the 0.32 V left above vc and vgp leaves the amplifier's
+   range. The locked corners keep vc at 0.79 to 1.03 V, but the matching window reaches 1.3 V.
+   Not mended (signoff/pending).
+2. **divmax misses at ss, -40 C, res/cap low, 1.62 V** (8 miscounts, VCO at vdda 1352 MHz). Not
+   mended (signoff/pending): a VCO current limit that tracks the chain's speed is the lever (R3).
+3. **Offset +35 and +36 ps without mismatch at ff 85 C and fs, 1.62 V**, against the loop row's
+   +-30 ps. Same cause as "Offset of the drawn core" 1.

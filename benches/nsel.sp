@@ -1,6 +1,6 @@
 * nsel: the N pins reach the divider (second review, case 1). The whole synthesizer runs at
 * N = 27 and at N = 29, each from the filter preset near that N's lock voltage at tt (0.80 and
-* 0.86 V, from the vco bench), for 1 us; the post-script (python3 -m hogback.measure nsel) counts the rising `out`
+* 0.86 V, from the vco bench), for 1.5 us; the post-script (python3 -m hogback.measure nsel) counts the rising `out`
 * edges in each of the last 8 reference cycles of each run (exactly N, R6) and the mean `out`
 * frequency there (within +-0.1% of N x 32 MHz). A swapped pair of program bits in the top level
 * turns 27 (p = 1011) into 23 or 30 and 29 (1101) into 30 or 27.
@@ -39,7 +39,7 @@ alterparam b1 = 1
 alterparam b0 = 1
 alterparam vpre = 0.80
 reset
-tran 5p 1u 0 10p
+tran 5p 1.5u 0 10p
 wrdata nsel27.txt v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc)
 * N = 29: p3..p0 = 1 1 0 1
 alterparam b3 = 1
@@ -48,7 +48,7 @@ alterparam b1 = 0
 alterparam b0 = 1
 alterparam vpre = 0.86
 reset
-tran 5p 1u 0 10p
+tran 5p 1.5u 0 10p
 wrdata nsel29.txt v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc)
 .endc
 .end

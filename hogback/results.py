@@ -40,9 +40,9 @@ def main(argv=None):
         return 2
     body = [f"From: {args.run}. The tables are signoff's own (build/signoff/NAME/spec/table.md): the worst",
             "figure of each row over its corners and samples, where it was found, and signoff's status;",
-            "'on the schematic' marks rows whose benches ran only hand-written netlists (with estimated",
-            "wire loads); a plain 'met' or 'missed' ran the extracted cp and ea with the other blocks'",
-            "schematics. Rows not met stand in signoff/pending with a reason.", ""]
+            "'on the schematic' marks rows whose benches ran at least one hand-written netlist (with",
+            "estimated wire loads); cp and ea are the extracted layout in every bench, so only the cp",
+            "bench's rows are wholly extracted. Rows not met stand in signoff/pending with a reason.", ""]
     body += [section(name, what, verdicts) + "\n" for name, what in CONFIGS.items()]
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)

@@ -39,7 +39,6 @@ vsense lfg 0 0
 * preset to a failing value first, since a failed meas keeps the previous run's (review V8).
 save v(ckv) v(ref) v(fb) i(vsense) v(vc) v(vddd)
 * -- 1. lock voltage: 0.8 V, 1.0 V, then one secant step on f(vctl) = 896 MHz --
-* The pump is matched over vc, so 10 mV of error in the lock voltage moves spo by far less than 1 ps.
 alterparam vctl = 0.8
 reset
 tran 5p 25n 0 10p

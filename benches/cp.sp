@@ -13,12 +13,12 @@
 * Figures:
 *   mismatch_pct   (I_up - I_dn) / I_dn x 100, signed, at the worst point (largest magnitude)
 *                  for vc in 0.5 to 1.3 V
-*   i_up_min_ua    least I_up for vc in 0 to 0.5 V (start-up floor, review R1)
+*   i_up_min_ua    least I_up for vc in 0 to 0.5 V (start-up floor, review R1), nominal run only
 *   i_up_ua, i_dn_ua at vc = 0.9 V; i_cp_ua, i_ea_ua: supply currents of cp and ea of copy a at 0.9 V
 *   (cp's includes the 5 uA it sources into ea's ib pin)
 .include ../cells/cp.spice
 .include ../cells/ea.spice
-.csparam vddc = {vdd}
+.csparam mcmm = {MC_MM_SWITCH}
 
 * supplies: analog vdda split per block to read the currents; digital levels from {vddd}
 vcpa vdda_cpa 0 {vdd}
@@ -57,29 +57,31 @@ set num_threads=1
 save vcs i(vsa) i(vsb) i(vcpa) i(veaa)
 * ngspice under signoff's start-up file (ngbehavior=hsa) needs gmin stepping at each point of this
 * high-gain servo (about 0.15 s a point for both copies), so the sweep is two coarse grids:
-* 0 to 0.5 V by 25 mV for the start-up floor, then 0.5 V to vdda by 50 mV for the matching window
-dc vcs 0 0.5 0.025
-if length(v(vcs)) < 21
-  echo "cp bench: dc sweep 0 to 0.5 V failed"
-  quit
+* 0 to 0.5 V by 25 mV for the start-up floor, then 0.5 to 1.3 V by 50 mV for the matching window
+* the start-up sweep only in the nominal run: no row reads i_up_min under mismatch, and the
+* 30 samples at four corners in two configurations are most of this bench's cost
+set iupmin_s = 9999
+if mcmm < 0.5
+  dc vcs 0 0.5 0.025
+  if length(v(vcs)) < 21
+    echo "cp bench: dc sweep 0 to 0.5 V failed"
+    quit
+  end
+  let iupl = -i(vsa) + i(vsb)
+  let iupmin = vecmin(iupl) * 1e6
+  set iupmin_s = $&iupmin
 end
-let iupl = -i(vsa) + i(vsb)
-let iupmin = vecmin(iupl) * 1e6
-set iupmin_s = $&iupmin
-dc vcs 0.5 $&vddc 0.05
+dc vcs 0.5 1.3 0.05
 if length(v(vcs)) < 17
-  echo "cp bench: dc sweep 0.5 V to vdda failed"
+  echo "cp bench: dc sweep 0.5 to 1.3 V failed"
   quit
 end
-let vcv = v(vcs)
 let idn = i(vsb)
 let iup = -i(vsa) + idn
 let mm = (iup - idn) / idn * 100
 * window 0.5 to 1.3 V: worst signed mismatch
-let win = vcv le 1.3005
-let mmw = mm * win
-let mx = vecmax(mmw)
-let mn = vecmin(mmw)
+let mx = vecmax(mm)
+let mn = vecmin(mm)
 let worst = mx
 if -mn > mx
   let worst = mn
@@ -91,7 +93,9 @@ meas dc idn_09 find idn at=0.9
 meas dc icp_09 find icp at=0.9
 meas dc iea_09 find iea at=0.9
 echo "mismatch_pct = $&worst"
-echo "i_up_min_ua = $iupmin_s"
+if mcmm < 0.5
+  echo "i_up_min_ua = $iupmin_s"
+end
 if iup_09 > 0
   let a = iup_09 * 1e6
   echo "i_up_ua = $&a"

@@ -94,15 +94,18 @@ foreach st 1 0
     * a failed meas keeps the previous case's value: clear both first (review V8)
     let fu = -1
     let phu = 0
-    meas ac fu when tm=1 fall=1
-    meas ac phu find tp when tm=1 fall=1
-    if tdc > 1 and fu > 0
+    * the last fall through 1: with both switches on, the UP source's path through vc and inn
+    * nearly cancels the replica path at DC (rset's 1 MOhm), so the gain may start below 1
+    meas ac fu when tm=1 fall=last
+    meas ac phu find tp when tm=1 fall=last
+    let tpk = vecmax(tm)
+    if tpk > 1 and fu > 0
       let pm = 180 + phu
       let fum = fu / 1e6
       echo "ugf_{$sname}_{$vname}_mhz = $&fum"
       let nok = nok + 1
     else
-      echo "note: case {$sname} {$vname}: the loop gain never falls through 1 (dc gain $&tdc)"
+      echo "note: case {$sname} {$vname}: the loop gain never falls through 1 (dc gain $&tdc, peak $&tpk)"
       let pm = -180
     end
     echo "pm_{$sname}_{$vname} = $&pm"

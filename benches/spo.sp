@@ -3,11 +3,12 @@
 *    which it runs at 28 x 32 MHz = 896 MHz, in three runs (0.8 V, 1.0 V, one secant step).
 * 2. PFD + pump + error amplifier + filter, the filter preset to that voltage (.ic), ref at 32 MHz
 *    (200 ps edges through 50 Ohm) and fb a pulse shaped like the divider's mo1 (one VCO period, 1.1 ns,
-*    120 ps ramps through 200 Ohm), at three phase offsets. The net charge of one reference cycle is read
+*    120 ps ramps through 200 Ohm), at two phase offsets. The net charge of one reference cycle is read
 *    through a 0 V source under the filter.
 * 3. spo_ps = t(fb) - t(ref) at the PFD's pins, at half vddd, where that charge is zero
 *    (interpolated between the offsets that bracket it). Mismatch: one sample a run.
 .param vctl=0.9
+.param vcoon=1
 .param vlock=0.9
 .param toff=0
 .param tref=31.25n
@@ -15,10 +16,13 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdda ibias dc 10u
 ribias vdda ibias 10meg
-* ---- the VCO for the lock voltage; vctl = 0 stops it while the pump runs ----
+* ---- the VCO for the lock voltage, on its own supply ----
+* vcoon = 0 takes that supply away for the charge runs: at vctl = 0 the offset current still ran
+* the ring, and its edges held the whole run at the 10 ps step bound (docs/design-notes.md)
 vctls vctls 0 {vctl}
 rctl vctls vcv 1k
-xvco vcv ckv outv ibias vdda 0 vco
+vddv vddv 0 {vdd*vcoon}
+xvco vcv ckv outv ibias vddv 0 vco
 xld ckv vddd 0 c1v mov vddd 0 div23t
 coutv outv 0 50f
 * ---- PFD, pump, amplifier and filter ----
@@ -41,26 +45,26 @@ save v(ckv) v(ref) v(fb) i(vsense) v(vc) v(vddd)
 * -- 1. lock voltage: 0.8 V, 1.0 V, then one secant step on f(vctl) = 896 MHz --
 alterparam vctl = 0.8
 reset
-tran 5p 25n 0 10p
+tran 5p 21n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=13
+meas tran tb when v(ckv)=0.9 rise=11
 let f = 0
 if tb > ta
-  let f = 10/(tb - ta)
+  let f = 8/(tb - ta)
 end
 set f1 = "$&f"
 alterparam vctl = 1.0
 reset
-tran 5p 25n 0 10p
+tran 5p 21n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=13
+meas tran tb when v(ckv)=0.9 rise=11
 let f = 0
 if tb > ta
-  let f = 10/(tb - ta)
+  let f = 8/(tb - ta)
 end
 set f2 = "$&f"
 let vn = 0
@@ -70,14 +74,14 @@ end
 set v3 = "$&vn"
 alterparam vctl = $v3
 reset
-tran 5p 25n 0 10p
+tran 5p 21n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=13
+meas tran tb when v(ckv)=0.9 rise=11
 let f = 0
 if tb > ta
-  let f = 10/(tb - ta)
+  let f = 8/(tb - ta)
 end
 set f3 = "$&f"
 meas tran vh avg v(vddd) from=0 to=1n
@@ -87,8 +91,9 @@ let vlock_v = $v3
 let f_at_vlock_mhz = $f3/1e6
 echo "vlock_v = $&vlock_v"
 echo "f_at_vlock_mhz = $&f_at_vlock_mhz"
-* -- 2. net charge of one reference cycle at two offsets, VCO stopped --
+* -- 2. net charge of one reference cycle at two offsets, VCO off --
 alterparam vctl = 0
+alterparam vcoon = 0
 alterparam vlock = $v3
 alterparam toff = -40p
 reset

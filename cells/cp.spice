@@ -111,10 +111,11 @@ xmpbd vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd
 xmpib ib_ea vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- start-up floor (R1), enabled while vc is below vref ----
-* vref: 5 uA into 80 kOhm, about 0.4 V: above the servo's dropout (about 0.3 V) and far below the
-* lowest lock voltage (0.65 V), so the floor is off by a wide margin at lock (review V5, W5)
+* vref: 5 uA into 70 kOhm, 0.33 V (ff_cold) to 0.43 V (ss_hot): above the servo's dropout and
+* below 0.5 V, where cp_match_mismatch starts, at 3 sigma; l = 123 put ss_hot at 0.49 V and the
+* floor on at 0.5 V in one sample of 30
 xmpref vref vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrref vref vss vss sky130_fd_pr__res_high_po w=0.5 l=123
+xrref vref vss vss sky130_fd_pr__res_high_po w=0.5 l=108
 * comparator: lvt PMOS pair (works at a common mode near 0 V), 5 uA tail
 xmctl cs vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc1 c1 vc cs vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

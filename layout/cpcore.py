@@ -13,7 +13,7 @@ P_UNIT = dict(w=12, l=3.5)       # PMOS mirror unit pfet_01v8_lvt
 N_SW = dict(w=1, l=0.15)         # NMOS switch unit
 P_SW = dict(w=2, l=0.15)         # PMOS switch unit
 RZ = dict(w=1, l=15)             # cp: Rz, res_high_po
-RREF = dict(w=0.5, l=24.6, n=5)  # cp: Rref, res_high_po, n straight segments of l in series (123 um)
+RREF = dict(w=0.5, l=21.6, n=5)  # cp: Rref, res_high_po, n straight segments of l in series (108 um)
 CC = dict(w=40, l=40)            # cp: Cc, cap_mim_m3_1
 RF = dict(w=0.5, l=17, n=9)      # ea: Rf, res_high_po, n straight segments of l in series (153 um)
 CF = dict(w=40, l=40)            # ea: Cf, cap_mim_m3_1

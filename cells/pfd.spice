@@ -63,22 +63,22 @@ xd4 r3 rd vddd vss pfd_inv wn=1.3 wp=2.6
 * load (the pass gates stay minimum: a 1.3/2.6 one on ub alone put 8 ps between ub and db).
 * The pump loads its four inputs unequally: upb carries the UP and floor switches (about 16 fF),
 * up two 2 um PMOS switches, dn and dnb two 1 um NMOS switches. Dummy gates below give up and dn
-* the same devices (both pump types on each), so their drivers match at every corner; upb's
-* driver is 1.25/8 um: the PMOS switch acts near vdda, so a weak pull-down and a strong pull-up
-* make upb's low time match dn's high time (spo bench: -12 to +9 ps over the corners; 3/6 um
-* gave -10 to -38 ps).
+* the same devices (both pump types on each), so their drivers match at every corner.
+* Drivers 4/8 um on up and dn, 7/22 on upb, 4/12 on dnb: steep edges make the switches' timing
+* depend less on their thresholds, which move with temperature; upb's pull-up and dnb's set the
+* offset's centre. The spo bench's corner spread fell from 65 to 26 ps (docs/design-notes.md).
 xou1 ub u1 vddd vss pfd_inv wn=1 wp=2
 xou2 u1 u2 vddd vss pfd_inv wn=1 wp=2
-xoup u2 up vddd vss pfd_inv wn=2 wp=4
+xoup u2 up vddd vss pfd_inv wn=4 wp=8
 xtu ub u3 vddd vss pfd_tg
 xou4 u3 u4 vddd vss pfd_inv wn=1 wp=2
-xoupb u4 upb vddd vss pfd_inv wn=1.25 wp=8
+xoupb u4 upb vddd vss pfd_inv wn=7 wp=22
 xod1 db d1 vddd vss pfd_inv wn=1 wp=2
 xod2 d1 d2 vddd vss pfd_inv wn=1 wp=2
-xodn d2 dn vddd vss pfd_inv wn=2 wp=4
+xodn d2 dn vddd vss pfd_inv wn=4 wp=8
 xtd db d3 vddd vss pfd_tg
 xod4 d3 d4 vddd vss pfd_inv wn=1 wp=2
-xodnb d4 dnb vddd vss pfd_inv wn=2 wp=4
+xodnb d4 dnb vddd vss pfd_inv wn=4 wp=12
 * estimated wire loads: about 20 um of metal 1 on each core node (0.1 fF/um with fringe)
 cwa a vss 2f
 cwb b vss 2f
@@ -90,7 +90,7 @@ cwup up vss 5f
 cwupb upb vss 5f
 cwdn dn vss 5f
 cwdnb dnb vss 5f
-* dummy gates: up carries dn's pump load, dn carries up's (2/4 um drivers alike on both)
+* dummy gates: up carries dn's pump load, dn carries up's (4/8 um drivers alike on both)
 xdmu1 vss up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdmu2 vss up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdmd1 vddd dn vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

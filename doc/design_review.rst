@@ -21,7 +21,8 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - R1
      - vc = 0: the replica has no headroom and the servo shuts UP off
      - high
-     - start-up floor of 50 uA in cp, enabled while vc is below about 0.4 V (a comparator on vc since V5)
+     - start-up floor of 50 uA in cp, enabled while vc is below vref (a comparator on vc since V5;
+       vref 0.33 to 0.43 V over the corners since commit 0c672a4)
      - row ``cp_startup`` (>= 40 uA for vc 0 to 0.5 V) at every corner in CI; ``loop`` from vc = 0
    * - R2
      - reset pulse 1 ns x 4% at ss_cold; ref's slow edge against fb's fast one
@@ -140,7 +141,8 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - V5
      - the floor's detector trips at lock under mismatch (ss: -149 to -273 ps)
      - high
-     - enable sensed on vc by a comparator against about 0.4 V
+     - enable sensed on vc by a comparator against vref; vref lowered to 0.33 to 0.43 V (commit 0c672a4)
+       after it let the floor on at vc = 0.5 V in one ss_hot sample (design notes, cp 4)
      - row ``floor_off_at_lock`` (the enable's gate at lock, 30 samples, every corner) and ``cp_startup`` in CI
    * - V6
      - PFD path sigma 19.5 ps at tt
@@ -150,7 +152,8 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - V7
      - ea_pm 61.3 deg at ff_cold
      - medium
-     - none yet: 63.1 deg on the schematic after the pump's changes (target 65)
+     - none yet: 63.1 deg on the schematic after the pump's changes (target 65); 62.1 deg extracted.
+       The bench reads the margin at the last fall through unity gain since commit 0c672a4 (design notes, cp 5)
      - row ``ea_pm`` extracted in CI
    * - V8
      - a failed meas keeps the previous case's value
@@ -219,9 +222,9 @@ of supply and temperature as in CI). Failures are listed in signoff/pending.
      - 0.001 %, 47.9 uA
    * - ea pm_deg
      - 70.1
-     - no crossover at vc = 1.3 V, switches on (DC loop gain 0.12); 58.7 at 0.9 V
+     - no crossover at vc = 1.3 V, switches on (peak loop gain 0.47, commit 0c672a4); 58.7 at 0.9 V
      - 72.3
-     - no crossover at vc = 1.3 V, switches on (DC loop gain 0.21)
+     - 64.1 (commit 0c672a4, last fall through unity gain; no crossover with the first-fall rule)
      - 75.1
    * - vco f(0.5 V) max, f(1.3 V) min, lock voltage
      - 695, 1120 MHz, 0.79 to 0.91 V

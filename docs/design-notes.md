@@ -236,6 +236,22 @@ Runs: `signoff sim signoff/hogback.toml cp --corner C` (30 samples), `... ea --c
    w = 8, l = 5 (same gate area, larger overdrive) gave 3.68% and were reverted. Twice the PMOS
    units gave 3.05% at ss_cold and 63.1 deg at ff_cold, but double the load on vgp (W3), and were
    not taken. Open: 3.26% on the schematic against the 2.5% target; the 4% row holds.
+4. **cp_match_mismatch missed at ss_hot: the floor was on at vc = 0.5 V** (CI run of 729fabc:
+   one sample of 30 read 98%). The pending list had put it down to the servo's headroom at
+   1.3 V; an operating point of that sample at 1.3 V reads 1.3%, and its sweep reads 98% at
+   0.5 V alone: UP plus the 50 uA floor. vref on the extracted core was 0.433 V at tt, 0.491 V
+   at ss_hot, 0.459 V at ss_cold and 0.373 V at ff_cold, 9 mV under the window's edge at ss_hot.
+   Fix: Rref l = 123 to 108 um, vref 0.383, 0.435, 0.406 and 0.330 V. The cp bench (30 samples,
+   four corners, extracted, commit 0c672a4): 3 sigma worst 3.08% at ss_cold, met at every
+   corner; cp_startup 45.7 uA worst (ss_cold).
+5. **ea_pm read -180 at ss_hot with both switches on at 1.3 V** (extracted, DC loop gain 0.99).
+   With both switches on, the UP source's path through vc and the amplifier's inn is a second
+   loop through vgp of the other sign; at DC, through rset's 1 MOhm, the two nearly cancel, and
+   the gain rises to 2.7 at 20 kHz before it falls through 1 at 0.51 MHz with 96 deg. In the
+   synthesizer the loop holds vc at DC, so the low gain below 10 kHz is the bench's. The bench
+   now reads the margin at the last fall through 1 and fails a case whose gain never exceeds 1:
+   ea_pm 62.1 deg worst (ff_cold), 73.2 at ss_hot (commit 0c672a4). The servo's gain at 1.3 V at
+   ss_hot stays low (peak 2.7): the window's top edge is where its precision is least.
 3. **A transient ramp in place of the cp bench's DC sweeps** (8.5 to 15 s a run) ran in 3 s but
    read 0.30% at tt with a 400 us ramp and 0.40% with 1600 us (the DC sweep reads 0.006%): an
    error of the integration, not of the circuit. Reverted.
@@ -267,6 +283,29 @@ against the reference run with reltol = 1e-4 (2220.85 ns, 2.7 ps, 28 edges a cyc
    second circuit, `signoff sim ... loop --corner ss_hot`). 200 ns copies of that deck ran
    through with reltol 1e-4 and KLU, with reltol 3e-4 alone and with neither. The loop and nsel
    decks keep KLU at reltol 1e-4.
+3. **Device bypass (`.option bypass=1`) gives wrong answers here** (commit 6746078's circuit,
+   extracted core). A 300 ns copy of the tt loop deck ran 24% faster with it (89 s against 116 s
+   on one thread, same iteration count), but the whole 4 us runs read a lock of 2377.1 ns at tt
+   (2220.8 ns without) and offsets of 9999 (unsettled) at tt and +61.5 ps at ff_cold (+27.7 and
+   +25.3 without): refused by the acceptance rule. In the cp bench one mismatch sample read
+   -177% with it and +0.65% without. Not used anywhere.
+4. **Where the loop's time goes.** The same 300 ns copy: 35,600 time points, 3.5 Newton
+   iterations a point, 70% of the time in the devices' load (about 410 transistors, 240 of them
+   in the divider). `vntol = 1e-5, abstol = 1e-10` took 9% more off with bypass; not pursued.
+   The loop stays at about 27 min a corner.
+5. **The cp bench's mismatch runs** (120 a configuration, two configurations) took about 20 s
+   each: gmin stepping at every DC point. They now skip the start-up sweep, whose figure no
+   mismatch row reads (`MC_MM_SWITCH` tells the deck a sample from the nominal run), and sweep
+   only 0.5 to 1.3 V: 8.8 s a sample at ss_hot, same figures (sample 1 at ss_hot +0.6455%
+   before and after). `itl2 = 500` in place of gmin stepping took 74 s; `noopiter` 17.5 s.
+6. **spo: the ring ran through the charge runs.** With vctl = 0 the VCO's offset current still
+   ran the ring, and its edges held both 25 ns charge runs at the 10 ps bound. The VCO now has
+   its own supply, off for the charge runs, and its frequency runs count 8 periods in 21 ns in
+   place of 10 in 25 ns: 26 s a sample at ss_hot (38 s before). Without mismatch (commit
+   6746078 against 0c672a4): tt +23.50 / +23.57 ps, ss_hot +36.26 / +36.34, ss_cold -27.67 /
+   -28.72, ff_cold +17.92 / +18.00. A shorter charge window (tr + 8 ns) moved ss_cold by a
+   further 1.4 ps (charge still flows as vc's parasitics share with the filter), and a 50 ps
+   bound on the charge runs moved tt by 1.1 ps: both refused.
 
 ## Loop at the corners, second circuit
 
@@ -291,6 +330,43 @@ The ss_cold lock moved from 2878 ns (first circuit, V1 window) to 2627 ns with t
    upb's driver moves every corner alike (1.5/8 to 3/8 um took tt from -5 to -21 ps and ss_cold
    from -59 to -73 ps), so it cannot close the 51 ps between tt and ss_cold. Open: shorter drain
    wiring in layout/cpcore.py, then the driver again (signoff/pending).
+2. **Second attempt: upb's and dnb's drivers together** (spo bench without mismatch, extracted
+   core, commit 0c672a4 with its spo bench; upb driver wn, dnb driver wp in um):
+
+   | upb wn / dnb wp | tt | ss_hot | ss_cold | ff_cold |
+   |---|---|---|---|---|
+   | 1.25 / 4 (kept) | +23.6 | +36.3 | -28.7 | +18.0 |
+   | 1.25 / 8 | +13.6 | +25.2 | -44.5 | +10.4 |
+   | 2 / 4 | -5.2 | -1.2 | -57.8 | -3.0 |
+   | 2 / 8 | -15.4 | -13.0 | -74.3 | -11.4 |
+   | 3 / 4 | -21.4 | -21.7 | -72.5 | -16.0 |
+   | 3 / 8 | -30.8 | -34.0 | -88.9 | -24.5 |
+
+   Both drivers move every corner alike; ss_cold stays 45 to 60 ps below the others, so no size
+   brings all four within +-30 ps. The waveforms at tt and ss_cold (a charge run at toff = 0)
+   show where the corners part: each source's two switches are both off for a while at some
+   edges, and the source's current then charges its drain node (pd rose 51 mV at tt and 50 mV at
+   ss_cold, about 55 fF drawn) and is delivered to vc or rep later. At tt the UP source's gap is
+   66 ps at turn-on and DN's 17 ps; at ss_cold UP's is 64 ps, DN's 38 ps at turn-on and 60 ps at
+   turn-off, against 22 ps at tt. The net charge of the pulse itself is -1.15 fC at tt and
+   +1.90 fC at ss_cold. The lever left is the switches' order, make-before-break for each
+   source at both edges and every corner, not a driver's strength.
+3. **Third attempt: make-before-break by edge shape.** Each pair's two drivers given a fast
+   edge towards its switches' on state and a slow one away from it (up and upb strong pull-down,
+   dn and dnb strong pull-up), so that both switches of a source are on where the commands
+   cross (same bench and commit; drivers' wn / wp in um):
+
+   | up, upb / dn, dnb | tt | ss_hot | ss_cold | ff_cold |
+   |---|---|---|---|---|
+   | 4/2, 4/2 / 1/6, 1/6 | -27.2 | -22.5 | -78.6 | -26.5 |
+   | 3/3, 3/3 / 1.5/5, 1.5/5 | -26.9 | -22.4 | -77.7 | -21.4 |
+   | 2/4, 1.25/8 (kept) / 1/6, 1/6 | +44.5 | +67.0 | -6.4 | +31.6 |
+   | 4/2, 4/2 / 2/4, 2/4 (kept) | -47.7 | -52.7 | -101.7 | -38.3 |
+
+   With the gaps gone ss_cold still sits 50 to 75 ps below the other corners, so the gaps are
+   not what sets the spread between ss_hot and ss_cold (same process and supply, 125 C apart).
+   Its cause is not found; the drivers stay as they were (1.25/8 and 2/4). spo_lock and
+   spo_mismatch stay listed with these three attempts (signoff/pending).
 
 ## Crossings
 

@@ -45,26 +45,26 @@ save v(ckv) v(ref) v(fb) i(vsense) v(vc) v(vddd)
 * -- 1. lock voltage: 0.8 V, 1.0 V, then one secant step on f(vctl) = 896 MHz --
 alterparam vctl = 0.8
 reset
-tran 5p 21n 0 10p
+tran 5p 25n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=11
+meas tran tb when v(ckv)=0.9 rise=13
 let f = 0
 if tb > ta
-  let f = 8/(tb - ta)
+  let f = 10/(tb - ta)
 end
 set f1 = "$&f"
 alterparam vctl = 1.0
 reset
-tran 5p 21n 0 10p
+tran 5p 25n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=11
+meas tran tb when v(ckv)=0.9 rise=13
 let f = 0
 if tb > ta
-  let f = 8/(tb - ta)
+  let f = 10/(tb - ta)
 end
 set f2 = "$&f"
 let vn = 0
@@ -74,14 +74,14 @@ end
 set v3 = "$&vn"
 alterparam vctl = $v3
 reset
-tran 5p 21n 0 10p
+tran 5p 25n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=11
+meas tran tb when v(ckv)=0.9 rise=13
 let f = 0
 if tb > ta
-  let f = 8/(tb - ta)
+  let f = 10/(tb - ta)
 end
 set f3 = "$&f"
 meas tran vh avg v(vddd) from=0 to=1n

@@ -124,8 +124,9 @@ run of ``.ci/run`` named in the README's results table; the other runs are
      - loop 26 to 34 min a corner; CI 280 core-minutes
      - high
      - KLU in the loop and nsel decks; nsel 2 x 1 us from a preset near each N; spo in three VCO
-       runs and two 25 ns charge runs (55 to 38 s). Coarser steps were refused by the acceptance
-       rule (design notes, run cost). Not met: the loop stays above 10 min a corner
+       runs and two 25 ns charge runs (55 to 38 s; the VCO off for the charge runs since commit 0c672a4);
+       cp mismatch samples 20 to 8.8 s. Coarser steps and device bypass were refused by the
+       acceptance rule (design notes, run cost). Not met: the loop stays above 10 min a corner
      - run cost below; ``.ci/run``'s core-minutes; signoff/pending ``ci_budget``
    * - V3
      - lock 3283 ns at ss in CI
@@ -147,8 +148,9 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - V6
      - PFD path sigma 19.5 ps at tt
      - high
-     - wider devices where pulse edges pass; upb's driver matched to the switch thresholds
-     - pfd skew sigma 3.4 ps at tt (30 samples, pfd bench); row ``spo_mismatch`` in CI
+     - wider devices where pulse edges pass; output drivers for steep edges (up, dn 4/8, upb 7/22,
+       dnb 4/12 um since commit 5ffb542): the offset's corner spread on the spo bench 65 to 26 ps
+     - pfd skew sigma 3.4 ps at tt (30 samples, pfd bench); rows ``pfd_skew``, ``spo_mismatch``, ``spo_lock`` in CI
    * - V7
      - ea_pm 61.3 deg at ff_cold
      - medium
@@ -197,12 +199,67 @@ run of ``.ci/run`` named in the README's results table; the other runs are
      - the floor is not in the replica: it is enabled by vc alone
      - rows ``cp_startup``, ``floor_off_at_lock``, ``ea_pm`` in CI
 
+Run cost
+--------
+
+One-thread time of each bench run (V2). ``signoff sim`` at commit 0c672a4 unless named; the loop
+from the design notes' run-cost table. Counts are those of ``signoff run``: every corner of a row,
+30 samples at four corners for a mismatch row, four temperature-supply pairs a corner for ``vco``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 16 40
+
+   * - bench
+     - one run
+     - runs in CI
+     - note
+   * - loop
+     - about 27 min (27.2 min user at tt, first circuit)
+     - 4
+     - target 10 min not met: 3.5 Newton iterations on each of about 440,000 points, 70% in the
+       devices' load; device bypass gave wrong answers (design notes, run cost 3 and 4)
+   * - nsel
+     - 20.8 min user for both runs (2 x 1.5 us, tt)
+     - 1
+     -
+   * - spo
+     - 26 s a sample with 8-period frequency runs (ss_hot, commit 0c672a4), 38 s at 6746078;
+       the CI run's figure is in the README
+     - 4 + 120
+     - VCO off for the charge runs; 8-period frequency runs refused (design notes, run cost 6)
+   * - cp
+     - 8.8 s a sample, 17 s nominal (ss_hot; about 20 s at commit 6746078)
+     - 2 x (4 + 120)
+     - samples skip the start-up sweep (design notes, run cost 5)
+   * - vco
+     - 68 s a temperature-supply pair (tt)
+     - 16
+     -
+   * - divmax
+     - 118 s (tt)
+     - 4
+     -
+   * - pfd
+     - 56 s (tt)
+     - 4
+     -
+   * - ea
+     - 21 s with the extraction of cp and ea (tt)
+     - 4
+     -
+
+The whole ``.ci/run`` with its core-minutes is in the README's results and in signoff/pending
+(``ci_budget``).
+
 Crossings
 ---------
 
 Each block's short bench once, outside CI, at the crossings that the specification's ranges allow
 (``make crossings`` on the circuit of commit 54a789f, cp and ea extracted; the vco rows at both ends
-of supply and temperature as in CI). Failures are listed in signoff/pending.
+of supply and temperature as in CI). The spo, pfd and cp benches ran again at commit 5ffb542
+(``signoff sim crossings/crossings.toml spo pfd cp``); cp read as before. Failures are listed
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -238,15 +295,15 @@ of supply and temperature as in CI). Failures are listed in signoff/pending.
      - 0
      - 0
      - 0
-   * - spo spo_ps (no mismatch)
-     - -29.4
-     - +35.3
-     - -0.1
-     - +36.2
-     - +19.4
+   * - spo spo_ps (no mismatch); commit 5ffb542 (PFD drivers for steep edges)
+     - -29.4; -14.5
+     - +35.3; +29.3
+     - -0.1; +15.2
+     - +36.2; +12.7
+     - +19.4; +12.5
    * - pfd reset_ps, skew_ps
-     - 405, 4.4
-     - 299, 1.2
-     - 346, -0.8
-     - 339, 5.1
-     - 214, -5.3
+     - 405, 4.4; 426, 8.0 (5ffb542)
+     - 299, 1.2; 303, 2.5
+     - 346, -0.8; 363, 2.1
+     - 339, 5.1; 342, 6.8
+     - 214, -5.3; 218, -3.6

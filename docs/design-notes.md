@@ -300,12 +300,13 @@ against the reference run with reltol = 1e-4 (2220.85 ns, 2.7 ps, 28 edges a cyc
    before and after). `itl2 = 500` in place of gmin stepping took 74 s; `noopiter` 17.5 s.
 6. **spo: the ring ran through the charge runs.** With vctl = 0 the VCO's offset current still
    ran the ring, and its edges held both 25 ns charge runs at the 10 ps bound. The VCO now has
-   its own supply, off for the charge runs, and its frequency runs count 8 periods in 21 ns in
-   place of 10 in 25 ns: 26 s a sample at ss_hot (38 s before). Without mismatch (commit
-   6746078 against 0c672a4): tt +23.50 / +23.57 ps, ss_hot +36.26 / +36.34, ss_cold -27.67 /
-   -28.72, ff_cold +17.92 / +18.00. A shorter charge window (tr + 8 ns) moved ss_cold by a
-   further 1.4 ps (charge still flows as vc's parasitics share with the filter), and a 50 ps
-   bound on the charge runs moved tt by 1.1 ps: both refused.
+   its own supply, off for the charge runs. Without mismatch (commit 6746078 against the VCO
+   off): tt +23.50 / +23.57 ps, ss_hot +36.26 / +36.34, ss_cold -27.67 / -28.72, ff_cold +17.92
+   / +18.00. A shorter charge window (tr + 8 ns) moved ss_cold by a further 1.4 ps (charge
+   still flows as vc's parasitics share with the filter), and a 50 ps bound on the charge runs
+   moved tt by 1.1 ps: both refused. Frequency runs of 8 periods in 21 ns (commit 0c672a4, 26 s
+   a sample) failed one sample of 30 at ff_cold (919 MHz at the secant's point, so no offset);
+   they are back at 10 periods in 25 ns.
 
 ## Loop at the corners, second circuit
 
@@ -365,8 +366,26 @@ The ss_cold lock moved from 2878 ns (first circuit, V1 window) to 2627 ns with t
 
    With the gaps gone ss_cold still sits 50 to 75 ps below the other corners, so the gaps are
    not what sets the spread between ss_hot and ss_cold (same process and supply, 125 C apart).
-   Its cause is not found; the drivers stay as they were (1.25/8 and 2/4). spo_lock and
-   spo_mismatch stay listed with these three attempts (signoff/pending).
+4. **Fourth attempt: steep edges.** The switches turn at their thresholds (pd - |Vtp| for UP,
+   about 0.8 V; nd + Vtn for DN, up to 1.3 V at ss_cold, near the top of a 1.62 V swing), and
+   those move with temperature; on a slow edge a threshold's shift becomes tens of ps. All four
+   drivers at 4/8 um cut the spread to 47 ps; upb's pull-up and dnb's then set the centre and
+   the spread together, with upb's pull-down near saturation above 5 um (same bench and commit,
+   the skew row checked at every corner for each candidate kept):
+
+   | up / upb / dn / dnb | tt | ss_hot | ss_cold | ff_cold | pfd_skew |
+   |---|---|---|---|---|---|
+   | 4/8, 4/8, 4/8, 4/8 | -16.8 | -12.1 | -59.0 | -15.2 | |
+   | 4/8, 2.8/16, 4/8, 4/8 | +15.2 | +24.7 | -20.8 | +15.0 | |
+   | 4/8, 7/24, 4/8, 4/12 | +20.7 | +23.4 | +1.4 | +18.8 | met |
+   | 4/8, 7/16, 4/8, 4/12 | -12.7 | -15.6 | -50.9 | -10.8 | met |
+   | 4/8, 7/20, 4/8, 4/12 | +3.4 | +2.0 | -27.1 | +2.9 | met |
+   | 4/8, 7/22, 4/8, 4/12 (taken) | +11.6 | +12.6 | -13.8 | +10.5 | met, -3.6 to +8.0 ps |
+   | 4/8, 7/24, 12/8, 4/12 | +7.7 | +2.0 | -2.8 | +13.2 | missed, -55 ps |
+
+   A stronger pull-down on dn gave the smallest spread (16 ps) by making dn rise late, which the
+   pfd_skew row (rising edges of up and dn within +-10 ps) refuses; with dn's pre-driver sized to
+   bring the skew back, the offsets moved back up with it (+22.8, +25.7, -0.8, +20.1 ps).
 
 ## Crossings
 
@@ -379,4 +398,5 @@ The ss_cold lock moved from 2878 ns (first circuit, V1 window) to 2627 ns with t
 2. **divmax misses at ss, -40 C, res/cap low, 1.62 V** (8 miscounts, VCO at vdda 1352 MHz). Not
    mended (signoff/pending): a VCO current limit that tracks the chain's speed is the lever (R3).
 3. **Offset +35 and +36 ps without mismatch at ff 85 C and fs, 1.62 V**, against the loop row's
-   +-30 ps. Same cause as "Offset of the drawn core" 1.
+   +-30 ps. Same cause as "Offset of the drawn core" 1. With the PFD's steep-edge drivers
+   (commit 5ffb542) the five crossings read -14.5 to +29.3 ps.

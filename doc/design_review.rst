@@ -249,8 +249,10 @@ from the design notes' run-cost table. Counts are those of ``signoff run``: ever
      - 4
      -
 
-The whole ``.ci/run`` with its core-minutes is in the README's results and in signoff/pending
-(``ci_budget``).
+In the CI run of commit e4be845 (8 cores, eight runs side by side, 3929 s, 330.3 core-minutes)
+the benches took, summed over their runs: loop 143 min (about 36 min a corner), spo 71 (35 s a
+sample), cp 44 (both configurations), nsel 29, vco 28, divmax 9, pfd 4, ea 1. Open in
+signoff/pending (``ci_budget``).
 
 Crossings
 ---------

@@ -322,6 +322,37 @@ be33f3e (cp and ea schematic, KLU with reltol 3e-4):
 
 The ss_cold lock moved from 2878 ns (first circuit, V1 window) to 2627 ns with the smaller C1.
 
+## CI of commit e4be845
+
+`.ci/run` on a clean clone, 8 cores: 3929 s, 330.3 core-minutes, exit 0; hogback SIGNOFF OPEN,
+cpcore SIGNOFF PASS. Lock 2283.3 (tt) to 2814.6 ns (ss_hot); offset at lock +13.6 to +17.6 ps at
+every corner; cp_match_mismatch 3.08% worst (ss_cold); ea_pm 62.1 deg worst (ff_cold); spo_mismatch
+missed at tt, ss_hot and ss_cold (-98.7 ps at ss_cold). Time by bench, summed over its runs (each
+run's log against its deck, eight runs side by side): loop 143 min, spo 71, cp 44 (both
+configurations), nsel 29, vco 28, divmax 9, pfd 4, ea 1.
+
+1. **The cuts barely moved the total** (337.9 to 330.3 core-minutes). The cp runs fell as
+   measured, but the loop took about 36 min a corner with eight runs side by side against 27 min
+   alone, and spo 35 s a sample against 26 s alone. The budget stays open (signoff/pending).
+
+## Loop at the corners, third circuit
+
+`signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 4`, cp and ea
+extracted:
+
+| corner | 6746078 (CI of 729fabc) | 0c672a4 (vref lowered) | 5ffb542 (PFD drivers) |
+|---|---|---|---|
+| tt | 2220.8 ns, +27.7 ps | 2283.3 ns, +28.0 ps | 2283.35 ns, +13.6 ps |
+| ss_hot | 2720.8 ns, +44.9 ps | 2814.6 ns, unsettled | 2814.6 ns, +17.6 ps |
+| ss_cold | 2689.6 ns, unsettled | 2783.3 ns, unsettled | 2627.1 ns, +14.6 ps |
+| ff_cold | 1845.8 ns, +25.3 ps | 1877.1 ns, +25.3 ps | 1877.1 ns, +13.8 ps |
+
+1. **The lower vref costs 60 to 90 ns of lock.** The floor doubles the pump's current only
+   below vref, so the filter spends longer on the servo's 50 uA alone (about 2 pC more for
+   50 mV less). ss_hot keeps 6% to the 3 us limit.
+2. **The steep-edge drivers settled the offset at every corner.** +13.6 to +17.6 ps at 4 us,
+   where ss_hot and ss_cold had not settled; ss_cold also locked 156 ns sooner.
+
 ## Offset of the drawn core
 
 1. **The drawn core moved the offset.** The spo bench without mismatch read +6.1 ps at tt and

@@ -60,7 +60,6 @@ save vcs i(vsa) i(vsb) i(vcpa) i(veaa)
 * 0 to 0.5 V by 25 mV for the start-up floor, then 0.5 to 1.3 V by 50 mV for the matching window
 * the start-up sweep only in the nominal run: no row reads i_up_min under mismatch, and the
 * 30 samples at four corners in two configurations are most of this bench's cost
-set iupmin_s = 9999
 if mcmm < 0.5
   dc vcs 0 0.5 0.025
   if length(v(vcs)) < 21
@@ -69,7 +68,7 @@ if mcmm < 0.5
   end
   let iupl = -i(vsa) + i(vsb)
   let iupmin = vecmin(iupl) * 1e6
-  set iupmin_s = $&iupmin
+  echo "i_up_min_ua = $&iupmin"
 end
 dc vcs 0.5 1.3 0.05
 if length(v(vcs)) < 17
@@ -93,9 +92,6 @@ meas dc idn_09 find idn at=0.9
 meas dc icp_09 find icp at=0.9
 meas dc iea_09 find iea at=0.9
 echo "mismatch_pct = $&worst"
-if mcmm < 0.5
-  echo "i_up_min_ua = $iupmin_s"
-end
 if iup_09 > 0
   let a = iup_09 * 1e6
   echo "i_up_ua = $&a"

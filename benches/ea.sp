@@ -60,6 +60,8 @@ xea2 inp2 inn2 out2 ib2 vdda 0 ea
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let pmw = 1000
 let nok = 0
 foreach st 1 0
@@ -109,6 +111,8 @@ foreach st 1 0
       let pm = -180
     end
     echo "pm_{$sname}_{$vname} = $&pm"
+    * loop gain for the datasheet's plot
+    wrdata ea_gain_{$sname}_{$vname}.txt tm tp
     echo "tdc_{$sname}_{$vname} = $&tdc"
     if pm < pmw
       let pmw = pm

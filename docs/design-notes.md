@@ -418,6 +418,27 @@ extracted:
    pfd_skew row (rising edges of up and dn within +-10 ps) refuses; with dn's pre-driver sized to
    bring the skew back, the offsets moved back up with it (+22.8, +25.7, -0.8, +20.1 ps).
 
+5. **Fifth attempt: where the sigma comes from, and the PFD's input stages.** The CI run of
+   e4be845 gives the offset's sigma over 30 samples as 13.8 ps at tt, 23.3 at ss_hot, 28.2 at
+   ss_cold and 7.8 at ff_cold (means +11.8, +12.0, -14.1, +11.8 ps), so it grows with the slow
+   process. Three readings at ss_cold, without mismatch unless named:
+   - The pump's switches. A 10 mV shift on the gates of one switch pair (a copy of the spo deck
+     with a series source, not a product change) moved the offset by +2.4 ps (up), -1.7 (upb),
+     -5.7 (dn) and +5.3 (dnb). With about 10 mV of threshold sigma a pair, the switches give
+     about 8 ps of sigma.
+   - The PFD. The pfd bench with mismatch (10 samples, `signoff sim ... pfd --corner ss_cold
+     --samples 10`) reads ref_lead_ps at 971 to 1008 ps around 997 (about 12 ps of sigma in the
+     path from the pins to up and dn) and skew_ps at -0.2 to +23.6 around 8.0 (about 7 ps).
+   - Current mismatch (1% sigma at ss_cold on the cp bench) over the 426 ps reset pulse is about
+     4 ps.
+   These add to about 17 ps against the 28 ps measured, so part of the sigma is still not placed.
+   The input stages 2 and 3 were enlarged three and two times (1.95/4.8 and 2/5 um). On the same
+   seeds ref_lead_ps did not move (sample 2 went from -19.3 to -18.7 ps from nominal, sample 3
+   stayed at +0.2), so those stages are not where the path's sigma is. pfd_skew rose to 11.0 ps at
+   ss_cold, over its +-10 ps limit, so the change was refused and reverted. The small inverters of
+   the output chains (1/2 um, in both the rising and the falling edge of each pulse) are the next
+   candidate. The row stays in signoff/pending.
+
 ## Crossings
 
 `make crossings` (commit 54a789f's circuit, extracted core), table in doc/design_review.rst.

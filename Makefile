@@ -2,6 +2,7 @@
 #   make tables                      gm/ID and inverter-delay tables from the kit (build/tables/)
 #   make sim BENCH=loop CORNER=tt    one bench at one corner through signoff (while designing)
 #   make loop                        the main job: the whole loop at tt, its figures and a PNG
+#   make model CORNER=tt             the loop model at one corner (block runs, then the model)
 #   make test                        the project's own tests (pytest)
 #   make cases                       regenerate the known-answer records in tests/cases/
 #   make layout                      GDS of the pump core (cp, ea) into build/gds/
@@ -11,7 +12,7 @@ PYTHON ?= python3
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: tables sim loop test cases signoff plots layout crossings
+.PHONY: tables sim loop model test cases signoff plots layout crossings
 
 tables:
 	$(PYTHON) -m hogback.gmid build/tables
@@ -22,6 +23,9 @@ sim:
 loop:
 	signoff sim signoff/hogback.toml loop --corner tt | tee build/loop_tt.log
 	$(PYTHON) -m hogback.plots loop build/signoff/hogback.sim.loop/spec/loop/tt/loop.txt build/loop_tt.png
+
+model: layout
+	signoff sim signoff/hogback.toml model --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,674 @@
+"""Loop model of the synthesizer, with its parameters from block runs at the corner it runs at."""
+import math
+import os
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import cumulative_simpson
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from hogback import measure
+
+K_BOLTZMANN = 1.380649e-23
+FREF = 32e6
+N_LOCK = 28
+TSTOP = 4e-6
+REF_START = 2.1e-9           # the loop deck's first ref edge, 50% point
+ETA = 0.75                   # ring edge shape factor of the ISF estimate
+RING_STAGES = 3
+PN_OFFSET = 1e6
+
+
+class TableRange(ValueError):
+    """A table was asked for a value outside the range it was measured over."""
+
+
+class SimulationFailed(RuntimeError):
+    """An ngspice run failed or left a figure unmeasured."""
+
+
+# ---- measured tables ----
+
+class Table:
+    """y(x) by monotone cubic interpolation between measured points, never beyond them."""
+
+    def __init__(self, x, y, name):
+        x = np.asarray(x, float)
+        y = np.asarray(y, float)
+        if len(x) < 2 or np.any(np.diff(x) <= 0) or not np.all(np.isfinite(y)):
+            raise ValueError(f"{name}: table needs increasing x and finite y")
+        self.x, self.y, self.name = x, y, name
+        self._spline = PchipInterpolator(x, y, extrapolate=False)
+        self._slope = self._spline.derivative()
+
+    def _check(self, x):
+        x = np.asarray(x, float)
+        span = 1e-9 * (self.x[-1] - self.x[0])
+        if np.any(x < self.x[0] - span) or np.any(x > self.x[-1] + span) or np.any(~np.isfinite(x)):
+            bad = x[(x < self.x[0] - span) | (x > self.x[-1] + span) | ~np.isfinite(x)].ravel()[0]
+            raise TableRange(f"{self.name}: {bad:.6g} is outside the measured range "
+                             f"{self.x[0]:.6g} to {self.x[-1]:.6g}")
+        return np.clip(x, self.x[0], self.x[-1])
+
+    def __call__(self, x):
+        return self._spline(self._check(x))
+
+    def slope(self, x):
+        return self._slope(self._check(x))
+
+
+# ---- loop filter: R in series with C1, C2 shunt ----
+
+@dataclass
+class Filter:
+    r: float
+    c1: float
+    c2: float
+
+    def impedance(self, s):
+        return (1 + s * self.r * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.r * self.c1 * self.c2 / (self.c1 + self.c2)))
+
+    def step(self, vc, vz, current, h):
+        """Exact state after h seconds of a constant current into vc."""
+        ct = self.c1 + self.c2
+        tau = self.r * self.c1 * self.c2 / ct
+        charge = self.c1 * vz + self.c2 * vc + current * h
+        across_final = current * self.r * self.c1 / ct
+        across = across_final + (vc - vz - across_final) * np.exp(-h / tau)
+        vc_new = (charge + self.c1 * across) / ct
+        return vc_new, vc_new - across
+
+    def resistor_to_vc(self, s):
+        """vc per volt of the resistor's noise, the pump's output open."""
+        return (1 / (s * self.c2)) / (self.r + 1 / (s * self.c1) + 1 / (s * self.c2))
+
+
+# ---- linearised loop ----
+
+def open_loop(f, icp, kvco, n, lf, fref=None):
+    """L(j 2 pi f) = (Icp / 2 pi) Z (2 pi KVCO / s) / N, times e^(-sT/2) when fref is given."""
+    s = 2j * np.pi * np.asarray(f, float)
+    gain = icp / (2 * np.pi) * lf.impedance(s) * 2 * np.pi * kvco / s / n
+    if fref is not None:
+        gain = gain * np.exp(-s / (2 * fref))
+    return gain
+
+
+def crossover(icp, kvco, n, lf, fref=None):
+    """Frequency at which |L| falls through 1."""
+    magnitude = lambda f: abs(open_loop(f, icp, kvco, n, lf, fref)) - 1
+    return brentq(lambda lf10: magnitude(10 ** lf10), 3.0, 10.0, xtol=1e-12)
+
+
+def phase_margin(icp, kvco, n, lf, fref=None):
+    """(phase margin in degrees, crossover in Hz). The sampling delay's phase is added unwrapped."""
+    fc = 10 ** crossover(icp, kvco, n, lf, fref)
+    delay = math.degrees(np.pi * fc / fref) if fref is not None else 0.0
+    return 180 + math.degrees(np.angle(open_loop(fc, icp, kvco, n, lf))) - delay, fc
+
+
+# ---- pump and PFD ----
+
+@dataclass
+class Pump:
+    """Currents into vc from the pump's DC sweeps, with the servo balanced (both switches on)."""
+    up: Table           # both on, net, plus DN alone
+    dn: Table           # DN alone, out of vc
+    both: Table         # both on, net into vc
+
+    def current(self, up_on, dn_on, vc):
+        if up_on and dn_on:
+            return float(self.both(vc))
+        if up_on:
+            return float(self.up(vc))
+        if dn_on:
+            return -float(self.dn(vc))
+        return 0.0
+
+
+@dataclass
+class Detector:
+    """UP current flows from a ref edge + up_delay, DN from a fb edge; both stop after the later
+    edge, UP at up_delay + up_width and DN at dn_width (all from a PFD run with aligned inputs).
+    charge is what one aligned cycle puts into vc beyond those windows (injection, thresholds),
+    added at each reset."""
+    up_delay: float
+    up_width: float
+    dn_width: float
+    charge: float = 0.0
+
+    def windows(self, offset):
+        """UP and DN windows of one lock cycle, ref at 0 and fb at offset."""
+        later = max(0.0, offset)
+        return (self.up_delay, later + self.up_delay + self.up_width), (offset, later + self.dn_width)
+
+
+def cycle_current(pump, pfd, offset, vc):
+    """Pump current of one lock cycle as (start, end, current) pieces."""
+    (ua, ub), (da, db) = pfd.windows(offset)
+    cuts = sorted({ua, ub, da, db})
+    pieces = []
+    for start, end in zip(cuts[:-1], cuts[1:]):
+        middle = (start + end) / 2
+        current = pump.current(ua <= middle < ub, da <= middle < db, vc)
+        if end > start and current != 0.0:
+            pieces.append((start, end, current))
+    return pieces
+
+
+def cycle_charge(pump, pfd, offset, vc):
+    return pfd.charge + sum((end - start) * current for start, end, current in cycle_current(pump, pfd, offset, vc))
+
+
+def lock_offset(pump, pfd, vc):
+    """t(fb) - t(ref) at which one cycle's net charge is zero."""
+    charge = lambda offset: cycle_charge(pump, pfd, offset, vc)
+    return brentq(charge, -2e-9, 2e-9, xtol=1e-16)
+
+
+def reference_spur(pump, pfd, lf, kvco, vc, fref):
+    """Spur at fref in dBc: vc's ripple at fref (Fourier of one cycle's current through Z) as FM."""
+    omega = 2 * np.pi * fref
+    offset = lock_offset(pump, pfd, vc)
+    first = sum(current * (np.exp(-1j * omega * end) - np.exp(-1j * omega * start)) / (-1j * omega)
+                for start, end, current in cycle_current(pump, pfd, offset, vc))
+    first = (first + pfd.charge * np.exp(-1j * omega * max(0.0, offset))) * fref
+    ripple = 2 * abs(first) * abs(lf.impedance(1j * omega))
+    return 20 * math.log10(kvco * ripple / (2 * fref)), ripple
+
+
+# ---- event-driven loop from rest ----
+
+@dataclass
+class Loop:
+    pump: Pump
+    pfd: Detector
+    lf: Filter
+    vco: Table          # f(vc) in Hz
+    n: int = N_LOCK
+    fref: float = FREF
+
+
+def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12):
+    """Ref edges, VCO edges and fb edges of a run from rest. The pump current is held over steps of
+    at most max_step, the filter is exact over each, and the VCO phase is the integral of f(vc)."""
+    period = 1 / loop.fref
+    ref_edges = np.arange(REF_START, tstop, period)
+    out_edges, fb_edges = [], []
+    t, phase = 0.0, 0.0
+    next_ref, next_fb = 0, loop.n
+    up_flag = dn_flag = False
+    up_on = dn_on = (math.inf, -math.inf)
+    reset_end = -math.inf
+    while t < tstop:
+        events = [tstop, t + max_step]
+        if next_ref < len(ref_edges):
+            events.append(ref_edges[next_ref])
+        events += [x for x in (*up_on, *dn_on, reset_end) if x > t]
+        t_next = min(events)
+        current = loop.pump.current(up_on[0] <= t < up_on[1], dn_on[0] <= t < dn_on[1], vc)
+        h = t_next - t
+        steps = np.linspace(0.0, h, max(3, 2 * math.ceil(h / grid / 2) + 1))
+        vcs, vzs = loop.lf.step(vc, vz, current, steps)
+        phases = phase + cumulative_simpson(loop.vco(vcs), x=steps, initial=0.0)
+        fb_hit = phases[-1] >= next_fb
+        if fb_hit:
+            k = int(np.searchsorted(phases, next_fb))
+            h = steps[k - 1] + (next_fb - phases[k - 1]) / (phases[k] - phases[k - 1]) * (steps[k] - steps[k - 1])
+            keep = steps < h
+            steps, phases = np.append(steps[keep], h), np.append(phases[keep], next_fb)
+            vcs, vzs = loop.lf.step(vc, vz, current, steps)
+        for cycle in range(math.floor(phase) + 1, math.floor(phases[-1]) + 1):
+            out_edges.append(t + np.interp(cycle, phases, steps))
+        vc, vz, phase = float(vcs[-1]), float(vzs[-1]), float(phases[-1])
+        t = t + h if fb_hit else t_next
+
+        # PFD: set on edges, reset after the later one
+        if next_ref < len(ref_edges) and t >= ref_edges[next_ref]:
+            if not up_flag and t >= reset_end:
+                up_flag = True
+                up_on = (t + loop.pfd.up_delay, math.inf)
+            next_ref += 1
+        if fb_hit:
+            fb_edges.append(t)
+            if not dn_flag and t >= reset_end:
+                dn_flag = True
+                dn_on = (t, math.inf)
+            next_fb += loop.n
+        if up_flag and dn_flag:
+            up_on = (up_on[0], t + loop.pfd.up_delay + loop.pfd.up_width)
+            dn_on = (dn_on[0], t + loop.pfd.dn_width)
+            reset_end = max(up_on[1], dn_on[1])
+            up_flag = dn_flag = False
+            vc += loop.pfd.charge / loop.lf.c2
+    return ref_edges, np.array(out_edges), np.array(fb_edges)
+
+
+def lock_time_ns(loop, tstop=TSTOP):
+    """Lock time from rest with the loop bench's definition (hogback.measure)."""
+    ref_edges, out_edges, fb_edges = simulate(loop, tstop)
+    t_lock = measure.lock_time(ref_edges, out_edges, loop.n, loop.fref)
+    return (t_lock * 1e9 if t_lock is not None else measure.NOT_LOCKED_NS), (ref_edges, out_edges, fb_edges)
+
+
+# ---- phase noise at an offset (an estimate) ----
+
+def ring_phase_noise(node_noise, node_charge, offset, stages=RING_STAGES, eta=ETA):
+    """Free-running L(offset) of a ring from the current noise at one node (A^2/Hz), by the ISF
+    estimate Gamma_rms^2 = 2 pi^2 / (3 eta^3 N^3) with N independent nodes."""
+    gamma_rms2 = 2 * np.pi ** 2 / (3 * eta ** 3 * stages ** 3)
+    return stages * gamma_rms2 * node_noise / (2 * node_charge ** 2 * (2 * np.pi * offset) ** 2)
+
+
+def loop_phase_noise(loop, icp, kvco, offset, vco_l, pump_noise, duty, resistor_noise):
+    """L(offset) in dBc/Hz of the locked loop and its parts (VCO, pump, resistor), each in dBc/Hz."""
+    gain = open_loop(offset, icp, kvco, loop.n, loop.lf, loop.fref)
+    s = 2j * np.pi * offset
+    vco = vco_l * abs(1 / (1 + gain)) ** 2
+    pump = (2 * np.pi / icp) ** 2 * duty * pump_noise * abs(loop.n * gain / (1 + gain)) ** 2 / 2
+    resistor = resistor_noise * abs(loop.lf.resistor_to_vc(s)) ** 2 * abs(2 * np.pi * kvco / s) ** 2 * abs(1 / (1 + gain)) ** 2 / 2
+    parts = {"vco": vco, "pump": pump, "resistor": resistor}
+    return 10 * math.log10(sum(parts.values())), {name: 10 * math.log10(value) for name, value in parts.items()}
+
+
+# ---- block runs (ngspice decks in $SIGNOFF_DIR) ----
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+VCO_POINTS = [0.0, 0.3, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4]
+VCO_TSTOP = 24e-9
+VCO_SETTLE = 6e-9
+PUMP_STEP = 0.05
+PFD_TSTOP = 67e-9
+PFD_CYCLE = 35e-9
+
+# the SoC's 10 uA with 10 MOhm into four units of the pump's ibias diode (as in the vco bench)
+BIAS = """ib{k} {supply} nb{k} dc 10u
+rib{k} {supply} nb{k} 10meg
+xmb{k}a nb{k} nb{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb{k}b nb{k} nb{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb{k}c nb{k} nb{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb{k}d nb{k} nb{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
+def pump_copy(name, up, dn, up_drive=None):
+    """One cp + ea with its switch commands held at DC through 1 kOhm (or UP's from the nodes
+    up_drive), vc through ammeter vs{name}."""
+    high, low = "dhi", "0"
+    up_node, upb_node = up_drive or ((high, low) if up else (low, high))
+    return f"""vs{name} vcs vc{name} dc 0
+ru{name} u{name} {up_node} 1k
+rub{name} ub{name} {upb_node} 1k
+rd{name} d{name} {high if dn else low} 1k
+rdb{name} db{name} {low if dn else high} 1k
+ii{name} 0 ib{name} dc 10u
+rib{name} ib{name} 0 10meg
+xcp{name} u{name} ub{name} d{name} db{name} vc{name} rep{name} vgp{name} ib{name} ibea{name} vdda 0 cp
+xea{name} rep{name} vc{name} vgp{name} ibea{name} vdda 0 ea
+"""
+
+
+def pump_deck(env):
+    """I into vc against vc from 0 to vdda: a both on, b DN alone, c UP alone (floor included)."""
+    return f"""* model: pump currents against vc
+.include {env['header']}
+.include {env['netlist']}
+vsup vdda 0 {{vdd}}
+vhi dhi 0 {{vddd}}
+vcs vcs 0 dc 0
+{pump_copy('a', True, True)}{pump_copy('b', False, True)}{pump_copy('c', True, False)}
+.control
+dc vcs 0 {env['vdd']:.4f} {PUMP_STEP}
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata pump.txt i(vsa) i(vsb) i(vsc)
+.endc
+.end
+"""
+
+
+def vco_deck(env):
+    """f(vc): one copy of the vco a point, each loaded as in the loop (filter, div23t, 50 fF)."""
+    points = VCO_POINTS + [env["vdd"]]
+    copies = "".join(f"vc{k} s{k} 0 {v:.4f}\nx{k} s{k} ck{k} vdda vdda vcoload\n" for k, v in enumerate(points))
+    starts = " ".join(f"v(x{k}.xv.r1)=0" for k in range(len(points)))
+    cks = " ".join(f"v(ck{k})" for k in range(len(points)))
+    return f"""* model: vco frequency against vc
+.include {env['header']}
+.include {env['netlist']}
+vsup vdda 0 {{vdd}}
+.subckt vcoload vcs ck vdd vb
+rvc vcs vc 10k
+xlf vc 0 lf
+xv vc ck out nb0 vdd 0 vco
+xdiv ck vdd 0 dco dmo vdd 0 div23t
+cdco dco 0 5f
+cdmo dmo 0 5f
+cwck ck 0 5f
+cout out 0 50f
+{BIAS.format(k=0, supply='vb')}.ends vcoload
+{copies}.ic {starts}
+.control
+save {cks}
+tran 5p {VCO_TSTOP:.4g} 0 10p
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata vco.txt {cks}
+.endc
+.end
+""", points
+
+
+def pfd_deck(env, v_lock):
+    """One aligned PFD cycle into the pump's switches, vc held at the lock voltage: reset pulse,
+    UP/DN skew and the cycle's net charge into vc (the pfd bench's sources and load)."""
+    return f"""* model: PFD reset pulse, skew and charge
+.include {env['header']}
+.include {env['netlist']}
+vdd vddd 0 {{vddd}}
+vdda vdda 0 {{vdd}}
+vsrc_ref refs 0 pulse(0 {{vddd}} 5n 200p 200p 15.425n 31.25n)
+rref refs ref 50
+vsrc_fb fbs 0 pulse(0 {{vddd}} 5.04n 120p 120p 1.1n 31.25n)
+rfb fbs fb 200
+xpfd ref fb up upb dn dnb vddd 0 pfd
+ibias vdda ibias dc 10u
+ribias vdda ibias 10meg
+vcs vcs 0 dc {v_lock:.5f}
+vsc vcs vc dc 0
+xcp up upb dn dnb vc rep vgp ibias ib_ea vdda 0 cp
+xea rep vc vgp ib_ea vdda 0 ea
+.ic v(xpfd.a)=0 v(xpfd.d)=0
+.control
+save v(up) v(dn) i(vsc)
+tran 2p {PFD_TSTOP:.4g} 0 5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata pfd.txt v(up) v(dn) i(vsc)
+.endc
+.end
+"""
+
+
+def open_ring(netlist):
+    """The vco subcircuit with its ring opened before the first stage: the first stage's gates
+    move from r3 to a new port rin, and r1, r3 become ports."""
+    lines, inside, body = Path(netlist).read_text().splitlines(), False, []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "vco"]:
+            inside = True
+            body.append(" ".join([".subckt", "vco_open"] + words[2:] + ["r1", "r3", "rin"]))
+            continue
+        if inside:
+            if words and words[0].lower().startswith("x") and len(words) > 3 and words[1] == "r1" and words[2] == "r3":
+                words[2] = "rin"
+                line = " ".join(words)
+            body.append(line)
+            if words[:1] == [".ends"]:
+                break
+    moved = sum(1 for line in body if " r1 rin " in line)
+    if not inside or moved != 2:
+        raise SimulationFailed(f"vco in the netlist: {moved} first-stage devices with drain r1 and gate r3, 2 expected")
+    return "\n".join(body) + "\n"
+
+
+def noise_deck(env, v_lock):
+    """At the lock voltage: AC of the filter (R, C1, C2), .noise of the filter's resistor and the
+    pump's output (both switches on), and .noise of one ring stage at its switching point."""
+    return f"""* model: filter values and noise at the lock voltage
+.include {env['header']}
+.include {env['netlist']}
+{open_ring(env['netlist'])}
+vsup vdda 0 {{vdd}}
+vhi dhi 0 {{vddd}}
+* filter driven at vc
+vlf lfin 0 dc {v_lock:.5f} ac 1
+xlf lfin 0 lf
+* filter resistor's noise: short-circuit current at vc into vsr, read as volts by hr
+vnr nrs 0 dc {v_lock:.5f} ac 0
+vsr nrs lfr dc 0
+xlfn lfr 0 lf
+hr hro 0 vsr 1
+* pump with both switches on: its output noise current into vsp, read by hp
+vcs vcs 0 dc {v_lock:.5f} ac 0
+{pump_copy('p', True, True)}hp hpo 0 vsp 1
+* ring opened before its first stage; rin follows r3 at DC only, so every node sits at its
+* switching point and the first stage's input is grounded for AC
+vvc vcr 0 dc {v_lock:.5f}
+xvo vcr ckr outr nb0 vdda 0 r1r r3r rinr vco_open
+rbrk r3r rinr 1g
+cbrk rinr 0 1
+ckr ckr 0 10f
+cor outr 0 50f
+iin 0 r1r dc 0 ac 1
+{BIAS.format(k=0, supply='vdda')}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+ac dec 4 10k 100meg
+wrdata lf_ac.txt i(vlf) v(xlf.vz)
+noise v(hro) vnr dec 1 {PN_OFFSET:.4g} {PN_OFFSET:.4g}
+wrdata noise_r.txt onoise_spectrum
+noise v(hpo) vcs dec 1 {PN_OFFSET:.4g} {PN_OFFSET:.4g}
+wrdata noise_cp.txt onoise_spectrum
+noise v(r1r) iin dec 1 {PN_OFFSET:.4g} {PN_OFFSET:.4g}
+wrdata noise_ring.txt inoise_spectrum
+ac lin 1 20g 20g
+wrdata ring_ac.txt v(r1r)
+.endc
+.end
+"""
+
+
+# ---- reading the runs ----
+
+def read_table(path, rows=1):
+    """A wrdata table (one header line). Fails on a missing, short or garbled file."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationFailed(f"{path.name}: not written (the run failed)")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationFailed(f"{path.name}: garbled ({error})") from None
+    if data.shape[0] < rows or not np.all(np.isfinite(data)):
+        raise SimulationFailed(f"{path.name}: {data.shape[0]} rows, {rows} expected, or non-finite values")
+    return data
+
+
+def falling_edges(t, v, level):
+    return measure.rising_edges(t, -np.asarray(v), -level)
+
+
+def first_after(edges, t0, what):
+    later = edges[edges > t0]
+    if len(later) == 0:
+        raise SimulationFailed(f"no {what} after {t0 * 1e9:.2f} ns")
+    return float(later[0])
+
+
+def fit_filter(data):
+    """R, C1, C2 from the filter driven at vc: vz = 1 / (1 + s R C1), Y = s C2 + s C1 / (1 + s R C1)."""
+    f = data[:, 0]
+    s = 2j * np.pi * f
+    current = -(data[:, 1] + 1j * data[:, 2])
+    vz = data[:, 3] + 1j * data[:, 4]
+    keep = f <= 10e6
+    tau = float(np.median(((1 / vz - 1) / s)[keep].real))
+    basis = np.column_stack([np.ones(keep.sum()), 1 / (1 + s[keep] * tau)])
+    target = current[keep] / s[keep]
+    stacked = np.vstack([basis.real, basis.imag])
+    (c2, c1), *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+    lf = Filter(tau / c1, c1, c2)
+    error = np.max(np.abs(lf.impedance(s[keep]) * current[keep] - 1))
+    if error > 0.02:
+        raise SimulationFailed(f"filter fit misses the AC run by {error * 100:.1f}%")
+    return lf
+
+
+def environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        env = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                   vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
+                   corner=os.environ.get("SIGNOFF_CORNER", "?"))
+        env["vddd"] = float(os.environ.get("SIGNOFF_VDDD", env["vdd"]))
+    except (KeyError, ValueError) as error:
+        raise SimulationFailed(f"signoff's environment is incomplete ({error})") from None
+    return folder, env
+
+
+def run_deck(folder, name, text, times):
+    """Write name.sp in folder, run ngspice in batch mode, and book its time."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    start = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    times[name] = time.monotonic() - start
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise SimulationFailed(f"{name}.sp: ngspice exit {done.returncode}; " + "; ".join(errors[:3]))
+
+
+def characterise(folder, env, times):
+    """Every block figure the model takes, from runs at this corner."""
+    blocks = {}
+
+    text, points = vco_deck(env)
+    run_deck(folder, "vco", text, times)
+    data = read_table(folder / "vco.txt", 100)
+    t = data[:, 0]
+    freqs = []
+    for k in range(len(points)):
+        edges = measure.rising_edges(t, data[:, k + 1], env["vdd"] / 2)
+        edges = edges[edges > VCO_SETTLE]
+        freqs.append((len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else 0.0)
+    blocks["vco"] = Table(points, freqs, "f(vc)")
+    target = N_LOCK * FREF
+    above = np.nonzero(np.array(freqs) > target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise SimulationFailed(f"f(vc) does not cross {target / 1e6:.0f} MHz between {points[0]} and {points[-1]} V")
+    k = above[0]
+    blocks["v_lock"] = brentq(lambda v: float(blocks["vco"](v)) - target, points[k - 1], points[k], xtol=1e-9)
+
+    run_deck(folder, "pump", pump_deck(env), times)
+    data = read_table(folder / "pump.txt", int(env["vdd"] / PUMP_STEP))
+    vc = data[:, 0]
+    both, dn, up_alone = -data[:, 1], data[:, 2], -data[:, 3]
+    blocks["both"] = Table(vc, both, "I both on(vc)")
+    blocks["dn"] = Table(vc, dn, "I_dn(vc)")
+    blocks["up"] = Table(vc, both + dn, "I_up(vc)")
+    blocks["up_alone"] = Table(vc, up_alone, "I_up alone(vc)")
+
+    run_deck(folder, "pfd", pfd_deck(env, blocks["v_lock"]), times)
+    data = read_table(folder / "pfd.txt", 100)
+    t, up, dn, current = data[:, 0], data[:, 1], data[:, 2], -data[:, 3]
+    half = env["vddd"] / 2
+    up_rise = first_after(measure.rising_edges(t, up, half), PFD_CYCLE, "up rising edge")
+    up_fall = first_after(falling_edges(t, up, half), up_rise, "up falling edge")
+    dn_rise = first_after(measure.rising_edges(t, dn, half), PFD_CYCLE, "dn rising edge")
+    dn_fall = first_after(falling_edges(t, dn, half), dn_rise, "dn falling edge")
+    cycle = (t >= PFD_CYCLE) & (t <= PFD_CYCLE + 1 / FREF)
+    if t[-1] < PFD_CYCLE + 1 / FREF:
+        raise SimulationFailed("pfd run ends before its cycle")
+    charge = float(np.trapezoid(current[cycle], t[cycle]))
+    windows = Detector(up_rise - dn_rise, up_fall - up_rise, dn_fall - dn_rise)
+    pump = Pump(blocks["up"], blocks["dn"], blocks["both"])
+    blocks["pfd"] = Detector(windows.up_delay, windows.up_width, windows.dn_width,
+                             charge - cycle_charge(pump, windows, 0.0, blocks["v_lock"]))
+    blocks["pfd_charge"] = charge
+
+    run_deck(folder, "noise", noise_deck(env, blocks["v_lock"]), times)
+    blocks["lf"] = fit_filter(read_table(folder / "lf_ac.txt", 10))
+    # ngspice writes noise densities in V/sqrt(Hz); hr and hp read 1 A as 1 V
+    omega = 2 * np.pi * PN_OFFSET
+    short = read_table(folder / "noise_r.txt")[0, 1] ** 2
+    blocks["resistor_noise"] = short * abs(blocks["lf"].r + 1 / (1j * omega * blocks["lf"].c1)) ** 2
+    blocks["pump_noise"] = read_table(folder / "noise_cp.txt")[0, 1] ** 2
+    blocks["node_noise"] = read_table(folder / "noise_ring.txt")[0, 1] ** 2
+    ring = read_table(folder / "ring_ac.txt")[0]
+    admittance = 1 / (ring[1] + 1j * ring[2])
+    blocks["node_c"] = admittance.imag / (2 * np.pi * ring[0])
+    return blocks
+
+
+def figures(blocks, env):
+    """The model's figures, as (name, value) pairs, and notes."""
+    pump = Pump(blocks["up"], blocks["dn"], blocks["both"])
+    loop = Loop(pump, blocks["pfd"], blocks["lf"], blocks["vco"])
+    v_lock = blocks["v_lock"]
+    kvco = float(loop.vco.slope(v_lock))
+    i_up, i_dn = float(pump.up(v_lock)), float(pump.dn(v_lock))
+    icp = (i_up + i_dn) / 2
+    pm, fc = phase_margin(icp, kvco, loop.n, loop.lf, loop.fref)
+    pm_continuous, _ = phase_margin(icp, kvco, loop.n, loop.lf)
+    t_lock, _ = lock_time_ns(loop)
+    offset = lock_offset(pump, loop.pfd, v_lock)
+    spur, ripple = reference_spur(pump, loop.pfd, loop.lf, kvco, v_lock, loop.fref)
+    kelvin = env["temp"] + 273.15
+    node_charge = blocks["node_c"] * env["vdd"]
+    vco_l = ring_phase_noise(blocks["node_noise"], node_charge, PN_OFFSET)
+    duty = (loop.pfd.dn_width + abs(offset)) * loop.fref
+    pn, parts = loop_phase_noise(loop, icp, kvco, PN_OFFSET, vco_l, blocks["pump_noise"], duty, blocks["resistor_noise"])
+    values = [
+        ("pm_deg", pm), ("pm_no_sampling_deg", pm_continuous), ("fc_mhz", fc / 1e6),
+        ("lock_time_ns", t_lock), ("spo_ps", offset * 1e12),
+        ("spur_dbc", spur), ("ripple_uv", ripple * 1e6),
+        ("pn_1mhz_dbc", pn), ("pn_vco_dbc", parts["vco"]), ("pn_pump_dbc", parts["pump"]),
+        ("pn_resistor_dbc", parts["resistor"]), ("pn_vco_free_dbc", 10 * math.log10(vco_l)),
+        ("v_lock_v", v_lock), ("kvco_ghz_per_v", kvco / 1e9),
+        ("i_up_ua", i_up * 1e6), ("i_dn_ua", i_dn * 1e6),
+        ("i_up_alone_ua", float(blocks["up_alone"](v_lock)) * 1e6),
+        ("i_up_min_ua", float(np.min(pump.up(np.linspace(0, 0.5, 11)))) * 1e6),
+        ("cycle_charge_fc", blocks["pfd_charge"] * 1e15),
+        ("reset_ps", loop.pfd.dn_width * 1e12), ("skew_ps", loop.pfd.up_delay * 1e12),
+        ("up_width_ps", loop.pfd.up_width * 1e12), ("reset_charge_fc", loop.pfd.charge * 1e15),
+        ("r_kohm", loop.lf.r / 1e3), ("c1_pf", loop.lf.c1 * 1e12), ("c2_pf", loop.lf.c2 * 1e12),
+        ("r_noise_ratio", blocks["resistor_noise"] / (4 * K_BOLTZMANN * kelvin * loop.lf.r)),
+        ("f_0v_mhz", float(loop.vco(0.0)) / 1e6), ("f_vdda_mhz", float(loop.vco(env["vdd"])) / 1e6),
+        ("ring_node_noise_pa", math.sqrt(blocks["node_noise"]) * 1e12), ("ring_node_ff", blocks["node_c"] * 1e15),
+    ]
+    notes = [
+        "pm_deg: the loop linearised at the lock point with the measured KVCO and Icp = (I_up + I_dn) / 2, sampling delay e^(-sT/2) included",
+        "lock_time_ns: event-driven model from rest (vc = 0), the loop bench's count window and +-0.1% rule",
+        "spo_ps, spur_dbc: charge balance of one lock cycle from the pump's DC currents and the PFD's pulses; no charge injection or leakage (an estimate)",
+        "pn_1mhz_dbc: an estimate; the VCO part from .noise of one ring node at its switching point (ISF estimate, eta 0.75), pump and resistor noise from .noise, reference and divider noiseless",
+        "r_kohm, c1_pf, c2_pf: fitted to an AC run of the filter as netlisted at this corner",
+    ]
+    return values, notes
+
+
+def main(argv=None):
+    started = time.monotonic()
+    times = {}
+    try:
+        folder, env = environment()
+        blocks = characterise(folder, env, times)
+        values, notes = figures(blocks, env)
+    except (SimulationFailed, TableRange, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    for name, value in values:
+        print(f"{name} = {value:.6g}")
+    for name, seconds in times.items():
+        print(f"note: {name} run {seconds:.1f} s")
+    print(f"note: model total {time.monotonic() - started:.1f} s at {env['corner']}")
+    for note in notes:
+        print(f"note: {note}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""Known-answer tests of hogback/model.py."""
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from hogback import measure, model
+
+ICP = 50e-6
+KVCO = 1e9
+N = 28
+
+
+def second_order(r=8.7e3, c1=40e-12):
+    """Filter with C2 negligible: L(s) = K (1 + s tau) / s^2, K = Icp KVCO / (N C1), tau = R C1."""
+    return model.Filter(r, c1, c1 * 1e-9), ICP * KVCO / (N * c1), r * c1
+
+
+def test_phase_margin_of_second_order_loop():
+    lf, k, tau = second_order()
+    wc = math.sqrt((k ** 2 * tau ** 2 + math.sqrt(k ** 4 * tau ** 4 + 4 * k ** 2)) / 2)
+    pm, fc = model.phase_margin(ICP, KVCO, N, lf)
+    assert fc == pytest.approx(wc / (2 * math.pi), rel=1e-6)
+    assert pm == pytest.approx(math.degrees(math.atan(wc * tau)), abs=1e-3)
+    # the reference's sampling delay e^(-sT/2) costs wc T / 2 at the same crossover
+    sampled, fc_sampled = model.phase_margin(ICP, KVCO, N, lf, 32e6)
+    assert fc_sampled == pytest.approx(fc, rel=1e-6)
+    assert sampled == pytest.approx(pm - math.degrees(wc / (2 * 32e6)), abs=1e-3)
+    # a resistor a decade low takes the margin far below the row's 50 deg
+    assert model.phase_margin(ICP, KVCO, N, model.Filter(870, 40e-12, 1.6e-12), 32e6)[0] < 20
+
+
+def test_closed_loop_step_of_second_order_loop():
+    lf, k, tau = second_order(r=5e3)
+    wn, zeta = math.sqrt(k), k * tau / (2 * math.sqrt(k))
+    t = np.linspace(0, 3e-6, 7)[1:]
+    f = np.geomspace(1e2, 1e10, 40001)
+    w = 2 * np.pi * f
+    gain = model.open_loop(f, ICP, KVCO, N, lf)
+    closed = gain / (1 + gain)
+    # phase-step response of the closed loop, by the inverse Fourier integral of H(jw) / jw
+    step = 0.5 + np.array([np.trapezoid((closed / (1j * w) * np.exp(1j * w * x)).real, w) / np.pi for x in t])
+    assert zeta < 1
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    # H = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2): step = 1 - e^(-zeta wn t) (cos wd t - zeta wn / wd sin wd t)
+    exact = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta * wn / wd * np.sin(wd * t))
+    assert np.allclose(step, exact, atol=2e-3)
+
+
+def test_filter_step_against_the_ode():
+    lf = model.Filter(8.7e3, 40.8e-12, 1.65e-12)
+    current, h = 50e-6, 200e-9
+
+    def rates(_, x):
+        vc, vz = x
+        through = (vc - vz) / lf.r
+        return [(current - through) / lf.c2, through / lf.c1]
+
+    exact = solve_ivp(rates, (0, h), [0.3, 0.2], method="Radau", rtol=1e-10, atol=1e-13, t_eval=[1e-9, 20e-9, h])
+    vc, vz = lf.step(0.3, 0.2, current, np.array([1e-9, 20e-9, h]))
+    assert np.allclose(vc, exact.y[0], atol=1e-7)
+    assert np.allclose(vz, exact.y[1], atol=1e-7)
+    # long after the step: slope I / Ct
+    late = lf.step(0.0, 0.0, current, np.array([1e-6, 2e-6]))[0]
+    assert (late[1] - late[0]) / 1e-6 == pytest.approx(current / (lf.c1 + lf.c2), rel=1e-9)
+
+
+def test_table_outside_its_range_fails():
+    table = model.Table([0.0, 0.5, 1.0], [0.0, 1.0, 1.5], "f(vc)")
+    assert float(table(0.25)) == pytest.approx(0.5, abs=0.1)
+    for x in (-0.01, 1.01, float("nan")):
+        with pytest.raises(model.TableRange):
+            table(x)
+    with pytest.raises(model.TableRange):
+        table.slope(np.array([0.5, 1.2]))
+
+
+def flat(value):
+    return model.Table([0.0, 1.8], [value, value], "flat")
+
+
+def pump_with(mismatch):
+    """I_up = 50 uA (1 + mismatch), I_dn = 50 uA, so both on gives 50 uA x mismatch net."""
+    return model.Pump(flat(ICP * (1 + mismatch)), flat(ICP), flat(ICP * mismatch))
+
+
+@pytest.mark.parametrize("mismatch", [0.02, -0.03])
+def test_current_mismatch_gives_offset_of_opposite_sign(mismatch):
+    pfd = model.Detector(0.0, 300e-12, 300e-12)
+    offset = model.lock_offset(pump_with(mismatch), pfd, 0.9)
+    # UP > DN: the reset pulse leaves charge, DN alone must take it, so fb leads (offset < 0)
+    expected = -mismatch * 300e-12 if mismatch > 0 else -mismatch * 300e-12 / (1 + mismatch)
+    assert offset == pytest.approx(expected, rel=1e-6)
+    assert math.copysign(1, offset) == -math.copysign(1, mismatch)
+
+
+def test_reset_charge_moves_offset():
+    # a cycle that takes 1 fC out of vc needs UP alone for 1 fC / Icp: fb lags by 20 ps
+    pfd = model.Detector(0.0, 300e-12, 300e-12, charge=-1e-15)
+    assert model.lock_offset(pump_with(0.0), pfd, 0.9) == pytest.approx(1e-15 / ICP, rel=1e-6)
+
+
+def linear_loop(mismatch=0.0):
+    vco = model.Table([0.0, 1.8], [0.0, 1.8 * KVCO], "f(vc)")
+    return model.Loop(pump_with(mismatch), model.Detector(0.0, 300e-12, 300e-12), model.Filter(8.7e3, 40.8e-12, 1.65e-12), vco)
+
+
+def test_loop_from_rest_locks_with_the_charge_balance_offset():
+    loop = linear_loop(0.02)
+    ref, out, fb = model.simulate(loop, 3e-6, vc=0.85, vz=0.85)
+    assert measure.lock_time(ref, out, N, 32e6) is not None
+    _, d = measure.phase_offsets(ref, fb, 1 / 32e6)
+    assert np.mean(d[-16:]) == pytest.approx(model.lock_offset(loop.pump, loop.pfd, 0.896), abs=0.5e-12)
+
+
+def test_vc_leaving_the_tables_fails():
+    loop = linear_loop()
+    loop.vco = model.Table([0.0, 0.5], [0.0, 0.5 * KVCO], "f(vc)")     # never reaches 896 MHz
+    with pytest.raises(model.TableRange):
+        model.simulate(loop, 2e-6)

@@ -52,27 +52,27 @@ rrbb ib_b 0 10meg
 xcpb up_b upb_b dn_b dnb_b vc_b rep_b vgp_b ib_b ibea_b vdda_cpb 0 cp
 xeab rep_b vc_b vgp_b ibea_b vdda_eab 0 ea
 
+* start guess: the solution at vc = 0.9 V, straight lines in vdd through tt, ss_hot and ff_cold
+* The first point's operating point then converges without gmin stepping, and the sweep follows
+* it from point to point. After a gmin-stepped first point, every later point failed its
+* continuation step and was gmin-stepped again. A poor guess costs only time.
+.param dv = {vdd - 1.8}
+.nodeset v(ib_a)=0.76 v(ib_b)=0.76 v(ibea_a)={0.69+0.07*dv} v(ibea_b)={0.69+0.07*dv}
+.nodeset v(rep_a)=0.9 v(rep_b)=0.9 v(vgp_a)={1.09+0.93*dv} v(vgp_b)={1.21+0.87*dv}
+.nodeset v(xeaa.tn)={0.37-0.08*dv} v(xeaa.tp)={1.48+0.34*dv} v(xeaa.xa)={0.69+0.09*dv}
+.nodeset v(xeaa.ga)={0.25-0.2*dv} v(xeaa.gb)={0.25-0.2*dv}
+.nodeset v(xeaa.fa)={1.31+1.27*dv} v(xeaa.fb)={1.33+1.22*dv}
+.nodeset v(xeab.tn)={0.37-0.08*dv} v(xeab.tp)={1.48+0.34*dv} v(xeab.xa)={0.69+0.09*dv}
+.nodeset v(xeab.ga)={0.25-0.2*dv} v(xeab.gb)={0.25-0.2*dv}
+.nodeset v(xeab.fa)={1.31+1.27*dv} v(xeab.fb)={1.36+1.1*dv}
+
 .control
 set num_threads=1
 save vcs i(vsa) i(vsb) i(vcpa) i(veaa)
-* ngspice under signoff's start-up file (ngbehavior=hsa) needs gmin stepping at each point of this
-* high-gain servo (about 0.15 s a point for both copies), so the sweep is two coarse grids:
-* 0 to 0.5 V by 25 mV for the start-up floor, then 0.5 to 1.3 V by 50 mV for the matching window
-* the start-up sweep only in the nominal run: no row reads i_up_min under mismatch, and the
-* 30 samples at four corners in two configurations are most of this bench's cost
-if mcmm < 0.5
-  dc vcs 0 0.5 0.025
-  if length(v(vcs)) < 21
-    echo "cp bench: dc sweep 0 to 0.5 V failed"
-    quit
-  end
-  let iupl = -i(vsa) + i(vsb)
-  let iupmin = vecmin(iupl) * 1e6
-  echo "i_up_min_ua = $&iupmin"
-end
-dc vcs 0.5 1.3 0.05
+* the matching window, 1.3 down to 0.5 V by 50 mV
+dc vcs 1.3 0.5 -0.05
 if length(v(vcs)) < 17
-  echo "cp bench: dc sweep 0.5 to 1.3 V failed"
+  echo "cp bench: dc sweep 1.3 to 0.5 V failed"
   quit
 end
 let idn = i(vsb)
@@ -107,6 +107,18 @@ if icp_09 > 0
   echo "i_cp_ua = $&a"
   echo "i_ea_ua = $&b"
   echo "i_supply_ua = $&c"
+end
+* start-up floor, 0.5 down to 0 V by 25 mV, in the nominal run only: no row reads it under
+* mismatch
+if mcmm < 0.5
+  dc vcs 0.5 0 -0.025
+  if length(v(vcs)) < 21
+    echo "cp bench: dc sweep 0.5 to 0 V failed"
+    quit
+  end
+  let iupl = -i(vsa) + i(vsb)
+  let iupmin = vecmin(iupl) * 1e6
+  echo "i_up_min_ua = $&iupmin"
 end
 .endc
 .end

@@ -439,6 +439,19 @@ extracted:
    the output chains (1/2 um, in both the rising and the falling edge of each pulse) are the next
    candidate. The row stays in signoff/pending.
 
+6. **Sixth attempt: the PFD's output chains.** A copy of the pfd deck that prints each
+   internal edge (sample 7 at ss_cold against nominal, same seed) placed the 16 ps of skew that
+   sample shows: 7.4 ps between refi and fbi (the three input stages), 5.3 ps more at a and d
+   (the PMOS on refi and fbi in n1 and n4, 2 um), and 2.4 ps in the output chains. The 1/2 um
+   inverters of the output chains (u1, u2, u4, d1, d2, d4) went to 2/4 um: on the same nine
+   seeds the skew's spread fell to about a third, and the rows held (pfd_skew 8.6 ps at ss_cold).
+   But the spo bench without mismatch then read -32.6 ps at tt, -31.8 at ss_hot, -90.1 at ss_cold
+   and -33.4 at ff_cold: the steeper edges at the drivers' inputs move the make-before-break
+   balance that attempt 4 set. With n1 and n4's PMOS at 4 um and the input stages enlarged as
+   well, pfd_skew read 12.1 ps at ss_cold. Both refused and reverted. The lever is known now (the
+   input stages, n1 and n4, the output chains), but each change must be re-centred with the
+   drivers of attempt 4 at every corner.
+
 ## Crossings
 
 `make crossings` (commit 54a789f's circuit, extracted core), table in doc/design_review.rst.
@@ -452,3 +465,28 @@ extracted:
 3. **Offset +35 and +36 ps without mismatch at ff 85 C and fs, 1.62 V**, against the loop row's
    +-30 ps. Same cause as "Offset of the drawn core" 1. With the PFD's steep-edge drivers
    (commit 5ffb542) the five crossings read -14.5 to +29.3 ps.
+
+## cp bench: gmin stepping at every point
+
+Every point of the cp bench's DC sweeps went through dynamic gmin stepping (38 points in the
+nominal run, about 860 Newton iterations a point): Newton from scratch does not converge for the
+pump and its two amplifiers, and after a gmin-stepped first point the step from each point to the
+next failed as well. `.nodeset` on the top-level nets and seven nodes inside each amplifier, each a
+straight line in vdd through the tt, ss_hot and ff_cold solutions at vc = 0.9 V, lets the first
+point converge in 5 iterations and the sweep follow from point to point. The window now sweeps
+from 1.3 V down to 0.5 V. A mismatch sample fell from about 11 s to 1.5 to 3 s and the figures
+moved by at most 5e-5 % (`signoff sim ... cp --corner tt,ff_cold,ss_hot --samples 3`, both
+configurations, commit a4b87f9). The start-up sweep at ff_cold is still gmin-stepped at 12 of its
+21 points (one nominal run a configuration, about 11 s).
+
+## model: the servo in acquisition
+
+With UP on alone, the pump's DC sweep settles at 148 uA at tt (131 uA at ss_cold): DN's current is
+steered into rep and the servo pulls vgp down until the replica carries it. A first cut of the
+model that took this current, with the servo's own lag (about 13 ns in a step run), locked in
+1658 ns at tt, 27% short of the transistors' 2283 ns. In the transistor loop's record vc climbs at
+about 1.2 V/us in acquisition, which is 45 to 50 uA into the filter, so the servo does not reach
+that current in the loop. The model now takes UP as I_dn plus the measured both-on net current in
+every state (the servo balanced) and locks in 1877 ns at tt (17.8% short, inside the 20% goal).
+Why the loop's servo stays near balance while the DC sweep does not is not found yet. The model's
+acquisition overshoots +6.8% near 380 ns against +15% at 627 ns on transistors.

@@ -1,24 +1,4 @@
-* ea bench: phase margin of the pump's servo loop (cp + ea + lf), and the EA's input-pair overlap
-*
-* Loop: cp + ea + lf as in the synthesizer; vc set at DC through 1 MOhm from a source, so the loop
-* filter, not a source, holds vc at the servo's frequencies (review R8). The loop is broken at vgp
-* between ea's output (vgpe) and cp's vgp by Tian's two-injection method: a 0 V AC source vi in
-* series (+ on the cp side) and an AC current ii into the cp side, two AC runs:
-*   T = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2)),  v = V(vgp), i = I(vi),
-*   run 1 vi = 1, ii = 0; run 2 vi = 0, ii = 1.
-* (Sign convention checked on a two-pole loop of known margin: DC gain and 52.9 deg reproduced.)
-* Every loop through vgp is in T: the EA path through rep, the Miller path, and with UP on the second
-* path from vgp through the UP source into the filter and back through the EA's inn.
-* Cases: switches both on (the reset overlap: UP and DN into vc) and both off (the idle state: UP and
-* DN steered into rep), vc at 0.5, 0.9 and 1.3 V. Switch inputs at DC through 1 kOhm.
-* Figures: pm_deg (worst of the six cases; -180 if any case fails), pm_<state>_<vc> and
-* ugf_<state>_<vc>_mhz for each.
-* cp holds its off-state drain nodes on rep, which is this same loop: there is no second amplifier.
-*
-* Overlap of the input pairs (review R15): a second EA alone (ib: 5 uA with 10 MOhm, as cp's mirror),
-* its output held at vdda/2, inputs at vcm +- 1 mV, vcm swept 0 to vdda: Gm = dI_out / dV_diff.
-* Figures: gm_min_us, gm_max_us, gm_min_ratio = min / max over 0 to vdda (one pair alone at the
-* ends, both in the middle: about 0.4 is the expected shape; a dead band would give near 0).
+* ea bench: servo loop phase margin and input-pair overlap
 .include ../cells/cp.spice
 .include ../cells/ea.spice
 .include ../cells/lf.spice
@@ -26,29 +6,32 @@
 .csparam vddc = {vdd}
 
 vdda vdda 0 {vdd}
-* switch levels: both on (swon = 1) or both off (swon = 0), from the digital supply through 1 kOhm
+* switch commands
 vup  sup  0 {swon*vddd}
 vupb supb 0 {(1-swon)*vddd}
 rup  up  sup  1k
 rupb upb supb 1k
 rdn  dn  sup  1k
 rdnb dnb supb 1k
-* ibias: 10 uA into the pin, 10 MOhm in parallel
+* ibias, 10 uA
 iib 0 ibias dc 10u
 rib ibias 0 10meg
 
+* servo loop
 xcp up upb dn dnb vc rep vgp ibias ibea vdda 0 cp
 xea rep vc vgpe ibea vdda 0 ea
 xlf vc 0 lf
-* vc set at DC through 1 MOhm (the filter holds vc above 3 kHz)
+* vc is set through 1 MOhm so that the filter, not a source, holds it above 3 kHz.
 vset vcs 0 {vcset}
 rset vcs vc 1meg
 
 * Tian break at vgp
+* T = -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)), run 1 with vi = 1, run 2 with ii = 1
 vi vgp vgpe dc 0 ac {vac1}
 ii 0 vgp dc 0 ac {iac1}
 
-* ---- EA alone for the input-pair sweep: output held at vdda/2, inputs at vcm +- 1 mV ----
+* ---- EA alone, input-pair overlap ----
+* output at vdda/2, inputs at vcm +- 1 mV
 vcm cm 0 dc 0.9
 ecp inpx cm 0 0 0
 vdp inp2 inpx dc 0.001
@@ -62,6 +45,7 @@ xea2 inp2 inn2 out2 ib2 vdda 0 ea
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* ---- phase margin, six cases ----
 let pmw = 1000
 let nok = 0
 foreach st 1 0
@@ -93,11 +77,10 @@ foreach st 1 0
       set sname = off
     end
     set vname = "$vv"
-    * a failed meas keeps the previous case's value: clear both first (review V8)
+    * Clear fu and phu first because a failed meas keeps the previous case's value.
     let fu = -1
     let phu = 0
-    * the last fall through 1: with both switches on, the UP source's path through vc and inn
-    * nearly cancels the replica path at DC (rset's 1 MOhm), so the gain may start below 1
+    * Take the last fall through 1 because with both switches on the gain can start below 1.
     meas ac fu when tm=1 fall=last
     meas ac phu find tp when tm=1 fall=last
     let tpk = vecmax(tm)
@@ -119,9 +102,9 @@ foreach st 1 0
     end
   end
 end
-* any failed case makes pm_deg a failing figure
+* worst of the six cases
 echo "pm_deg = $&pmw"
-* ---- overlap: Gm of the EA alone against the common mode ----
+* ---- overlap, Gm against common mode ----
 save i(vo2) cm
 dc vcm 0 $&vddc 0.05
 let gm = i(vo2) / 0.002

@@ -1,14 +1,4 @@
-"""Sizing tables from the kit: gm/ID sweeps of the core devices and an inverter's delay against load.
-
-    python3 -m hogback.gmid [OUTDIR] [--corner tt]
-
-For nfet_01v8, pfet_01v8 and pfet_01v8_lvt at a few lengths (W = 5 um, |VDS| = 0.9 V, VGS swept
-0 to 1.8 V) it writes, per device and length, gm/ID, gm/gds, fT = gm / (2 pi Cgg) and ID/W against
-VGS, and a summary at gm/ID = 5, 10, 15, 20 S/A. It also writes the 50% delay of an inverter
-(Wn = 0.65, Wp = 1.3, L = 0.15 um) driving 2 to 50 fF, the table that the divider, PFD and VCO
-buffers are sized from. Files land in OUTDIR (default build/tables); they are generated, not
-committed. The kit's models come from $PDK_ROOT, as signoff loads them.
-"""
+"""Sizing tables from the kit: gm/ID sweeps and an inverter's delay against load."""
 import csv
 import math
 import os
@@ -20,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 DEVICES = {
-    # name: (polarity, lengths in um); pfet_01v8_lvt has no bin below L = 0.35 um
+    # pfet_01v8_lvt has no bin below L = 0.35 um
     "nfet_01v8": ("n", [0.15, 0.5, 1.0, 2.0]),
     "pfet_01v8": ("p", [0.15, 0.5, 1.0, 2.0]),
     "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0, 2.0]),
@@ -139,7 +129,7 @@ def main(argv):
                         if ok[k]:
                             table.writerow([f"{vgs[k]:.3f}", f"{gmid[k]:.3f}", f"{gm[k] / max(gds[k], 1e-30):.2f}",
                                             f"{gm[k] / (2 * math.pi * max(cgg[k], 1e-30)) / 1e9:.3f}", f"{ids[k] / W_UM * 1e6:.4f}"])
-                # summary at fixed gm/ID on the strong-inversion side of the weak-inversion peak
+                # summary, strong-inversion side
                 peak = int(np.argmax(gmid))
                 for target in GMID_POINTS:
                     side = np.arange(peak, len(vgs))

@@ -1,39 +1,4 @@
-"""Measurements of the synthesizer's transient: edge times, periods, edge counts, lock time,
-static phase offset and power. This is product code: the `loop` bench runs it as its post-script.
-
-    python3 -m hogback.measure loop [--file loop.txt] [--n 28] [--fref 32e6] [--tstop 4e-6]
-    python3 -m hogback.measure nsel [--file nsel27.txt:27 --file nsel29.txt:29] [--tstop 1.5e-6]
-
-It reads the table that benches/loop.sp writes with wrdata (one time column, then the named
-vectors), and prints figures as `name = value`:
-
-  locked          1 if the record ends locked, else 0
-  lock_time_ns    start of the first reference cycle after which every cycle to the end has exactly
-                  N rising `out` edges and a mean `out` frequency within +-0.1% of N fref (R6);
-                  99999 if the record never locks (a failing figure). A cycle's edges are counted
-                  from half a VCO period after its ref edge to half a VCO period after the next:
-                  at lock an `out` edge sits within a few ps of each ref edge, and a window that
-                  starts there flips between N - 1 and N + 1 on a ps of drift (review V1).
-  f_out_mhz       mean `out` frequency over the last 16 reference cycles
-  spo_ps          static phase offset, t(fb) - t(ref) at the PFD's pins at half vddd (second review,
-                  case 2), each fb edge paired with the nearest ref edge wrapped to +-T/2 (R9): the
-                  larger in magnitude of the mean over the last 16 cycles and the final value of an
-                  exponential tail fitted over the last 32 (second review, case 3). 9999 (a failing
-                  figure) if the drift over the last 16 cycles exceeds 1 ps a cycle, the fit is poor,
-                  or the record does not end locked.
-  spo_core_ps     the same between refi and fbi (after the PFD's input stages), for diagnosis
-  power_mw        mean supply power over the last 1 us
-
-nsel (second review, case 1) reads one record for each N and prints, over the last 8 reference
-cycles of each record:
-
-  nsel_miscounts  cycles whose number of rising `out` edges differs from that record's N, summed
-  nsel_ferr_ppm   the largest |mean out frequency / (N fref) - 1| of the records, in ppm
-  f_nK_mhz        each record's mean `out` frequency
-
-A record that is missing, truncated (ends before --tstop), garbled or lacks a vector is an error:
-the command exits with status 2 and says why; it never prints a figure from such a record.
-"""
+"""Figures of the loop and nsel benches from their transient records."""
 import argparse
 import gzip
 import math
@@ -44,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ["out", "ref", "fb", "refi", "fbi", "i_vdda", "i_vddd"]
-SETTLE_CYCLES = 16      # window of the offset and the final frequency
-FIT_CYCLES = 32         # window of the exponential tail fit
-MAX_DRIFT_PS = 1.0      # per cycle, over the settled window (R9)
+SETTLE_CYCLES = 16      # offset and final frequency window
+FIT_CYCLES = 32         # tail fit window
+MAX_DRIFT_PS = 1.0      # per cycle, settled window
 FIT_RMS_PS = 2.0        # a poorer fit than this is no measurement
 TOL = 1e-3              # +-0.1% of N fref
 NOT_LOCKED_NS = 99999.0
@@ -114,8 +79,7 @@ def rising_edges(t, v, level):
 
 
 def cycle_counts(ref_edges, out_edges, n):
-    """For each reference cycle, the number of out edges in [ref_k + T/(2n), ref_k+1 + T/(2n)) and
-    their mean frequency."""
+    """Out edges in [ref_k + T/(2n), ref_k+1 + T/(2n)) and their mean frequency, per reference cycle."""
     counts, freqs = [], []
     shift = float(np.median(np.diff(ref_edges))) / (2 * n) if len(ref_edges) > 1 else 0.0
     for start, end in zip(ref_edges[:-1] + shift, ref_edges[1:] + shift):
@@ -126,8 +90,7 @@ def cycle_counts(ref_edges, out_edges, n):
 
 
 def lock_time(ref_edges, out_edges, n, fref):
-    """Start of the first reference cycle after which every cycle holds exactly n out edges and a
-    mean frequency within +-0.1% of n fref. None if the last cycle is not locked."""
+    """Start of the first cycle from which every cycle has n out edges at n fref +-0.1%, or None."""
     counts, freqs = cycle_counts(ref_edges, out_edges, n)
     good = (counts == n) & (np.abs(freqs / (n * fref) - 1) <= TOL)
     if len(good) == 0 or not good[-1]:
@@ -138,8 +101,7 @@ def lock_time(ref_edges, out_edges, n, fref):
 
 
 def phase_offsets(ref_edges, fb_edges, period):
-    """t(fb) - t(ref) for each fb edge, paired with the nearest ref edge and wrapped to +-T/2 (R9).
-    Returns (fb edge times, offsets)."""
+    """(fb edge times, t(fb) - t(nearest ref) wrapped to +-T/2)."""
     if len(ref_edges) == 0 or len(fb_edges) == 0:
         raise BadRecord("no ref or fb edges to pair")
     k = np.searchsorted(ref_edges, fb_edges)
@@ -152,9 +114,7 @@ def phase_offsets(ref_edges, fb_edges, period):
 
 
 def tail_fit(offsets):
-    """Fit offsets[k] = a + b exp(-k / tau) (k in cycles) by a search over tau with linear least
-    squares for a and b at each tau; the constant model (b = 0) is among the candidates.
-    Returns (a, rms of the residual)."""
+    """(a, rms of the residual) of offsets[k] = a + b exp(-k / tau), searched over tau."""
     y = np.asarray(offsets, float)
     k = np.arange(len(y), dtype=float)
     best = (float(np.mean(y)), float(np.sqrt(np.mean((y - np.mean(y)) ** 2))))
@@ -168,7 +128,7 @@ def tail_fit(offsets):
 
 
 def static_offset(ref_edges, fb_edges, period):
-    """The static phase offset over the settled window, in seconds, or (None, reason)."""
+    """(offset in seconds, None) over the settled window, or (None, reason)."""
     _, d = phase_offsets(ref_edges, fb_edges, period)
     if len(d) < FIT_CYCLES:
         return None, f"only {len(d)} fb edges, {FIT_CYCLES} needed"
@@ -206,7 +166,7 @@ def measure_loop(record, n, fref, vdda, vddd):
             figures.append((name, FAILED_PS))
             notes.append(f"{name}: the record does not end locked")
             continue
-        # the core's inputs are inverted copies: their falling edges are the active ones
+        # refi and fbi are inverted, so their falling edges are the active ones
         if a == "refi":
             ea, eb = rising_edges(t, vddd - record[a], level), rising_edges(t, vddd - record[b], level)
         else:

@@ -62,7 +62,7 @@ class Table:
         return self._slope(self._check(x))
 
 
-# ---- loop filter: R in series with C1, C2 shunt ----
+# ---- loop filter, R and C1 with C2 shunt ----
 
 @dataclass
 class Filter:
@@ -133,14 +133,11 @@ class Pump:
 
 @dataclass
 class Detector:
-    """UP current flows from a ref edge + up_delay, DN from a fb edge; both stop after the later
-    edge, UP at up_delay + up_width and DN at dn_width (all from a PFD run with aligned inputs).
-    charge is what one aligned cycle puts into vc beyond those windows (injection, thresholds),
-    added at each reset."""
-    up_delay: float
-    up_width: float
-    dn_width: float
-    charge: float = 0.0
+    """PFD pulse timing from a run with aligned inputs, and the charge it adds at each reset."""
+    up_delay: float         # UP's lag behind ref
+    up_width: float         # UP's reset pulse
+    dn_width: float         # DN's reset pulse
+    charge: float = 0.0     # extra charge a reset
 
     def windows(self, offset):
         """UP and DN windows of one lock cycle, ref at 0 and fb at offset."""
@@ -195,8 +192,7 @@ class Loop:
 
 
 def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12):
-    """Ref edges, VCO edges and fb edges of a run from rest. The pump current is held over steps of
-    at most max_step, the filter is exact over each, and the VCO phase is the integral of f(vc)."""
+    """Ref, VCO and fb edges of a run from rest, the filter exact over each step."""
     period = 1 / loop.fref
     ref_edges = np.arange(REF_START, tstop, period)
     out_edges, fb_edges = [], []
@@ -228,7 +224,7 @@ def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12):
         vc, vz, phase = float(vcs[-1]), float(vzs[-1]), float(phases[-1])
         t = t + h if fb_hit else t_next
 
-        # PFD: set on edges, reset after the later one
+        # PFD set and reset
         if next_ref < len(ref_edges) and t >= ref_edges[next_ref]:
             if not up_flag and t >= reset_end:
                 up_flag = True
@@ -259,8 +255,7 @@ def lock_time_ns(loop, tstop=TSTOP):
 # ---- phase noise at an offset (an estimate) ----
 
 def ring_phase_noise(node_noise, node_charge, offset, stages=RING_STAGES, eta=ETA):
-    """Free-running L(offset) of a ring from the current noise at one node (A^2/Hz), by the ISF
-    estimate Gamma_rms^2 = 2 pi^2 / (3 eta^3 N^3) with N independent nodes."""
+    """Free-running L(offset) of a ring from one node's current noise in A^2/Hz (ISF estimate)."""
     gamma_rms2 = 2 * np.pi ** 2 / (3 * eta ** 3 * stages ** 3)
     return stages * gamma_rms2 * node_noise / (2 * node_charge ** 2 * (2 * np.pi * offset) ** 2)
 
@@ -286,7 +281,7 @@ PUMP_STEP = 0.05
 PFD_TSTOP = 67e-9
 PFD_CYCLE = 35e-9
 
-# the SoC's 10 uA with 10 MOhm into four units of the pump's ibias diode (as in the vco bench)
+# ibias source into four diode units, as in the vco bench
 BIAS = """ib{k} {supply} nb{k} dc 10u
 rib{k} {supply} nb{k} 10meg
 xmb{k}a nb{k} nb{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -297,8 +292,7 @@ xmb{k}d nb{k} nb{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58
 
 
 def pump_copy(name, up, dn, up_drive=None):
-    """One cp + ea with its switch commands held at DC through 1 kOhm (or UP's from the nodes
-    up_drive), vc through ammeter vs{name}."""
+    """One cp + ea, switch commands at DC through 1 kOhm, vc through ammeter vs{name}."""
     high, low = "dhi", "0"
     up_node, upb_node = up_drive or ((high, low) if up else (low, high))
     return f"""vs{name} vcs vc{name} dc 0
@@ -367,8 +361,7 @@ wrdata vco.txt {cks}
 
 
 def pfd_deck(env, v_lock):
-    """One aligned PFD cycle into the pump's switches, vc held at the lock voltage: reset pulse,
-    UP/DN skew and the cycle's net charge into vc (the pfd bench's sources and load)."""
+    """One aligned PFD cycle into the pump at the lock voltage, with the pfd bench's sources."""
     return f"""* model: PFD reset pulse, skew and charge
 .include {env['header']}
 .include {env['netlist']}
@@ -399,8 +392,7 @@ wrdata pfd.txt v(up) v(dn) i(vsc)
 
 
 def open_ring(netlist):
-    """The vco subcircuit with its ring opened before the first stage: the first stage's gates
-    move from r3 to a new port rin, and r1, r3 become ports."""
+    """The vco subcircuit with its first stage's gates moved from r3 to a new port rin."""
     lines, inside, body = Path(netlist).read_text().splitlines(), False, []
     for line in lines:
         words = line.split()
@@ -422,8 +414,7 @@ def open_ring(netlist):
 
 
 def noise_deck(env, v_lock):
-    """At the lock voltage: AC of the filter (R, C1, C2), .noise of the filter's resistor and the
-    pump's output (both switches on), and .noise of one ring stage at its switching point."""
+    """Filter AC and .noise of the filter resistor, the pump and one ring stage, at the lock voltage."""
     return f"""* model: filter values and noise at the lock voltage
 .include {env['header']}
 .include {env['netlist']}
@@ -546,6 +537,7 @@ def characterise(folder, env, times):
     """Every block figure the model takes, from runs at this corner."""
     blocks = {}
 
+    # VCO tuning
     text, points = vco_deck(env)
     run_deck(folder, "vco", text, times)
     data = read_table(folder / "vco.txt", 100)
@@ -563,6 +555,7 @@ def characterise(folder, env, times):
     k = above[0]
     blocks["v_lock"] = brentq(lambda v: float(blocks["vco"](v)) - target, points[k - 1], points[k], xtol=1e-9)
 
+    # pump currents
     run_deck(folder, "pump", pump_deck(env), times)
     data = read_table(folder / "pump.txt", int(env["vdd"] / PUMP_STEP))
     vc = data[:, 0]
@@ -572,6 +565,7 @@ def characterise(folder, env, times):
     blocks["up"] = Table(vc, both + dn, "I_up(vc)")
     blocks["up_alone"] = Table(vc, up_alone, "I_up alone(vc)")
 
+    # PFD pulses and charge
     run_deck(folder, "pfd", pfd_deck(env, blocks["v_lock"]), times)
     data = read_table(folder / "pfd.txt", 100)
     t, up, dn, current = data[:, 0], data[:, 1], data[:, 2], -data[:, 3]
@@ -590,9 +584,10 @@ def characterise(folder, env, times):
                              charge - cycle_charge(pump, windows, 0.0, blocks["v_lock"]))
     blocks["pfd_charge"] = charge
 
+    # filter and noise
     run_deck(folder, "noise", noise_deck(env, blocks["v_lock"]), times)
     blocks["lf"] = fit_filter(read_table(folder / "lf_ac.txt", 10))
-    # ngspice writes noise densities in V/sqrt(Hz); hr and hp read 1 A as 1 V
+    # ngspice writes noise densities in V/sqrt(Hz), and hr and hp read 1 A as 1 V
     omega = 2 * np.pi * PN_OFFSET
     short = read_table(folder / "noise_r.txt")[0, 1] ** 2
     blocks["resistor_noise"] = short * abs(blocks["lf"].r + 1 / (1j * omega * blocks["lf"].c1)) ** 2

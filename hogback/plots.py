@@ -1,12 +1,4 @@
-"""PNG plots of bench records.
-
-    python3 -m hogback.plots loop RECORD OUT.png [--n 28] [--title TEXT]
-    python3 -m hogback.plots layout GDS OUT.png
-
-loop: the lock transient from benches/loop.sp's record: the mean `out` frequency of each
-reference cycle (as hogback.measure counts it) and the control voltage, against time.
-layout: the drawn cell of a GDS (wells, diffusion, poly, li, metals 1 to 4, MIM) with its labels.
-"""
+"""PNG plots of the lock transient and of a drawn cell."""
 import argparse
 import sys
 
@@ -47,7 +39,7 @@ def plot_loop(record_path, out, n, fref, title):
     return t_lock
 
 
-# sky130 layer, datatype: colour
+# sky130 layer colours
 LAYERS = {(64, 20): "#c8c8ff", (65, 20): "#40a040", (65, 44): "#208020", (66, 20): "#d03030",
           (67, 20): "#a080c0", (68, 20): "#4070ff", (69, 20): "#ff60ff", (70, 20): "#40c0c0",
           (71, 20): "#c0a040", (89, 44): "#806020"}

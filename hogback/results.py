@@ -1,12 +1,4 @@
-"""Copies a sign-off run's own results tables into README.md, naming the run.
-
-    python3 -m hogback.results --run "signoff run, 2026-12-23, commit abc123, CI on 8 cores"
-
-It reads build/signoff/NAME/spec/table.md, which `signoff run signoff/NAME.toml` writes (its rows,
-limits, worst figures, where they were found and its own status words), for NAME = hogback and
-cpcore, and writes them between the results markers of README.md with the run's name and the
-last line of each run's verdict if given. It judges nothing itself and changes nothing else.
-"""
+"""Copies a sign-off run's own results tables into README.md."""
 import argparse
 import sys
 from pathlib import Path

@@ -1,37 +1,33 @@
-# cpcore: layouts of cp and ea (gdstk) into build/gds/
-# Rows of devices, each with a channel of metal-2 tracks (one a net) above for gates and below
-# for sources and drains; metal-1 stubs drop onto the tracks. Nets in more than one channel, and
-# the ports, join on metal-3 spines at the left edge, where the ports are labelled.
+"""Layouts of cp and ea into build/gds/."""
 import os
 import sys
 
 import gdstk
 
-# ---- sizes (the schematic's) ----
+# ---- sizes from the schematic ----
 N_UNIT = dict(w=4, l=10)         # NMOS mirror unit nfet_01v8
 P_UNIT = dict(w=12, l=3.5)       # PMOS mirror unit pfet_01v8_lvt
 N_SW = dict(w=1, l=0.15)         # NMOS switch unit
 P_SW = dict(w=2, l=0.15)         # PMOS switch unit
-RZ = dict(w=1, l=15)             # cp: Rz, res_high_po
-RREF = dict(w=0.5, l=21.6, n=5)  # cp: Rref, res_high_po, n straight segments of l in series (108 um)
-CC = dict(w=40, l=40)            # cp: Cc, cap_mim_m3_1
-RF = dict(w=0.5, l=17, n=9)      # ea: Rf, res_high_po, n straight segments of l in series (153 um)
-CF = dict(w=40, l=40)            # ea: Cf, cap_mim_m3_1
-PAIR = dict(w=5, l=1)            # ea: input pair unit, 2 a device (w = 10)
+RZ = dict(w=1, l=15)             # cp Rz
+RREF = dict(w=0.5, l=21.6, n=5)  # cp Rref, 108 um in all
+CC = dict(w=40, l=40)            # cp Cc
+RF = dict(w=0.5, l=17, n=9)      # ea Rf, 153 um in all
+CF = dict(w=40, l=40)            # ea Cf
+PAIR = dict(w=5, l=1)            # ea pair unit, two a device
 
-# ---- unit orders (common centroid; d = dummy) ----
-# NMOS array: D = DN (20), R = replica (10), B = ibias diode (4), P = the bias units into the PMOS
-# diode (2); four rows, the lower two the upper two turned through 180 degrees (common centroid in
-# x and y), a dummy at each row end
+# ---- unit orders, d a dummy ----
+# NMOS array, D DN, R replica, B ibias diode, P bias
+# The lower two rows are the upper two turned through 180 degrees, a common centroid in x and y.
 N_COUNT = dict(D=20, R=10, B=4, P=2)
 N_A, N_B = "DRDBRDRDD", "RDPDBDRDD"
 N_ROWS = ["d" + r + "d" for r in (N_A, N_B, N_B[::-1], N_A[::-1])]
-# PMOS row: U = UP source (10), R = replica PMOS (5), symmetric about the middle R
+# PMOS row, U UP, R replica
 P_ROW = "d" + "URUURUU" + "R" + "UURUURU" + "d"
-# ea input pairs: ABBA (A on inp, B on innf)
+# ea input pairs, A inp, B innf
 PAIR_ROW = "dABBAd"
 
-# ---- layers (sky130 GDS layer, datatype) ----
+# ---- sky130 layers ----
 LY = dict(diff=(65, 20), tap=(65, 44), nwell=(64, 20), poly=(66, 20), licon=(66, 44),
           li=(67, 20), mcon=(67, 44), m1=(68, 20), via=(68, 44), m2=(69, 20), via2=(69, 44),
           m3=(70, 20), via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20),
@@ -85,8 +81,9 @@ class Elem:
         return self.c.bounding_box()
 
 
-# ---- unit device: one diffusion, fingers with gates g[i] between source/drain nodes sd[i] ----
+# ---- unit device ----
 def mos(kind, w, l, sd, g, lvt=False, s=None):
+    """One diffusion with gate g[i] between nodes sd[i] and sd[i + 1]."""
     e = Elem(implant="nsdm" if kind == "n" else "psdm", lvt=lvt, well=(kind == "p"))
     e.w = w
     c = e.c
@@ -150,8 +147,9 @@ def tap(net, kind, w):
     return e
 
 
-# ---- res_high_po: n straight segments of w x l in series, li1 joins alternately top and bottom ----
+# ---- res_high_po ----
 def hipo(w, l, n, a, b):
+    """n segments of w x l in series, joined in li alternately at top and bottom."""
     e = Elem()
     c = e.c
     head, gap = 2.08, 1.0
@@ -186,18 +184,19 @@ def hipo(w, l, n, a, b):
     return e
 
 
-# ---- cap_mim_m3_1 w x l: bottom plate metal 3, top plate capm + via3 + metal 4; both taken down ----
+# ---- cap_mim_m3_1 ----
 def mim(w, l, top, bot):
+    """Bottom plate metal 3, top plate capm, via3 and metal 4, both taken down to metal 1."""
     e = Elem()
     c = e.c
-    y0 = 2.6                                  # plate's lower edge; the two taps sit below
+    y0 = 2.6                                  # plate's lower edge, taps below
     rect(c, "m3", 0, y0, w + 0.4, y0 + l + 0.4)
     rect(c, "capm", 0.2, y0 + 0.2, w + 0.2, y0 + l + 0.2)
     rect(c, "m4", 0.4, y0 + 0.4, w, y0 + l)
     cuts(c, "via3", 0.6, y0 + 0.6, w - 0.2, y0 + l - 0.2, 0.2, 1.8)
     xb, xt = 1.0, 3.0
     rect(c, "m3", xb - 0.3, 0, xb + 0.3, y0 + 0.1)          # bottom plate tap
-    rect(c, "m3", xt - 0.3, 0, xt + 0.3, 0.6)               # top plate: metal 4 down to a metal-3 pad
+    rect(c, "m3", xt - 0.3, 0, xt + 0.3, 0.6)               # top plate tap via metal 4
     rect(c, "m4", xt - 0.3, 0, xt + 0.3, y0 + 0.5)
     rect(c, "via3", xt - 0.1, 0.2, xt + 0.1, 0.4)
     for x, net in ((xb, bot), (xt, top)):
@@ -211,7 +210,7 @@ def mim(w, l, top, bot):
 
 # ---- rows, channels and spines ----
 def build(name, rows, ports):
-    """rows: list of (gap, [Elem, ...]) from top to bottom; returns the cell"""
+    """The cell from rows of (gap, [Elem, ...]), top to bottom."""
     cell = gdstk.Cell(name)
     y = 0.0
     spine_y = {}        # net -> list of via2 y
@@ -231,7 +230,7 @@ def build(name, rows, ports):
         placed.append((base, gap, elems, xs, up, dn, ych_top))
         y = base + bot - 1.2 - TRACK_P * len(dn)
         y -= 0.8
-    # tracks: nets in a fixed order
+    # track order
     order = {n: i for i, n in enumerate(ports)}
 
     def key(n):
@@ -252,7 +251,7 @@ def build(name, rows, ports):
         count[net] = count.get(net, 0) + 1
     spined = [n for n in sorted(count, key=key) if count[n] > 1 or n in ports]
     sx = {n: -1.5 - i * SPINE_P for i, n in enumerate(spined)}
-    # draw rows with their implants, wells and lvt marks
+    # rows, implants, wells, lvt
     for base, gap, elems, xs, up, dn, ych_top in placed:
         for e, ex in zip(elems, xs):
             for p in e.c.polygons:
@@ -264,7 +263,7 @@ def build(name, rows, ports):
             if e.lvt:
                 rect(cell, "lvtn", x0, base - 0.18, x1, base + e.w + 0.18)
         taps = [(e, ex) for e, ex in zip(elems, xs) if e.tap]
-        if taps:    # a tie strip under the whole row (latch-up: every diffusion within 15 um of a tap)
+        if taps:    # tie strip under the row, every diffusion within 15 um of a tap
             tx0 = taps[0][1] + taps[0][0].bbox()[0][0]
             tx1 = taps[-1][1] + taps[-1][0].bbox()[1][0]
             rect(cell, "tap", tx0, base - 1.05, tx1, base - 0.55)
@@ -337,9 +336,8 @@ def cp():
            mos("n", ws, ls, ["rep", "nd2", "nd", "nd2", "rep"], ["vdda", "dnb", "dnb", "vdda"]),
            mos("n", ws, ls, ["nr", "nr1", "rep"], ["vdda", "vdda"]),
            tap("vss", "n", ws)]
-    # bias PMOS and start-up: vref, the comparator (xmc1 | xmc2 on one diffusion), its load
-    # mirror (xmcd | xmcm), the inverter and the floor; the floor source (w = 20) as two fingers
-    # of 10, so that no diffusion lies 15 um from the row's tie
+    # bias PMOS and start-up
+    # The floor source is two fingers of 10 um so that no diffusion lies 15 um from the row's tie.
     pbias = [tap("vdda", "p", 4),
              p(["vdda", "vbpc"], ["vbpc"], 2, 2), p(["vdda", "ib_ea"], ["vbpc"], 2, 2),
              p(["vdda", "vref"], ["vbpc"], 2, 2), p(["vdda", "cs"], ["vbpc"], 2, 2),

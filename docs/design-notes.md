@@ -452,3 +452,240 @@ extracted:
 3. **Offset +35 and +36 ps without mismatch at ff 85 C and fs, 1.62 V**, against the loop row's
    +-30 ps. Same cause as "Offset of the drawn core" 1. With the PFD's steep-edge drivers
    (commit 5ffb542) the five crossings read -14.5 to +29.3 ps.
+
+## Design reasoning by block
+
+The netlists and scripts keep short labels and the reasons for unusual sizes. The longer arguments
+behind them are collected here.
+
+### cells/vco.spice
+
+The VCO is a three-stage current-starved ring. Its V-to-I gives I_ref = (vc - Vgs(xmvi)) / Rs + I0,
+and the starving devices carry 2 x I_ref (xmps = 2 x xmpd, xmns = 2 x xmnd). xmvi is wide (w/l = 10)
+so its overdrive stays small at the lock current (12 uA at tt), and the curve is then set by Rs
+rather than by the NMOS's beta. Its length of 1 um keeps its Vt spread and 1/f noise low. Rs is 55
+squares of res_high_po, about 18 kOhm at tt, which gives dI_ref/dvc of about 37 uA/V near lock and
+a KVCO of about 1.0 GHz/V at tt. With 46 squares we measured 1.11 GHz/V at 1.8 V and 27 C.
+
+I0 is six units of the pump's ibias diode (w = 4, l = 10, 2.5 uA each), 15 uA drawn from vbp
+whatever vdda is, so the lock point no longer follows the supply. It puts the lock near 0.8 V at
+tt. The PMOS diode xmpd is lvt with w = 4, l = 0.5 for a small overdrive (vdda - vbp = 0.75 V at
+tt), so vbp stays high enough for xmvi to stay saturated up to vc = 1.3 V at ss, -40 C and 1.62 V.
+
+Each stage's edge is a starved current charging its node, helped by the charge that the starving
+device's node shares with it. f(I_ref) is sublinear and its slope at lock is not constant. A
+scratch sweep of the ring with an ideal I_ref gave 17 to 36 MHz per uA over process, 1.62 to 1.98 V
+and -40 to 85 C, higher at 1.98 V and at -40 C. That slope, not the V-to-I (1.2x), sets most of
+the KVCO spread.
+
+The ring PMOS is lvt at its minimum length of 0.35 um because a pfet_01v8 in series with the
+starving device has too little gate drive at ss, -40 C and 1.62 V. It is 2 um wide against the
+NMOS's 1 um for equal edges. The ring NMOS is minimum length and 1 um wide, for a small node
+capacitance, since the starving device sets the current anyway.
+
+The only current limit is the V-to-I's compliance. Above about vc = 1.3 V at 1.62 V, xmvi leaves
+saturation (its drain is vbp = vdda - Vsg(xmpd)) and f(vc) flattens. We tried a MOSFET limiter with
+its gate at a rail, but it scales with process and supply as much as the demand does, and no size
+of one kept f(1.3 V) >= 1000 MHz at ss 1.62 V while cutting f(vdda) at ff_cold. f(vdda) at ff_cold
+is about 2.3 GHz.
+
+Every ring node drives the same first inverter (1/0.5 um, small because it sees the ring's slow
+edges and its crowbar current should stay low) and the same second inverter (2/1 um), so the three
+nodes are loaded alike. b1 drives ck into the first divider cell (about 10 fF of TSPC clock gates
+plus its wire), b2 drives the output driver xb3 (6/3 um, taper 3) into the 50 fF LO load, and the
+third chain ends in c3 and drives nothing. Junction areas are those of one finger with a 0.29 um
+diffusion (ad = as = 0.29 w, pd = ps = 2 (w + 0.29)).
+
+### cells/div23t.spice
+
+The first 2/3 cell is built in TSPC logic and clocked at the VCO frequency (864 to 928 MHz at lock,
+up to 1.6 GHz at tt and 2.34 GHz at ff_cold with vc at vdda). All state changes on rising ci:
+
+- qb_next = NOR(qb, sw), so q toggles but holds high one extra period while sw = 1
+- sw_next = qb & m & p, the swallow, set on the edge where q rises if mi was high
+- m = mi latched while q is high (latch M closes on q falling)
+- mo = qb & m, high for the one ci period after q's fall in the co period where mi was high
+
+So the cell divides by 3 in the chain cycle where mi is high and p = 1, and by 2 otherwise, and the
+chain of four gives N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. We checked that with an edge-level model at
+N = 16 to 31 and with transistor runs at N = 16, 27, 28, 29 and 31. mo rises one clock-to-output
+delay after a rising ci edge at a fixed place in the count, so fb is retimed by the VCO clock and
+its pulse is one VCO period wide (1.07 ns at 896 MHz, 0.43 ns at 2.34 GHz).
+
+mi changes just after q rises (cell 2 is clocked by co = q) while latch M is open. It is stable when
+M closes half a co period later, and q forces mo low while M is open, so mo has no glitch. Neither
+TSPC output (qb, sw) ever has to hold a 1 across an edge, because q never stays low two edges and sw
+is high for one period at most. The TSPC output glitch (an output holding 1 dips while its stage-2
+node is still precharged) therefore never occurs.
+
+fmax in /3 (p = 1, mi high) is the slowest mode. We swept it with a scratch bench (pulse source
+through an inverter buffer, a div23s as load). With stage 2 and 3 devices at 0.84 um, /3 reached
+2.3 GHz at ss 85 C 1.62 V, 2.6 GHz at 1.2 um and 2.8 GHz at 1.5 um. With stages 2 and 3 at 1 to
+1.5 um and the q inverter at 0.65/1, /3 passes to 4.3 GHz at tt, 3.0 GHz at ss 85 C 1.62 V,
+2.7 GHz at ss -40 C 1.62 V and 5.8 GHz at ff -40 C 1.98 V, against fVCO(vdda) of 1.62, 1.12, 1.22
+and 2.34 GHz there. We keep fVCO(vdda) at or below 0.8 fmax. Flip-flop A's three-PMOS pull-up is at
+1.2 um with ci next to xa, so the stack's inner nodes charge while ci is high. 2 um moved fmax
+neither at ss_hot nor at ss_cold and only loaded ci. The q inverter went from 0.42/0.64 to 0.65/1
+for 2.8 to 3.0 GHz at ss_hot. co is a separate 0.65/1.3 inverter so cell 2's clock load (about
+10 fF) stays off the flip-flop loop, with 59 ps into 10 fF at tt from the inverter delay table.
+The fb driver is 4/2 because fb carries the PFD's input stage (about 10 fF) and about 15 fF of wire,
+and it gives a 100 ps 10-90% rising edge at tt where 2/1 gave 180 ps. The cell draws 36 uA at tt,
+N = 28, 896 MHz, against a budget of 120 uA.
+
+### cells/div23s.spice
+
+Cells 2 to 4 use the same logic as div23t in static CMOS latches, so each holds its state at any
+clock rate (cell 4 runs at 1/8 to 1/12 of the VCO). Each flip-flop is a master latch whose input
+gate is the clocked NOR, transparent while ci is low, and a slave transparent while ci is high. Every
+latch node has a clocked keeper. A local inverter makes ckb. While ci and ckb overlap high for one
+inverter delay only the NMOS halves conduct, and the masters' inputs change only a clock-to-output
+delay after the edge. mo = NOR(q, mb) = qb & m rises one clock-to-output delay after the edge where
+q falls and is held low by q while latch M is open, so it is clean where the previous cell samples
+it.
+
+Devices are minimum except on speed paths. fmax came from a scratch sweep with a 0.65/1.3 inverter
+standing for cell 1's co and a div23s as load. /3 passes to 2.1 GHz at tt, 1.4 GHz at ss 85 C
+1.62 V, 1.2 GHz at ss -40 C 1.62 V and 3.1 GHz at ff -40 C 1.98 V (/2 gives 2.3 GHz at tt and
+1.55 GHz at ss 85 C). The chain needs 2 fmax(div23s) >= fVCO(vdda) / 0.8, which is 2.0, 1.4, 1.5
+and 2.9 GHz at those corners. At tt, N = 28 and 896 MHz the three cells draw 17.5, 9.4 and 3.7 uA
+(30.6 uA against a budget of 60 uA).
+
+### cells/cp.spice
+
+The DN source and the replica NMOS mirror one diode, and the UP source and the replica PMOS share
+vgp. ea (inp = rep, inn = vc, out = vgp) forces rep = vc, so UP = DN at whatever vc the loop settles
+to. ibias is the pin of the 10 uA diode, and ib_ea sources 5 uA into ea's bias diode.
+
+Every source is a set of repeated unit instances, each its own mismatch draw, because copies made
+with m= share one draw. The NMOS units run at a larger overdrive (w/l = 0.4) and at twice the count
+of the first cut, which puts the added area on the NMOS half. PMOS area would load vgp and lower
+the servo's second pole. Each source always has a path, to vc while its own command is on and into
+rep otherwise, through two unit switches either way, so its drain sits at the same voltage in both
+states. The first cut steered only while both commands were off, and the pump's gain at lock fell
+to 20 uA. The pump draws about 95 uA at tt when locked (budget 120 uA).
+
+The bias PMOS diode is lvt with l = 2, so Vsg is about 0.85 V and the NMOS unit under it keeps its
+headroom at 1.62 V. The start-up floor turns on while vc is below vref. vref is 5 uA into 70 kOhm,
+0.33 V at ff_cold to 0.43 V at ss_hot, which lies above the servo's dropout and at 3 sigma below
+0.5 V, where the mismatch row's window starts. With l = 123 the resistor put ss_hot at 0.49 V and
+the floor on at 0.5 V in one sample of 30. The comparator uses an lvt PMOS pair so it works at a
+common mode near 0 V. Its second stage sets the vc side's 0 to 5 uA against 2.5 uA, so lk swings
+rail to rail. The floor source (50 uA) matches nothing and is one device. The enable switch sits
+next to vc with its gate at 0 V at lock, so it injects nothing.
+
+The servo has two high-impedance nodes, vgp (about 4 pF of UP and replica gates) and rep (about
+1 MOhm). We compensate it as a two-stage amplifier, with ea as the first stage and the replica PMOS
+as the second, and a Miller Cc with a nulling Rz from rep to vgp. Rz (res_high_po w = 1, l = 15,
+about 5.1 kOhm) is near 1/gm of the replica PMOS and cancels the right-half-plane zero. Cc is a
+40 x 40 um cap_mim_m3_1 (3.2 pF) with its bottom plate on vgp, where the 4 pF of gates swamp its
+parasitic. Cc placed inside ea, from its output back to its own input, closed a positive local loop.
+
+### cells/ea.spice
+
+ea is a single-stage folded cascode with complementary inputs. inp is rep, inn is vc, out is vgp,
+and ib takes the 5 uA that cp's PMOS mirror sources. inp up gives out up, so rep up raises vgp and
+lowers the UP and replica currents, which is negative feedback. Cc and Rz sit in cp, across the
+replica PMOS they split, because rep is this stage's own input.
+
+With UP on, vgp also reaches ea through the UP source and the loop filter. vgp up means less UP
+current, vc down and out up, a positive path of gain gm_up |Z_lf| (0.4 mS x 8.6 kOhm = 3.4 above
+the filter's zero) against the replica path's gm_rep / (w Cc) (2.5 at a 4 MHz crossover). Rf
+(about 100 kOhm) and Cf (3.2 pF) low-pass inn at about 0.5 MHz, which takes the positive path down
+by 10 near the crossover and keeps the replica path at least 7 x above it from 100 kHz. No DC
+current flows in Rf, so it adds no offset. On the ea bench at tt the worst phase margin is 67.9
+degrees with UP on and 92 degrees with UP off. Without Rf and Cf it was -22 to 39 degrees.
+
+The NMOS pair is nfet_01v8_lvt and the PMOS pair pfet_01v8_lvt, so the pairs overlap over 0 to vdda
+at ss_cold. pfet_01v8's |Vt| of about 1 V would leave a dead band there. The amplifier's offset
+moves rep against vc by a few mV, and through the replica's output resistance (at least 1 MOhm at
+25 uA) that is far below 0.1% of the pump current, so the pairs (2.5 uA a device, w/l = 10, gm/ID
+about 20) are sized for headroom and gm, not for offset.
+
+The NMOS bias diode (w = 4, l = 2) runs at 1.25 uA/um with gm/ID about 12 and Vgs about 0.72 V. The
+PMOS diode (lvt, w = 4, l = 2) has gm/ID about 7 and Vsg about 0.8 V. The cascode biases come from
+weak diodes at 16 x less current density than the cascodes, so vcn is Vt + 0.3 V and the bottom
+mirror keeps about 0.15 V. The top sources carry 10 uA each, twice the NMOS tail, so no branch
+starves. ea draws 40 uA at tt from vdda (budget 60 uA), and its 5 uA of ib comes from cp's supply.
+
+### benches/ea.sp
+
+The bench closes the servo as in the synthesizer (cp, ea, lf) and breaks it at vgp between ea's
+output vgpe and cp's vgp by Tian's two-injection method. A 0 V AC source vi is in series (+ on the
+cp side) and an AC current ii goes into the cp side. Run 1 has vi = 1 and ii = 0, run 2 has vi = 0
+and ii = 1, and with v = V(vgp) and i = I(vi), T = -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)). We
+checked the sign convention on a two-pole loop of known margin, which reproduced its DC gain and
+52.9 degrees. Every loop through vgp is in T, including the Miller path and, with UP on, the path
+through the UP source, the filter and inn. vc is set at DC through 1 MOhm so the filter, not a
+source, holds it at the servo's frequencies. cp holds its off-state drains on rep, which is this
+same loop, so there is no second amplifier to check.
+
+The cases are both switches on (the reset overlap) and both off (the idle state, UP and DN steered
+into rep), at vc = 0.5, 0.9 and 1.3 V. pm_deg is the worst of the six and reads -180 if any case
+fails. The bench also prints pm_<state>_<vc> and ugf_<state>_<vc>_mhz for each. A second ea alone
+(5 uA of ib with 10 MOhm, its output held at vdda/2, inputs at vcm +- 1 mV) is swept over vcm from
+0 to vdda for Gm = dI_out / dV_diff. gm_min_ratio, the minimum over the maximum, should be about 0.4
+(one pair alone at the ends, both in the middle), and a dead band would give nearly 0.
+
+### hogback/measure.py
+
+`python3 -m hogback.measure loop` reads the table that benches/loop.sp writes with wrdata and prints
+`name = value` lines.
+
+| Figure | Meaning |
+|---|---|
+| locked | 1 if the record ends locked, else 0 |
+| lock_time_ns | start of the first reference cycle from which every cycle has exactly N rising `out` edges and a mean `out` frequency within 0.1% of N fref, 99999 if never |
+| f_out_mhz | mean `out` frequency over the last 16 reference cycles |
+| spo_ps | t(fb) - t(ref) at the PFD's pins at half vddd, 9999 if unsettled |
+| spo_core_ps | the same between refi and fbi, after the PFD's input stages |
+| power_mw | mean supply power over the last 1 us |
+
+A cycle's edges are counted from half a VCO period after its ref edge to half a VCO period after the
+next. At lock an `out` edge sits within a few ps of each ref edge, and a window starting there
+flips between N - 1 and N + 1 on a ps of drift. For spo_ps each fb edge is paired with the nearest
+ref edge and wrapped to +-T/2. The figure is the larger in magnitude of the mean over the last 16
+cycles and the final value of an exponential tail fitted over the last 32. It reads 9999 if the
+drift over the last 16 cycles exceeds 1 ps a cycle, if the fit is poor or if the record does not
+end locked.
+
+`python3 -m hogback.measure nsel` reads one record for each N (`--file RECORD:N`) and prints, over
+the last 8 reference cycles of each, nsel_miscounts (cycles whose count differs from N, summed),
+nsel_ferr_ppm (the largest |f / (N fref) - 1|) and f_nK_mhz for each record. A record that is
+missing, truncated before --tstop, garbled or short of a vector makes the command exit with status
+2 and say why, and no figure is printed from it.
+
+### hogback/gmid.py
+
+`python3 -m hogback.gmid [OUTDIR] [--corner tt]` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at a
+few lengths (W = 5 um, |VDS| = 0.9 V, VGS from 0 to 1.8 V). It writes gm/ID, gm/gds, fT and ID/W
+against VGS for each device and length, with a summary at gm/ID = 5, 10, 15 and 20. It also writes
+the 50% delay of a 0.65/1.3 um inverter driving 2 to 50 fF, the table that the divider, PFD and VCO
+buffers were sized from. The files land in build/tables and are not committed.
+
+### hogback/plots.py, hogback/results.py
+
+`python3 -m hogback.plots loop RECORD OUT.png` draws the mean `out` frequency of each reference
+cycle, counted as hogback.measure counts it, and vc against time. `plots layout GDS OUT.png` draws
+a drawn cell with its labels. `python3 -m hogback.results --run TEXT` copies
+build/signoff/NAME/spec/table.md, which `signoff run` writes for hogback and cpcore, between the
+results markers of README.md with the run's name. It judges nothing itself.
+
+### hogback/model.py
+
+The Detector holds the PFD's timing from a run with aligned inputs. UP current flows from a ref edge
+plus up_delay and DN from a fb edge. Both stop after the later edge, UP at up_delay + up_width and
+DN at dn_width. charge is what one aligned cycle puts into vc beyond those windows (injection and
+thresholds), and it is added at each reset. The event-driven run holds the pump current over steps
+of at most max_step, steps the filter exactly over each and integrates f(vc) for the VCO's phase.
+The ring's phase noise uses the ISF estimate Gamma_rms^2 = 2 pi^2 / (3 eta^3 N^3) with N
+independent nodes.
+
+### layout/cpcore.py
+
+Each layout is rows of devices. Every row has a channel of metal-2 tracks above it for gates and
+one below for sources and drains, one track a net, and metal-1 stubs drop onto the tracks. Nets in
+more than one channel, and the ports, join on metal-3 spines at the left edge, where the ports are
+labelled. The NMOS array of cp holds DN (20 units), the replica (10), the ibias diode (4) and the
+two bias units of the PMOS diode in four rows. The lower two rows are the upper two turned through
+180 degrees, for a common centroid in x and y, with a dummy at each row end. The PMOS row is
+symmetric about its middle replica unit, and ea's input pairs are placed ABBA.

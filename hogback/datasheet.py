@@ -217,6 +217,47 @@ def plot_ea(build, out):
     plt.close(fig)
 
 
+def plot_pump(build, out):
+    path = build / "hogback" / "spec" / "model" / "tt" / "pump.txt"
+    if not path.exists():
+        raise SystemExit(f"datasheet: {path} is missing")
+    data = np.loadtxt(path, skiprows=1)
+    vc, both, dn, up_alone = data[:, 0], -data[:, 1], data[:, 2], -data[:, 3]
+    fig, axis = plt.subplots(figsize=(6.4, 3.8))
+    axis.plot(vc, (both + dn) * 1e6, label="I_up (both on, net, plus I_dn)")
+    axis.plot(vc, dn * 1e6, label="I_dn")
+    axis.plot(vc, up_alone * 1e6, lw=0.8, ls="--", label="UP on alone (servo pulled by DN into rep)")
+    axis.axvspan(0.5, 1.3, color="0.92")
+    axis.set_xlabel("vc, V")
+    axis.set_ylabel("current, uA")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=7)
+    axis.set_title("Pump currents at tt, DC sweeps (model bench, cp and ea extracted)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def plot_phase_noise(build, out):
+    path = build / "hogback" / "spec" / "model" / "tt" / "pn.txt"
+    if not path.exists():
+        raise SystemExit(f"datasheet: {path} is missing")
+    data = np.loadtxt(path)
+    fig, axis = plt.subplots(figsize=(6.4, 3.8))
+    for column, label in ((1, "total"), (2, "VCO, shaped by the loop"), (3, "pump"), (4, "filter resistor"),
+                          (5, "VCO free-running")):
+        axis.semilogx(data[:, 0], data[:, column], lw=1.2 if column == 1 else 0.8, label=label)
+    axis.axvline(1e6, color="0.6", lw=0.6)
+    axis.set_xlabel("offset, Hz")
+    axis.set_ylabel("L(f), dBc/Hz")
+    axis.set_ylim(-160, -40)
+    axis.legend(fontsize=7)
+    axis.set_title("Phase noise at tt, an estimate from .noise of one ring stage, the pump and R (model)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
 def pending_keys():
     keys = []
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -312,10 +353,10 @@ def main(argv=None):
     made.append(("cp_mismatch.png", "Pump UP/DN mismatch over 30 samples a corner (cp bench, extracted)"))
     plot_ea(build, DOCS / "ea_gain.png")
     made.append(("ea_gain.png", "Loop gain of the pump's servo at each corner (ea bench, cp and ea extracted)"))
-    for name, caption in (("model_pump.png", "Pump currents against vc at tt (model bench's cp sweep)"),
-                          ("phase_noise.png", "Phase noise at tt, an estimate from .noise (model)")):
-        if (DOCS / name).exists():
-            made.append((name, caption))
+    plot_pump(build, DOCS / "cp_currents.png")
+    made.append(("cp_currents.png", "Pump currents against vc at tt (model bench's DC sweeps, cp and ea extracted)"))
+    plot_phase_noise(build, DOCS / "phase_noise.png")
+    made.append(("phase_noise.png", "Phase noise at tt, an estimate from .noise (model)"))
     made.append(("layout_cp.png", "The drawn pump (layout/cpcore.py)"))
     write(build, args.run, made)
     results.main(["--run", args.run, "--build", args.build] + sum((["--verdict", v] for v in args.verdict), []))

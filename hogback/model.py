@@ -645,6 +645,25 @@ def figures(blocks, env):
     return values, notes
 
 
+def phase_noise_curve(blocks, env, offsets=np.logspace(4, 8, 41)):
+    """L(f) and its parts over offsets, the pump's and resistor's densities taken as white at their
+    1 MHz values (an estimate, as at 1 MHz)."""
+    pump = Pump(blocks["up"], blocks["dn"], blocks["both"])
+    loop = Loop(pump, blocks["pfd"], blocks["lf"], blocks["vco"])
+    v_lock = blocks["v_lock"]
+    kvco = float(loop.vco.slope(v_lock))
+    icp = (float(pump.up(v_lock)) + float(pump.dn(v_lock))) / 2
+    duty = (loop.pfd.dn_width + abs(lock_offset(pump, loop.pfd, v_lock))) * loop.fref
+    node_charge = blocks["node_c"] * env["vdd"]
+    rows = []
+    for offset in offsets:
+        vco_l = ring_phase_noise(blocks["node_noise"], node_charge, offset)
+        total, parts = loop_phase_noise(loop, icp, kvco, offset, vco_l, blocks["pump_noise"], duty,
+                                        blocks["resistor_noise"])
+        rows.append((offset, total, parts["vco"], parts["pump"], parts["resistor"], 10 * math.log10(vco_l)))
+    return np.array(rows)
+
+
 def main(argv=None):
     started = time.monotonic()
     times = {}
@@ -652,6 +671,8 @@ def main(argv=None):
         folder, env = environment()
         blocks = characterise(folder, env, times)
         values, notes = figures(blocks, env)
+        np.savetxt(folder / "pn.txt", phase_noise_curve(blocks, env), fmt="%.6g",
+                   header="offset_hz total_dbc vco_dbc pump_dbc resistor_dbc vco_free_dbc (estimate)")
     except (SimulationFailed, TableRange, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2

@@ -199,6 +199,62 @@ run of ``.ci/run`` named in the README's results table; the other runs are
      - the floor is not in the replica: it is enabled by vc alone
      - rows ``cp_startup``, ``floor_off_at_lock``, ``ea_pm`` in CI
 
+Review of the third part
+------------------------
+
+The model, the N controller with its flow, and the datasheet change the architecture, so they were
+worked through the same way: concrete cases, each with the run that shows it. X1 to X6 come from
+the model's first runs (``signoff sim signoff/hogback.toml model --corner C`` at commit 1c3fef0)
+and the offset's diagnosis; the N controller's cases follow from its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - X1
+     - the model's pump with UP on alone: the DC sweep settles at 148 uA (the servo pulled by DN
+       into rep), and a model using it locks in 1658 ns, 27% short of the transistors' 2283 ns
+     - high
+     - the model takes UP as I_dn plus the both-on net current (the servo balanced), as the
+       transistor loop's slope in acquisition shows (45 to 50 uA); why the loop's servo stays near
+       balance is not found (design notes, model)
+     - row ``model_lock_time`` and goal ``model_agreement_pct`` at tt: 1877.1 ns, 17.8%
+   * - X2
+     - loop_pm at ff_cold 50.8 deg against 50 (KVCO 1.47 GHz/V there)
+     - high
+     - none beyond the KVCO spread, which stays open (``kvco_spread``); the hand calculation in
+       cells/lf.spice gives 51.2 deg
+     - row ``loop_pm`` at every corner on the model
+   * - X3
+     - a table read outside its measured range gives a figure from extrapolation
+     - medium
+     - the model's tables raise an error outside their range; the bench exits non-zero
+     - tests/test_model.py (a table asked outside its range fails, in a lookup and in the lock run)
+   * - X4
+     - the spur estimate takes the pump's net charge per cycle at the reset edge only; its time
+       shape is not modelled, so the estimate at 32 MHz is optimistic
+     - low
+     - stated as an estimate; a stretch row, which gates nothing
+     - row ``ref_spur`` printed (stretch)
+   * - X5
+     - the cp bench gmin-stepped every DC point: 11 s a mismatch sample, 44 core-minutes in CI
+     - medium
+     - ``.nodeset`` near the solution and a downward sweep (commit a4b87f9), figures within 5e-5 %
+     - rows ``cp_match_tt``, ``cp_match_mismatch`` in CI; run cost below
+   * - X6
+     - the offset's sigma at ss_cold (28.2 ps over 30 samples) against the 60 ps row with a -14 ps
+       mean
+     - high
+     - not fixed: the PFD's input stages, n1 and n4 and the output chains carry about 16 ps of skew
+       in the worst sample, the pump's switches about 8 ps of sigma; two sizings were refused by
+       pfd_skew and by the nominal offset (design notes, offset of the drawn core 5 and 6)
+     - row ``spo_mismatch`` in CI; signoff/pending
+
 Run cost
 --------
 

@@ -1,48 +1,35 @@
-* cp bench: UP and DN currents of the pump core (cp + ea) against the control voltage
-*
-* Two copies of cp + ea share one swept vc source, each through its own 0 V ammeter:
-*   copy a: UP and DN both on (as in the reset pulse, when the pump's matching acts): the net
-*           current I_up - I_dn flows out of vc_a into the source
-*   copy b: DN on, UP off: I_dn flows from the source into vc_b. The DN source is a plain mirror of
-*           ibias, so I_dn does not depend on the servo; copy b's UP current is steered into rep
-*           and moves that copy's vgp, which I_dn does not see.
-* In copy a no current is steered into rep, so its servo sees only the replica, as with both
-* switches on in the loop. I_up = (I_up - I_dn) from copy a + I_dn from copy b, at the same vc.
-* Switch inputs are driven at DC from {vddd} or 0 V through 1 kOhm (the PFD's output resistance);
-* ibias is 10 uA into the pin with 10 MOhm in parallel, as the SoC's bias.
-* Figures:
-*   mismatch_pct   (I_up - I_dn) / I_dn x 100, signed, at the worst point (largest magnitude)
-*                  for vc in 0.5 to 1.3 V
-*   i_up_min_ua    least I_up for vc in 0 to 0.5 V (start-up floor, review R1), nominal run only
-*   i_up_ua, i_dn_ua at vc = 0.9 V; i_cp_ua, i_ea_ua: supply currents of cp and ea of copy a at 0.9 V
-*   (cp's includes the 5 uA it sources into ea's ib pin)
+* cp bench: pump UP and DN currents against vc
 .include ../cells/cp.spice
 .include ../cells/ea.spice
 .csparam mcmm = {MC_MM_SWITCH}
 
-* supplies: analog vdda split per block to read the currents; digital levels from {vddd}
+* supplies, split per block
 vcpa vdda_cpa 0 {vdd}
 veaa vdda_eaa 0 {vdd}
 vcpb vdda_cpb 0 {vdd}
 veab vdda_eab 0 {vdd}
 vhi  dhi 0 {vddd}
 
-* swept control voltage and the two ammeters
+* swept vc and ammeters
+* We read I_up as copy a's net current plus copy b's I_dn. DN is a plain mirror of ibias,
+* so copy b's UP current, steered into rep, does not move its I_dn.
 vcs vcs 0 dc 0.9
 vsa vcs vc_a dc 0
 vsb vcs vc_b dc 0
 
-* ---- copy a: UP on (up = 1, upb = 0) and DN on (dn = 1, dnb = 0) ----
+* ---- copy a: both switches on ----
+* commands through 1 kOhm
 rupa  up_a  dhi 1k
 rupba upb_a 0   1k
 rdna  dn_a  dhi 1k
 rdnba dnb_a 0   1k
+* ibias, 10 uA, 10 MOhm
 iiba 0 ib_a dc 10u
 rrba ib_a 0 10meg
 xcpa up_a upb_a dn_a dnb_a vc_a rep_a vgp_a ib_a ibea_a vdda_cpa 0 cp
 xeaa rep_a vc_a vgp_a ibea_a vdda_eaa 0 ea
 
-* ---- copy b: DN on (dn = 1, dnb = 0), UP off (up = 0, upb = 1) ----
+* ---- copy b: DN only ----
 rupb  up_b  0   1k
 rupbb upb_b dhi 1k
 rdnb  dn_b  dhi 1k
@@ -52,10 +39,9 @@ rrbb ib_b 0 10meg
 xcpb up_b upb_b dn_b dnb_b vc_b rep_b vgp_b ib_b ibea_b vdda_cpb 0 cp
 xeab rep_b vc_b vgp_b ibea_b vdda_eab 0 ea
 
-* start guess: the solution at vc = 0.9 V, straight lines in vdd through tt, ss_hot and ff_cold
-* The first point's operating point then converges without gmin stepping, and the sweep follows
-* it from point to point. After a gmin-stepped first point, every later point failed its
-* continuation step and was gmin-stepped again. A poor guess costs only time.
+* start guess at 0.9 V
+* Set these so the first point converges without gmin stepping, because after a gmin-stepped
+* first point every later point was gmin-stepped again. A poor guess costs only time.
 .param dv = {vdd - 1.8}
 .nodeset v(ib_a)=0.76 v(ib_b)=0.76 v(ibea_a)={0.69+0.07*dv} v(ibea_b)={0.69+0.07*dv}
 .nodeset v(rep_a)=0.9 v(rep_b)=0.9 v(vgp_a)={1.09+0.93*dv} v(vgp_b)={1.21+0.87*dv}
@@ -69,7 +55,7 @@ xeab rep_b vc_b vgp_b ibea_b vdda_eab 0 ea
 .control
 set num_threads=1
 save vcs i(vsa) i(vsb) i(vcpa) i(veaa)
-* the matching window, 1.3 down to 0.5 V by 50 mV
+* sweep 1.3 to 0.5 V
 dc vcs 1.3 0.5 -0.05
 if length(v(vcs)) < 17
   echo "cp bench: dc sweep 1.3 to 0.5 V failed"
@@ -78,13 +64,14 @@ end
 let idn = i(vsb)
 let iup = -i(vsa) + idn
 let mm = (iup - idn) / idn * 100
-* window 0.5 to 1.3 V: worst signed mismatch
+* worst signed mismatch
 let mx = vecmax(mm)
 let mn = vecmin(mm)
 let worst = mx
 if -mn > mx
   let worst = mn
 end
+* currents at 0.9 V
 let icp = -i(vcpa)
 let iea = -i(veaa)
 meas dc iup_09 find iup at=0.9
@@ -108,8 +95,7 @@ if icp_09 > 0
   echo "i_ea_ua = $&b"
   echo "i_supply_ua = $&c"
 end
-* start-up floor, 0.5 down to 0 V by 25 mV, in the nominal run only: no row reads it under
-* mismatch
+* start-up floor, nominal run only
 if mcmm < 0.5
   dc vcs 0.5 0 -0.025
   if length(v(vcs)) < 21

@@ -727,3 +727,108 @@ labelled. The NMOS array of cp holds DN (20 units), the replica (10), the ibias 
 two bias units of the PMOS diode in four rows. The lower two rows are the upper two turned through
 180 degrees, for a common centroid in x and y, with a dummy at each row end. The PMOS row is
 symmetric about its middle replica unit, and ea's input pairs are placed ABBA.
+
+### cells/pfd.spice
+
+The detector is the classic nine-NAND tri-state core with a reset-delay chain. The core acts on
+falling edges of its inputs, and both ref and fb reach it through the same three inverting stages,
+so the detector acts on rising edges of ref and fb and the core sees equal edges whatever the two
+sources deliver. The core outputs ub and db are active low. Junction areas are those of one finger
+with a 0.29 um diffusion (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)), and sizes were taken from the
+inverter delay table of hogback.gmid at tt, where a 0.65/1.3 um inverter gives 25 ps into 2 fF and
+60 ps into 10 fF, about what the core's nodes carry.
+
+ref arrives through 50 Ohm with 200 ps edges and fb comes from the divider with about 60 ps edges.
+A single 1/2 um input inverter turned that difference into 14 ps between refi and fbi. The first
+stage is therefore wide and lightly loaded (3 um NMOS into a 0.65/1.6 stage), so it switches close
+to where its input crosses its threshold, and its threshold sits a little below mid-supply (wp = 4
+rather than 3 wn). That cancels most of the rest at tt. At ss refi still lags fbi by about 10 ps.
+Stages two and three see identical edges and give both core inputs the same edge of about 40 ps.
+
+The core is sized for matching only where a pulse edge passes. The start edge runs from refi
+through n1's PMOS on refi (2 um) to node a and through n8's NMOS stack (3 um) to ub. The end edge
+runs from rd through n8's PMOS on rd (2 um) to ub. Under mismatch (30 samples, tt) the n8/n9
+stacks and the output stages made most of the 6.6 ps sigma of the UP/DN skew when they were at
+1.5 um and 0.65 um, and the sized-up core gives 3.4 ps. The latches (n2/n3, n5/n6) carry no pulse
+edge and stay minimum, which pays for the rest in current. The reset NAND4 at 1.5/0.65 um loads
+a, b, d and e less.
+
+The reset pulse (UP and DN both on) must be at least 150 ps at ff_cold and at most 500 ps at ss,
+and benches/pfd.sp prints it. Four inverters of about 25 ps each at tt follow the reset NAND4, and
+with the core's own gate delays the pulse is about 285 ps at tt. With L = 0.3 um in the chain it
+was 570 ps. The last inverter is 1.3/2.6 um because rd drives the wider n8/n9 PMOS, and with a
+minimum one the pulse was 330 ps at tt and 463 ps at ss_cold.
+
+Each output and its complement leave the core through paths of equal delay, so that a pump switch
+and its complement move together (skew of 10 ps at most). up and dn go through three inverters,
+upb and dnb through an always-on pass gate and two inverters, the pass gate standing in for the
+first inverter's delay. ub and db must see the same load. The pass gates stay minimum because a
+1.3/2.6 um one on ub alone put 8 ps between ub and db.
+
+The pump loads the four outputs unequally. upb carries the UP and floor switches (about 16 fF), up
+two 2 um PMOS switches, dn and dnb two 1 um NMOS switches. Dummy gates give up and dn the same
+devices (both switch types on each), so their drivers match at every corner. The drivers are 4/8 um
+on up and dn, 7/22 um on upb and 4/12 um on dnb. Steep edges make the switches' timing depend less
+on their thresholds, which move with temperature, and upb's pull-up and dnb's driver set the
+offset's centre. With these drivers the spo bench's spread over the corners fell from 65 to 26 ps.
+The wire loads are estimates, about 20 um of metal 1 on each core node (0.1 fF/um with fringe) and
+about 50 um from each output to the pump's switches.
+
+### cells/lf.spice
+
+The filter is R in series with C1 from vc to vss, with C2 across them. With b = 1 + C1/C2 = 25 the
+total capacitance is Ct = Icp KVCO sqrt(b) / (N (2 pi fc)^2) and R = sqrt(b) / (2 pi fc C1). The
+zero's time constant R C1 is the settling tail whatever KVCO is, so C1 is sized at the high passive
+corner. The table in the netlist evaluates the loop gain (Icp / 2 pi) Z(s) (2 pi KVCO / s) / N e^(-sT/2)
+at each corner, with R and C from the kit at that corner, KVCO at the lock point from the vco bench
+and Icp = 50 uA. The margin is thinnest at ff_cold, 51.2 degrees against a 52 degree target and the
+50 degree limit of loop_pm, because KVCO spreads 2.55x over the corners (vco 8 above). The model
+prints loop_pm.
+
+R is res_high_po with w = 1 um and l = 25.6 um. The body gives 325 Ohm/sq x 25.85 squares, about
+8.4 kOhm, plus two heads of about 0.15 kOhm, 8.6 kOhm at tt. C1 is 14 cap_mim_m3_1 units of
+38 x 38 um (2.89 pF each, 20,200 um^2 in all) with the bottom plate on vss, 40.4 pF in all. R C1 is
+0.35 us at tt and 0.46 us at ss_hot, where 46 pF gave 0.51 us and a lock only 3 to 4% inside the
+limit (lf 1). C2 is one 29 x 29 um unit, 1.65 pF. The 30 fF on vc stands for about 300 um of metal
+2 from the pump to the filter and the VCO.
+
+### benches/cp.sp
+
+Two copies of cp and ea share one swept vc source, each through its own 0 V ammeter. Copy a has UP
+and DN both on, as in the reset pulse when the pump's matching acts, and its net current
+I_up - I_dn flows out of vc_a into the source. No current is steered into rep there, so its servo
+sees only the replica, as with both switches on in the loop. Copy b has DN on and UP off, so I_dn
+flows from the source into vc_b. Its UP current is steered into rep and moves that copy's vgp, but
+the DN source is a plain mirror of ibias and does not see it. We take I_up as copy a's net current
+plus copy b's I_dn at the same vc. The switch inputs are driven at DC from vddd or 0 V through
+1 kOhm, about the PFD's output resistance, and ibias is 10 uA into the pin with 10 MOhm in
+parallel, as the SoC's bias.
+
+| Figure | Meaning |
+|---|---|
+| mismatch_pct | (I_up - I_dn) / I_dn x 100, signed, at the point of largest magnitude for vc from 0.5 to 1.3 V |
+| i_up_min_ua | least I_up for vc from 0 to 0.5 V (the start-up floor), nominal run only |
+| i_up_ua, i_dn_ua | I_up and I_dn at vc = 0.9 V |
+| i_cp_ua, i_ea_ua | supply currents of copy a's cp and ea at 0.9 V (cp's includes the 5 uA it sources into ea's ib pin) |
+| i_supply_ua | the sum of i_cp_ua and i_ea_ua |
+
+The nodesets are explained in "cp bench: gmin stepping at every point" above. The start-up sweep
+runs in the nominal run only, because no row reads it under mismatch.
+
+### tests/make_cases.py, tests/test_measure.py, tests/test_model.py
+
+`python3 tests/make_cases.py` (or `make cases`) writes the known-answer records into tests/cases/
+with the layout that benches/loop.sp writes with wrdata, a header of vector names followed by time
+and the vectors. The records are generated, so a change is made in the script and the script is
+run again. Edges are trapezoids with 40 ps ramps at 1.8 V. A small N (4) at 32 MHz over 64
+reference cycles keeps the files small while the counting is the same as at N = 28. The gzip files
+are written with mtime 0, so the same inputs give the same bytes. Each case's known answer is
+asserted in tests/test_measure.py.
+
+At lock an `out` edge sits within a few ps of each ref edge. The straddle and wrong-ratio cases put
+one 2 ps before or after each ref edge in turn, where a count window opening at the ref edge would
+see N + 1 and N - 1 edges in turn. In slow_tail the mean over the last 16 cycles is about 33 ps
+while the final offset is 37 ps, which checks the tail fit. tests/test_model.py checks the model
+against closed forms: the phase margin and step response of L(s) = K (1 + s tau) / s^2, the
+filter's step against an ODE solver, and the offset that charge balance gives for a known current
+mismatch or reset charge.

@@ -1,5 +1,4 @@
-"""Known-answer tests of hogback/measure.py, on the records that tests/make_cases.py writes
-into tests/cases/ (N = 4, 32 MHz, 64 reference cycles, 1.8 V) and on small arrays."""
+"""Known-answer tests of hogback/measure.py."""
 import gzip
 import subprocess
 import sys
@@ -16,7 +15,7 @@ TEND = 1e-9 + 64 / 32e6 + 0.5e-9
 
 
 def run_measure(*args):
-    """Run the command as a bench does; return its figures, its output and its exit status."""
+    """Run hogback.measure as a bench does and return its figures, output and exit status."""
     done = subprocess.run([sys.executable, "-m", "hogback.measure", *args, "--vdda", "1.8"],
                           capture_output=True, text=True, cwd=ROOT)
     values = {}
@@ -34,10 +33,10 @@ def figures(case, *extra):
 
 def test_rising_edges_known_answer():
     t = np.linspace(0, 10e-9, 1001)
-    v = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * t)            # rises through 0.9 V at 0, 1, ... 9 ns
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * t)            # rising crossing each ns
     edges = measure.rising_edges(t, v, 0.9)
     assert np.allclose(edges, np.arange(1, 10) * 1e-9, atol=1e-13)
-    # a factor of 2 in frequency doubles the count
+    # twice the frequency
     assert len(measure.rising_edges(t, 0.9 + 0.9 * np.sin(2 * np.pi * 2e9 * t), 0.9)) == 19
 
 
@@ -77,7 +76,7 @@ def test_twice_the_frequency_is_not_locked():
 def test_n_minus_one_edges_breaks_lock():
     values, text, status = figures(CASES / "missing_out_edge.txt.gz")
     assert status == 0, text
-    # cycle 60 has N - 1 edges: lock only from the start of cycle 61
+    # cycle 60 one edge short
     assert values["lock_time_ns"] == pytest.approx(1 + 61 * 31.25, abs=0.01)
 
 
@@ -88,8 +87,8 @@ def test_lock_time_is_start_of_first_good_cycle():
 
 
 def test_edges_straddling_ref_do_not_unlock():
-    # an out edge 2 ps either side of each ref edge: a window starting at the ref edge would see
-    # N + 1 and N - 1 edges in turn; the window half a VCO period later sees N (review V1)
+    # A window opening at the ref edge would count N + 1 and N - 1 edges in turn here, so the
+    # window opens half a VCO period later.
     values, text, status = figures(CASES / "straddle_2ps.txt.gz")
     assert status == 0, text
     assert values["locked"] == 1
@@ -110,7 +109,7 @@ def test_count_window_starts_half_a_vco_period_after_ref():
     ref = np.arange(4) * 31.25e-9
     out = np.concatenate([ref[:3] - 1e-12, ref[:3] + 15e-9])
     counts, _ = measure.cycle_counts(ref, np.sort(out), 4)
-    # ref + 3.9 ns opens each window: the edge 1 ps before ref_k+1 belongs to cycle k
+    # windows open 3.9 ns late
     assert list(counts) == [2, 2, 1]
 
 
@@ -128,7 +127,7 @@ def test_unsettled_record_gives_failing_figure():
 
 
 def test_slow_tail_reports_the_final_offset():
-    # the window mean is about 33 ps; the static offset is 37 ps
+    # window mean only 33 ps
     values, text, status = figures(CASES / "slow_tail.txt.gz")
     assert status == 0, text
     assert values["spo_ps"] == pytest.approx(37, abs=1.0)
@@ -189,7 +188,7 @@ def nsel(*files):
 def test_nsel_counts_each_record_against_its_own_n():
     values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:4", f"{CASES / 'missing_out_edge.txt.gz'}:4")
     assert status == 0, text
-    assert values["nsel_miscounts"] == 1            # the one short cycle (60) is among the last 8
+    assert values["nsel_miscounts"] == 1            # short cycle 60 counted
     values, text, status = nsel(f"{CASES / 'fb_leads_23ps.txt.gz'}:4")
     assert status == 0 and values["nsel_miscounts"] == 0, text
     assert values["f_n4_mhz"] == pytest.approx(128, rel=1e-4)
@@ -197,7 +196,7 @@ def test_nsel_counts_each_record_against_its_own_n():
 
 
 def test_nsel_wrong_ratio_is_counted_in_both_directions():
-    # a record at 4 edges a cycle judged as N = 5, and one at 8 edges a cycle judged as N = 4
+    # one count low, one high
     values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:5", f"{CASES / 'double_freq.txt.gz'}:4")
     assert status == 0, text
     assert values["nsel_miscounts"] == 16

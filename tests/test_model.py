@@ -23,11 +23,11 @@ def test_phase_margin_of_second_order_loop():
     pm, fc = model.phase_margin(ICP, KVCO, N, lf)
     assert fc == pytest.approx(wc / (2 * math.pi), rel=1e-6)
     assert pm == pytest.approx(math.degrees(math.atan(wc * tau)), abs=1e-3)
-    # the reference's sampling delay e^(-sT/2) costs wc T / 2 at the same crossover
+    # sampling costs wc T / 2
     sampled, fc_sampled = model.phase_margin(ICP, KVCO, N, lf, 32e6)
     assert fc_sampled == pytest.approx(fc, rel=1e-6)
     assert sampled == pytest.approx(pm - math.degrees(wc / (2 * 32e6)), abs=1e-3)
-    # a resistor a decade low takes the margin far below the row's 50 deg
+    # resistor a decade low
     assert model.phase_margin(ICP, KVCO, N, model.Filter(870, 40e-12, 1.6e-12), 32e6)[0] < 20
 
 
@@ -39,11 +39,11 @@ def test_closed_loop_step_of_second_order_loop():
     w = 2 * np.pi * f
     gain = model.open_loop(f, ICP, KVCO, N, lf)
     closed = gain / (1 + gain)
-    # phase-step response of the closed loop, by the inverse Fourier integral of H(jw) / jw
+    # step response from H(jw) / jw
     step = 0.5 + np.array([np.trapezoid((closed / (1j * w) * np.exp(1j * w * x)).real, w) / np.pi for x in t])
     assert zeta < 1
     wd = wn * math.sqrt(1 - zeta ** 2)
-    # H = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2): step = 1 - e^(-zeta wn t) (cos wd t - zeta wn / wd sin wd t)
+    # H = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)
     exact = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta * wn / wd * np.sin(wd * t))
     assert np.allclose(step, exact, atol=2e-3)
 
@@ -61,7 +61,7 @@ def test_filter_step_against_the_ode():
     vc, vz = lf.step(0.3, 0.2, current, np.array([1e-9, 20e-9, h]))
     assert np.allclose(vc, exact.y[0], atol=1e-7)
     assert np.allclose(vz, exact.y[1], atol=1e-7)
-    # long after the step: slope I / Ct
+    # late slope is I / Ct
     late = lf.step(0.0, 0.0, current, np.array([1e-6, 2e-6]))[0]
     assert (late[1] - late[0]) / 1e-6 == pytest.approx(current / (lf.c1 + lf.c2), rel=1e-9)
 
@@ -89,14 +89,14 @@ def pump_with(mismatch):
 def test_current_mismatch_gives_offset_of_opposite_sign(mismatch):
     pfd = model.Detector(0.0, 300e-12, 300e-12)
     offset = model.lock_offset(pump_with(mismatch), pfd, 0.9)
-    # UP > DN: the reset pulse leaves charge, DN alone must take it, so fb leads (offset < 0)
+    # With UP > DN the reset pulse leaves charge that DN alone must remove, so fb leads.
     expected = -mismatch * 300e-12 if mismatch > 0 else -mismatch * 300e-12 / (1 + mismatch)
     assert offset == pytest.approx(expected, rel=1e-6)
     assert math.copysign(1, offset) == -math.copysign(1, mismatch)
 
 
 def test_reset_charge_moves_offset():
-    # a cycle that takes 1 fC out of vc needs UP alone for 1 fC / Icp: fb lags by 20 ps
+    # fb lags 1 fC / Icp
     pfd = model.Detector(0.0, 300e-12, 300e-12, charge=-1e-15)
     assert model.lock_offset(pump_with(0.0), pfd, 0.9) == pytest.approx(1e-15 / ICP, rel=1e-6)
 

@@ -9,7 +9,7 @@
 *   ff_cold   7.29k   36.1 pF  0.263 us  1.47 GHz/V  2.93 MHz  67.7   51.2 deg
 *
 * The margin is thinnest at ff_cold because KVCO spreads 2.55x over the corners.
-* R, 8.6 kOhm at tt
+* R, 8.7 kOhm at tt
 xr1 vc vz vss sky130_fd_pr__res_high_po w=1 l=25.6
 * C1, 14 x 2.89 pF
 * R C1 sets the lock's settling tail and is longest at ss_hot, so C1 is sized there.

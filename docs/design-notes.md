@@ -452,6 +452,19 @@ extracted:
    input stages, n1 and n4, the output chains), but each change must be re-centred with the
    drivers of attempt 4 at every corner.
 
+7. **Seventh attempt: the reset edge.** The pfd bench's wdiff_ps (UP's width less DN's, aligned
+   inputs) spreads with about 15 ps of sigma at ss_cold, more than the rising skew: in samples 2,
+   8 and 9 the falling edges of up and dn part by 20 to 27 ps. The falling edge starts at rd
+   through the PMOS on rd in n8 and n9 (2 um). With that PMOS at 6 um and the output chains at
+   2/4 um, wdiff's sigma on the same nine seeds fell to about 7 ps, and every pfd row held
+   (pfd_reset 160 ps at ff_cold, its least). Without mismatch the spo bench read -15.5, -0.7,
+   -46.7 and -23.4 ps (tt, ss_hot, ss_cold, ff_cold), and with upb's driver at 7/26 and dnb's at
+   4/8 -3.9, +12.9, -29.7 and -13.7 ps: ss_cold stays 43 ps below ss_hot, so the mean at ss_cold
+   alone would use most of the row's 60 ps. Refused and reverted. ss_hot and ss_cold differ only
+   in temperature, and the DN switch turns on near the top of dn's swing at ss_cold (nd + Vtn is
+   about 1.3 V of 1.62 V). A switch with a lower threshold (lvt), which changes the drawn core, is
+   the lever not yet tried.
+
 ## Crossings
 
 `make crossings` (commit 54a789f's circuit, extracted core), table in doc/design_review.rst.

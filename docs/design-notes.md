@@ -465,6 +465,17 @@ extracted:
    about 1.3 V of 1.62 V). A switch with a lower threshold (lvt), which changes the drawn core, is
    the lever not yet tried.
 
+8. **Schematic against drawn core.** The same spo bench on the schematic (`--schematic`, cp and
+   ea as hand-written with estimated wire loads) reads -2.4, -9.4, -10.3 and +4.1 ps without
+   mismatch (a spread of 14 ps, against 26 extracted), and at ss_cold over 30 samples mean +- 3
+   sigma -62.7 to +46.6 ps (sigma 18.2 ps, against 28.2 extracted). The DN switches as lvt
+   devices moved the schematic's figures by at most 2 ps, so the threshold near the rail is not
+   the cause. The drawn core's drain wiring (pd and nd about 55 fF each, against 5 fF estimated)
+   turns the switches' timing mismatch into charge: about two thirds of the sigma at ss_cold is
+   the schematic's, the rest comes with the layout. The lever is the core's drain wiring in
+   layout/cpcore.py (the switches at the arrays' centre, short drain straps), not the PFD's
+   drivers. Not done in this pass; the row stays in signoff/pending.
+
 ## Crossings
 
 `make crossings` (commit 54a789f's circuit, extracted core), table in doc/design_review.rst.

@@ -5,13 +5,15 @@
 #   make test                        the project's own tests (pytest)
 #   make cases                       regenerate the known-answer records in tests/cases/
 #   make layout                      GDS of the pump core (cp, ea) into build/gds/
+#   make logic                       the N controller's bench and reset test in Icarus
+#   make flow                        the N controller through the kit's OpenROAD flow (build/flow/)
 #   make crossings                   the blocks' short benches at the crossings, once (outside CI)
 #   make signoff                     the whole sign-off on both configurations (long)
 PYTHON ?= python3
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: tables sim loop test cases signoff plots layout crossings
+.PHONY: tables sim loop test cases signoff plots layout crossings logic flow
 
 tables:
 	$(PYTHON) -m hogback.gmid build/tables
@@ -31,6 +33,13 @@ cases:
 
 layout:
 	$(PYTHON) layout/cpcore.py build/gds
+
+logic:
+	tb/run.sh logic
+	tb/run.sh reset
+
+flow:
+	flow/run.sh
 
 signoff: layout
 	signoff run signoff/hogback.toml

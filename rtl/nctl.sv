@@ -15,11 +15,16 @@ module nctl (
   localparam logic [4:0] NLow = 5'd27;
   localparam logic [4:0] NHigh = 5'd29;
 
-  logic [4:0] sync_first, sync_second, previous;
-  logic in_band, stable;
+  // Every valid N has p[3] = 1, so only p[2:0] is stored. The previous synchronized N is kept as
+  // a two-bit code (0 out of band, 1 to 3 for 27 to 29) to save three flops of clock power.
+  logic [4:0] sync_first, sync_second;
+  logic [1:0] previous, code;
+  logic [2:0] p_low;
+  logic in_band;
 
   assign in_band = (sync_second >= NLow) && (sync_second <= NHigh);
-  assign stable  = (sync_second == previous);
+  assign code = in_band ? 2'(sync_second - NLow + 5'd1) : 2'd0;
+  assign p = {1'b1, p_low};
 
   // Every register but sync_first resets to what its input holds just after reset, so a
   // release close to an fb edge cannot flip it.
@@ -27,14 +32,14 @@ module nctl (
     if (!rst_n) begin
       sync_first  <= NReset;
       sync_second <= NReset;
-      previous    <= NReset;
-      p           <= NReset[3:0];
+      previous    <= 2'(NReset - NLow + 5'd1);
+      p_low       <= NReset[2:0];
       n_err       <= 1'b0;
     end else begin
       sync_first  <= n;
       sync_second <= sync_first;
-      previous    <= sync_second;
-      if (in_band && stable) p <= sync_second[3:0];
+      previous    <= code;
+      if (in_band && code == previous) p_low <= sync_second[2:0];
       n_err <= !in_band;
     end
   end

@@ -7,7 +7,8 @@ export VERILOG_FILES = $(FLOW_ROOT)/rtl/nctl.sv
 export SDC_FILE = $(FLOW_ROOT)/flow/nctl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# slow and fast Liberty at the ends of the supply and temperature ranges
+# Slow: ss, 100 C, 1.60 V, a little beyond the IP's 85 C and 1.62 V. Fast: ff, -40 C, 1.95 V,
+# the kit's nearest to 1.98 V, so its hold slack is a little optimistic.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -12,7 +12,8 @@ set_timing_derate -late 1.05
 # but the first synchronizer stage resets to the value its input holds at release.
 set_false_path -from [get_ports {n[*] rst_n}]
 
-# p and n_err drive the divider chain's modulus inputs, which must settle within a third of a period
+# p feeds the divider chain and n_err the SoC. Both must settle early in the fb period, before the
+# chain samples p for the next count, so a third of a period is allowed.
 set_output_delay -clock fb -max 20.8 [get_ports {p[*] n_err}]
 set_output_delay -clock fb -min 0 [get_ports {p[*] n_err}]
 set_load 0.01 [get_ports {p[*] n_err}]

@@ -7,7 +7,7 @@
 *    through a 0 V source under the filter.
 * 3. spo_ps = t(fb) - t(ref) at the PFD's pins, at half vddd, where that charge is zero
 *    (interpolated between the offsets that bracket it). Mismatch: one sample a run.
-.param vctl=0.9
+.param vctl=0.8
 .param vcoon=1
 .param vlock=0.9
 .param toff=0
@@ -38,14 +38,23 @@ vsense lfg 0 0
 .ic v(vc)={vlock} v(xlf.vz)={vlock}
 * the core starts idle: under mismatch it could otherwise start with DN set
 .ic v(xpfd.a)=0 v(xpfd.d)=0
+* one ring node held low, so that the ring starts at full swing and its runs can be short
+.ic v(xvco.r1)=0
+* start guess for the servo, as in the cp bench, with tn and tp following vc: without it every
+* operating point went through gmin stepping (about 850 iterations against 40)
+.param dv = {vdd - 1.8}
+.param dvc = {vlock - 0.9}
+.nodeset v(ibias)=0.76 v(ib_ea)={0.69+0.07*dv} v(rep)={vlock} v(vgp)={1.09+0.93*dv}
+.nodeset v(xea.tn)={0.37-0.08*dv+0.85*dvc} v(xea.tp)={1.48+0.34*dv+0.8*dvc} v(xea.xa)={0.69+0.09*dv}
+.nodeset v(xea.ga)={0.25-0.2*dv} v(xea.gb)={0.25-0.2*dv}
+.nodeset v(xea.fa)={1.31+1.27*dv} v(xea.fb)={1.33+1.22*dv}
 .control
 * Values pass between runs as strings: a plot's vectors end with the next run. Every measure is
 * preset to a failing value first, since a failed meas keeps the previous run's (review V8).
 save v(ckv) v(ref) v(fb) i(vsense) v(vc) v(vddd)
 * -- 1. lock voltage: 0.8 V, 1.0 V, then one secant step on f(vctl) = 896 MHz --
-alterparam vctl = 0.8
-reset
-tran 5p 25n 0 10p
+* The VCO runs change only vctls, so they need no reset. 10 periods end near 17 ns at 740 MHz.
+tran 5p 19n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
@@ -55,9 +64,9 @@ if tb > ta
   let f = 10/(tb - ta)
 end
 set f1 = "$&f"
-alterparam vctl = 1.0
-reset
-tran 5p 25n 0 10p
+alter vctls dc = 1.0
+let tstop = tb + 1n
+tran 5p $&tstop 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
@@ -72,9 +81,9 @@ if $f2 > $f1
   let vn = 1.0 - ($f2 - 896e6)*(1.0 - 0.8)/($f2 - $f1)
 end
 set v3 = "$&vn"
-alterparam vctl = $v3
-reset
-tran 5p 25n 0 10p
+alter vctls dc = $v3
+* a run too short for 10 periods reads f = 0, outside the lock window below
+tran 5p 16n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=3
@@ -97,7 +106,7 @@ alterparam vcoon = 0
 alterparam vlock = $v3
 alterparam toff = -40p
 reset
-tran 2p 25n 0 10p
+tran 2p 22n 0 10p
 let tr = 0
 let tf = 0
 let q = 0
@@ -113,11 +122,12 @@ set d0 = "$&dt"
 set q0 = "$&q"
 * the start-up floor's enable at this lock voltage (review V5): its gate, 0 V when off
 let en = 9
-meas tran en avg v(xcp.en) from=1n to=25n
+meas tran en avg v(xcp.en) from=1n to=22n
 set en0 = "$&en"
-alterparam toff = 40p
-reset
-tran 2p 25n 0 10p
+* the second offset moves only fb's edge, so it needs no reset
+let vtop = 2*$vhs
+alter @vfbs[pulse] = [ 0 $&vtop 5.08n 120p 120p 1.1n 31.25n ]
+tran 2p 22n 0 10p
 let tr = 0
 let tf = 0
 let q = 0

@@ -1,11 +1,11 @@
 * vco: f(vc) from 0.5 V to vdda, lock voltage, KVCO and supply current at the lock point
-* Ten copies of the vco run side by side, each at one control voltage (0.5 to 1.3 V by 0.1 V, and
-* vdda), each loaded as in the loop: vc from a DC source through 10 kOhm (the pump's output
+* One copy of the vco runs at each control voltage in turn (0.5 to 1.3 V by 0.1 V, and vdda),
+* loaded as in the loop: vc from a DC source through 10 kOhm (the pump's output
 * resistance is far higher; 10 kOhm keeps the node's DC exact) with the loop filter lf on vc; ck
 * into the first divider cell; out into 50 fF; nb from its own copy of the pump's ibias diode.
 * Everything is fed from {vdd} alone (the vco rows replace vdd and temperature).
 * Figures: f_lo_mhz (vc = 0.5 V), f_hi_mhz (1.3 V), f_vdda_mhz (vc = vdda); v_lock_v, the vc where
-* f = 896 MHz (N = 28), linear between the two copies that bracket it; kvco_ghz_per_v, the slope of
+* f = 896 MHz (N = 28), linear between the two points that bracket it; kvco_ghz_per_v, the slope of
 * that 0.1 V segment; i_vco_ua, the mean supply current interpolated the same way (buffers
 * included, ibias not). No bracket: all three print -1.
 * Frequency: 10 periods of ck, from its 6th to its 16th rising crossing of vdd/2.
@@ -31,65 +31,56 @@ xmb2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends vcoload
-* copies 0 to 8 at 0.5 to 1.3 V, copy 9 at vdda; one sense source each
+.csparam vsupply = {vdd}
+* one copy, its control voltage stepped by alter: 0.5 to 1.3 V by 0.1 V, then vdda
 vc0 s0 0 0.5
-vc1 s1 0 0.6
-vc2 s2 0 0.7
-vc3 s3 0 0.8
-vc4 s4 0 0.9
-vc5 s5 0 1.0
-vc6 s6 0 1.1
-vc7 s7 0 1.2
-vc8 s8 0 1.3
-vc9 s9 0 {vdd}
 vi0 vdd d0 0
-vi1 vdd d1 0
-vi2 vdd d2 0
-vi3 vdd d3 0
-vi4 vdd d4 0
-vi5 vdd d5 0
-vi6 vdd d6 0
-vi7 vdd d7 0
-vi8 vdd d8 0
-vi9 vdd d9 0
 x0 s0 ck0 out0 d0 vdd vcoload
-x1 s1 ck1 out1 d1 vdd vcoload
-x2 s2 ck2 out2 d2 vdd vcoload
-x3 s3 ck3 out3 d3 vdd vcoload
-x4 s4 ck4 out4 d4 vdd vcoload
-x5 s5 ck5 out5 d5 vdd vcoload
-x6 s6 ck6 out6 d6 vdd vcoload
-x7 s7 ck7 out7 d7 vdd vcoload
-x8 s8 ck8 out8 d8 vdd vcoload
-x9 s9 ck9 out9 d9 vdd vcoload
-* defined start: one ring node of each copy held low in the operating point
-.ic v(x0.xv.r1)=0 v(x1.xv.r1)=0 v(x2.xv.r1)=0 v(x3.xv.r1)=0 v(x4.xv.r1)=0
-+ v(x5.xv.r1)=0 v(x6.xv.r1)=0 v(x7.xv.r1)=0 v(x8.xv.r1)=0 v(x9.xv.r1)=0
+* defined start: one ring node held low in the operating point
+.ic v(x0.xv.r1)=0
 .control
-save v(vdd) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9)
-+ i(vi0) i(vi1) i(vi2) i(vi3) i(vi4) i(vi5) i(vi6) i(vi7) i(vi8) i(vi9)
-tran 2p 45n 0 10p
-let vh = v(vdd)[1]/2
-* f in MHz and current in uA of each copy
+save v(vdd) v(ck0) i(vi0)
+setplot const
 let fc = vector(10)
 let ic = vector(10)
+* Each run ends 1 ns after the previous, slower one's 16th edge; the first allows 560 MHz. A run
+* too short for its edges prints -1 for its frequency.
+let tstop = 32n
 foreach k 0 1 2 3 4 5 6 7 8 9
+  if $k < 9
+    let vcs = 0.5 + 0.1*$k
+  else
+    let vcs = const.vsupply
+  end
+  alter vc0 dc = $&vcs
+  * 8 ps bound: ten copies side by side ran at 6.4 ps a step, and one copy with a 10 ps bound
+  * read the fastest points up to 0.8 MHz lower
+  tran 2p $&const.tstop 0 8p
+  let vh = v(vdd)[1]/2
   let ta = 0
   let tb = 0
   let ia = 0
-  meas tran ta when v(ck$k)=vh rise=6
-  meas tran tb when v(ck$k)=vh rise=16
-  let fc[$k] = 10e-6/(tb - ta)
-  meas tran ia avg i(vi$k) from=ta to=tb
-  let ic[$k] = ia*1e6
+  meas tran ta when v(ck0)=vh rise=6
+  meas tran tb when v(ck0)=vh rise=16
+  if (ta > 0) & (tb > ta)
+    let const.fc[$k] = 10e-6/(tb - ta)
+    meas tran ia avg i(vi0) from=ta to=tb
+    let const.ic[$k] = ia*1e6
+    let const.tstop = tb + 1n
+  else
+    echo "note: vc = $&vcs V, no 16th edge of ck"
+    let const.fc[$k] = -1
+    let const.ic[$k] = -1
+  end
 end
+setplot const
 let f_lo = fc[0]
 let f_hi = fc[8]
 let f_top = fc[9]
 echo "f_lo_mhz = $&f_lo"
 echo "f_hi_mhz = $&f_hi"
 echo "f_vdda_mhz = $&f_top"
-* lock point: first 0.1 V segment of copies 0 to 8 across 896 MHz
+* lock point: first 0.1 V segment of points 0 to 8 across 896 MHz
 let fl = 896
 let vlock = -1
 let kvco = -1

@@ -255,6 +255,54 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
        pfd_skew and by the nominal offset (design notes, offset of the drawn core 5 and 6)
      - row ``spo_mismatch`` in CI; signoff/pending
 
+   * - X7
+     - from rest there is no fb edge, so the N controller's p must be valid before the divider
+       first counts
+     - high
+     - rst_n loads N = 28 asynchronously; the decks release it at 5 ns. The divider's operating
+       point still sees p = 0000 until the bridges pass the reset (0.9 ns): vc reads 0.24 V at
+       300 ns against 0.35 V without the controller (a 300 ns copy of the loop deck at tt)
+     - rows ``lock_time``, ``spo_lock`` at every corner with the controller in the loop (CI); the
+       loop and nsel decks fail unless p reads the expected N at the end
+   * - X8
+     - a missing or stale nctl.vvp leaves d_cosim's outputs stuck, and ngspice runs on
+     - high
+     - the decks build nctl.vvp from source in their run folder and fail (quit 1) unless p holds
+       the N of the run at its end
+     - loop and nsel decks in CI
+   * - X9
+     - the XSPICE bridges make ngspice cut trtol from 7 to 1: the loop's cost doubles
+     - medium
+     - ``xtrtol = 7`` in the loop and nsel decks; a 300 ns loop run gave the same fb edges (within
+       20 ps) and vc (within 0.1 mV) in 3.6 min instead of 6.2
+     - rows ``lock_time``, ``spo_lock`` in CI
+   * - X10
+     - d_cosim's Icarus can't be restarted in one ngspice process, so nsel can't run N = 27 and
+       N = 29 as two transients
+     - medium
+     - one 3.5 us run: N = 27 from its preset, the pins changed to 29 at 1.51 us (35 min at tt)
+     - rows ``nsel_counts``, ``nsel_freq`` at tt in CI
+   * - X11
+     - a glitch on the N pins shorter than an fb period, or an N that changes while running
+     - medium
+     - two-flop synchronizer, and a new N only when in band and the same on two successive fb
+       edges; n_err while out of band
+     - row ``logic_bench`` (every N from 0 to 31, 300 changes, 300 glitches, resets while running)
+       and the planted fault ``nctl_sync_one_flop``
+   * - X12
+     - the N controller draws 29.1 uW (16.1 uA) at tt against its block budget of 10 uA, and
+       d_cosim draws no supply current, so the loop's power row leaves it out
+     - low
+     - none yet (clock gating of the decision flops not tried); the power row with it is
+       0.93 + 0.03 mW against 1.6
+     - flow's power_tt_uw; signoff/pending ``nctl_power``
+   * - X13
+     - the platform holds tt Liberty only, so the flow's slow and fast corners come from the kit:
+       ss 100 C 1.60 V and ff -40 C 1.95 V, the nearest to 85 C 1.62 V and -40 C 1.98 V
+     - low
+     - the fast corner's hold slack is slightly optimistic at 1.95 V; both corners derated 5%
+     - rows ``flow_routed``, ``flow_slack_slow``, ``flow_slack_fast``
+
 Run cost
 --------
 

@@ -153,6 +153,18 @@ def printed(log, key):
     return None if found is None else float(found)
 
 
+def table(path, skip=0):
+    if not path.exists():
+        raise SystemExit(f"datasheet: {path} is missing")
+    return np.loadtxt(path, skiprows=skip)
+
+
+def save(fig, out):
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
 def plot_vco(build, out):
     runs = sorted((build / "hogback" / "spec" / "vco").glob("*"))
     if not runs:
@@ -173,9 +185,7 @@ def plot_vco(build, out):
     axis.set_ylabel("f(out), MHz")
     axis.set_title("VCO tuning: tt black, ss_hot red, ss_cold blue, ff_cold green;\n"
                    "each at -40 and 85 C, 1.62 and 1.98 V; ss_hot and ss_cold coincide (vco bench, schematic)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    save(fig, out)
 
 
 def plot_mismatch(build, out):
@@ -192,18 +202,13 @@ def plot_mismatch(build, out):
     axis.set_ylabel("samples")
     axis.legend(fontsize=7)
     axis.set_title("Pump mismatch, 30 samples a corner (cp bench, extracted core)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    save(fig, out)
 
 
 def plot_ea(build, out):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for corner, colour in zip(CORNERS, ("k", "tab:red", "tab:blue", "tab:green")):
-        path = build / "hogback" / "spec" / "ea" / corner / "ea_gain_off_0.9.txt"
-        if not path.exists():
-            raise SystemExit(f"datasheet: {path} is missing")
-        data = np.loadtxt(path, skiprows=1)
+        data = table(build / "hogback" / "spec" / "ea" / corner / "ea_gain_off_0.9.txt", 1)
         top.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), color=colour, lw=0.8, label=corner)
         bottom.semilogx(data[:, 0], data[:, 2], color=colour, lw=0.8)
     top.axhline(0, color="0.6", lw=0.6)
@@ -212,16 +217,11 @@ def plot_ea(build, out):
     bottom.set_ylabel("phase, deg")
     bottom.set_xlabel("frequency, Hz")
     top.set_title("Servo loop gain, switches off, vc = 0.9 V (ea bench, cp and ea extracted)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    save(fig, out)
 
 
 def plot_pump(build, out):
-    path = build / "hogback" / "spec" / "model" / "tt" / "pump.txt"
-    if not path.exists():
-        raise SystemExit(f"datasheet: {path} is missing")
-    data = np.loadtxt(path, skiprows=1)
+    data = table(build / "hogback" / "spec" / "model" / "tt" / "pump.txt", 1)
     vc, both, dn, up_alone = data[:, 0], -data[:, 1], data[:, 2], -data[:, 3]
     fig, axis = plt.subplots(figsize=(6.4, 3.8))
     axis.plot(vc, (both + dn) * 1e6, label="I_up (both on, net, plus I_dn)")
@@ -233,16 +233,11 @@ def plot_pump(build, out):
     axis.set_ylim(bottom=0)
     axis.legend(fontsize=7)
     axis.set_title("Pump currents at tt, DC sweeps (model bench, cp and ea extracted)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    save(fig, out)
 
 
 def plot_phase_noise(build, out):
-    path = build / "hogback" / "spec" / "model" / "tt" / "pn.txt"
-    if not path.exists():
-        raise SystemExit(f"datasheet: {path} is missing")
-    data = np.loadtxt(path)
+    data = table(build / "hogback" / "spec" / "model" / "tt" / "pn.txt")
     fig, axis = plt.subplots(figsize=(6.4, 3.8))
     for column, label in ((1, "total"), (2, "VCO, shaped by the loop"), (3, "pump"), (4, "filter resistor"),
                           (5, "VCO free-running")):
@@ -253,9 +248,7 @@ def plot_phase_noise(build, out):
     axis.set_ylim(-160, -40)
     axis.legend(fontsize=7)
     axis.set_title("Phase noise at tt, an estimate from .noise of one ring stage, the pump and R (model)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    save(fig, out)
 
 
 def pending_keys():

@@ -27,13 +27,18 @@ xlf vc 0 lf
 * start with DN set, and with ref leading by 1 ns the first ref edge then only clears it, so that
 * every later fb edge sets DN for a whole cycle (ref_lead_ps -30258 in 2 of 30 samples at tt)
 .ic v(xpfd.a)=0 v(xpfd.d)=0
+* start guess for the servo at vc = 0.9 V, as in the cp bench: without it every operating point
+* went through gmin stepping
+.param dv = {vdd - 1.8}
+.nodeset v(ibias)=0.76 v(ib_ea)={0.69+0.07*dv} v(rep)=0.9 v(vgp)={1.09+0.93*dv}
+.nodeset v(xea.tn)={0.37-0.08*dv} v(xea.tp)={1.48+0.34*dv} v(xea.xa)={0.69+0.09*dv}
+.nodeset v(xea.ga)={0.25-0.2*dv} v(xea.gb)={0.25-0.2*dv}
+.nodeset v(xea.fa)={1.31+1.27*dv} v(xea.fb)={1.33+1.22*dv}
 .control
 save v(vddd) v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xpfd.refi) v(xpfd.fbi) i(vdd)
 * each run's figures are printed from that run's own measures (a plot's vectors end with it)
 * run 1, aligned: both pulses last the reset time; UP/DN skew and complementary skews
-alterparam toff = 0
-reset
-tran 2p 80n 0 5p
+tran 2p 72n 0 5p
 meas tran vdd_v avg v(vddd) from=0 to=5n
 let vh = vdd_v/2
 set vhs = "$&vh"
@@ -81,9 +86,10 @@ echo "cskew_dn_ps = $&cskew_dn_ps"
 echo "wdiff_ps = $&wdiff_ps"
 echo "i_pfd_ua = $&i_pfd_ua"
 * run 2, ref leads by 1 ns: UP for the lead plus the reset, DN for the reset alone
-alterparam toff = 1n
-reset
-tran 2p 80n 0 5p
+* Runs 2 and 3 move only fb's edge, so they need no reset, and end after the second cycle's pulses.
+set vtop = "$&vdd_v"
+alter @vsrc_fb[pulse] = [ 0 $vtop 6.04n 120p 120p 1.1n 31.25n ]
+tran 2p 40n 0 5p
 let wupa_r = 1
 let wupa_f = 3
 let wdna_r = 1
@@ -97,9 +103,8 @@ let wdna = wdna_f - wdna_r
 let ref_lead_ps = (wupa - wdna)*1e12
 echo "ref_lead_ps = $&ref_lead_ps"
 * run 3, fb leads by 1.5 ns (a different amount, so that a swap shows)
-alterparam toff = -1.5n
-reset
-tran 2p 80n 0 5p
+alter @vsrc_fb[pulse] = [ 0 $vtop 3.54n 120p 120p 1.1n 31.25n ]
+tran 2p 40n 0 5p
 let wupb_r = 1
 let wupb_f = 1
 let wdnb_r = 1

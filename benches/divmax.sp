@@ -80,11 +80,13 @@ foreach nn 16 31
   alter vp1 dc = $&v1
   alter vp2 dc = $&v2
   alter vp3 dc = $&v3
-  * six fb periods; run 1 assumes at least 1 GHz, run 2 uses the frequency run 1 measured
+  * six fb periods; run 2 uses the frequency run 1 measured. Run 1 assumes at least 1.1 GHz: the
+  * vco bench's slowest point at vc = vdda is 1.13 GHz (ss, 85 C, 1.62 V), and a slower VCO shows
+  * as miscounts.
   if const.fvco > 0
     let tstop = 6.5*$nn/const.fvco + 3n
   else
-    let tstop = 6.5*$nn/1e9 + 3n
+    let tstop = 6.5*$nn/1.1e9 + 3n
   end
   tran 10p $&tstop 0 20p
   * rising edges of ck as a vector: 1 at the first point above vdd/2

@@ -308,6 +308,31 @@ against the reference run with reltol = 1e-4 (2220.85 ns, 2.7 ps, 28 edges a cyc
    a sample) failed one sample of 30 at ff_cold (919 MHz at the secant's point, so no offset);
    they are back at 10 periods in 25 ns.
 
+7. **Operating points by gmin stepping, and runs longer than their figures need** (this pass,
+   one thread, tt, figures checked at tt, ff_cold and ss_hot with three mismatch samples):
+   - cp: see "cp bench: gmin stepping at every point" below; about 11 s to 2 s a sample.
+   - spo: every operating point went through gmin stepping (the servo's internal nodes, about 850
+     iterations each). The servo's nodesets take it to about 40. The ring now starts from a held
+     node at full swing, so its frequency runs end sooner (19, about 14 and 16 ns, by alter
+     without reset), and the charge runs are 22 ns (the charge window ends at 21.35 ns). 32.6 to
+     24.2 s a sample; spo_ps moved by 0.04 ps at most. A 15 or 20 ps step bound on the charge runs
+     moved spo_ps by up to 0.82 ps and was refused.
+   - vco: one copy stepped through the ten control voltages by alter, each run ending 1 ns after
+     the previous point's 16th edge, 8 ps bound: 76 to 14 s a run, every frequency within 0.31 MHz.
+     A 10 ps bound moved f_vdda by 0.77 MHz and was refused.
+   - pfd: the same nodesets, runs 2 and 3 by alter and 40 ns long: 52 to 37 s, figures identical.
+     A 10 or 20 ps bound moved reset_ps by 0.47 and 1.63 ps and was refused.
+   - divmax: the first run assumes a VCO of at least 1.1 GHz (the slowest point at vc = vdda is
+     1.13 GHz): 146 to 143 s. A slower VCO would show as miscounts.
+8. **The N controller's bridges cut trtol.** With the XSPICE bridges in the deck ngspice lowers
+   trtol from 7 to 1, which doubled the loop's cost (300 ns copy: 6.2 min against 3.2 without the
+   controller). `xtrtol = 7` keeps the old setting (3.6 min, fb edges within 20 ps, vc within
+   0.1 mV). The loop stays about 27 min a corner, so the budget stays open.
+9. **nsel became one 3.5 us run.** Icarus can't run twice in one ngspice process ("This VVP
+   simulation has already run and can not be reused"), so N = 27 and N = 29 share one transient
+   and N = 29 settles from 27's lock (969 ppm at 2.75 us, 237 at 3.0, 30 at 3.5). It costs 35 min
+   at tt against 29 for the two runs before.
+
 ## Loop at the corners, second circuit
 
 `signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 4` at commit
@@ -856,3 +881,16 @@ while the final offset is 37 ps, which checks the tail fit. tests/test_model.py 
 against closed forms: the phase margin and step response of L(s) = K (1 + s tau) / s^2, the
 filter's step against an ODE solver, and the offset that charge balance gives for a known current
 mismatch or reset charge.
+
+## N controller
+
+1. **A missing nctl.vvp fails silently.** ngspice prints "Unable to open input file" and runs on
+   with the bridges' outputs stuck. The loop and nsel decks build nctl.vvp from source in their
+   run folder and stop with an error unless p holds the run's N at the end. signoff also refuses a
+   sim_args path under the project that does not exist when it prepares the deck, which is why
+   the build is in the deck's control block and the path relative.
+2. **d_cosim maps its ports left to right, most significant bit first.** The first test had the
+   inputs reversed. tb/nctl_cosim.sv wraps the controller in one input and one output vector.
+3. **Power.** 29.1 uW at tt from the flow (16 flops and a three-buffer clock tree) against a block
+   budget of 10 uA. The ten synchronizer flops and the clock net alone take about 10.3 uA at
+   32 MHz. Clock gating of the six decision flops is not tried (signoff/pending, nctl_power).

@@ -1,42 +1,34 @@
-* divmax: the divider chain follows the VCO at vc = vdda (review R3)
-* The vco, its control voltage at the rail through 10 kOhm with the loop filter on vc, drives the
-* chain (div23t, then three div23s) as in cells/hogback.spice: ck with its 5 fF wire, fb = mo1 with
-* its 15 fF wire into the pfd (ref held low through 1 kOhm), the VCO's out into 50 fF.
-* Run 1, N = 16 (p3..p0 = 0000, every cell in /2); run 2, N = 31 (1111, every cell in /3): after the
-* first fb period (settling), the rising edges of ck between successive rising edges of fb are
-* counted over four fb periods; a period whose count is not N, or whose fb edge was not found,
-* is a miscount. Run 3, N = 28 (1100): the chain's mean vddd current over two fb periods, with the
-* VCO still at vc = vdda (for information: it scales with the VCO frequency).
-* Figures: miscounts (both N), f_vco_mhz (ck, run 1), ratio_16 and ratio_31 (ck edges over the four
-* counted fb periods / 4), i_chain_n28_ua and f_vco_n28_mhz.
-* Program bits come from DC sources through 1 kOhm (the N controller's outputs).
+* divmax bench: divider chain at the fastest VCO
+* blocks under test
 .include ../cells/vco.spice
 .include ../cells/lf.spice
 .include ../cells/pfd.spice
 .include ../cells/div23t.spice
 .include ../cells/div23s.spice
+* levels for .control
 .csparam vdl = {vddd}
 .csparam vhalf = {vdd/2}
-* supplies: VCO from {vdd}; chain from {vddd} alone (its current); pfd load from its own {vddd}
+* supplies, chain on its own
 vsup vdda 0 {vdd}
 vchain vdd_div 0 {vddd}
 vpfd vdd_pfd 0 {vddd}
-* control voltage at the rail, through 10 kOhm, the loop filter on vc as in the loop
+* vc at the rail, 10 kOhm
 vvc svc 0 {vdd}
 rvc svc vc 10k
 xlf vc 0 lf
 xv vc ck out nb vdda 0 vco
-* nb: the SoC's 10 uA with 10 MOhm into the pump's ibias diode (four units w = 4, l = 10, as in cp)
+* ibias, 10 uA with 10 MOhm
 ib vdda nb dc 10u
 rib vdda nb 10meg
+* ibias diode as in cp
 xmb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cout out 0 50f
-* estimated wire load: ck, ~50 um from the VCO to the first cell (as cwck in cells/hogback.spice)
+* ck wire, about 50 um
 cwck ck 0 5f
-* the chain, wired as in cells/hogback.spice
+* program bits through 1 kOhm
 vp0 sp0 0 dc 0
 vp1 sp1 0 dc 0
 vp2 sp2 0 dc 0
@@ -45,16 +37,17 @@ rp0 sp0 p0 1k
 rp1 sp1 p1 1k
 rp2 sp2 p2 1k
 rp3 sp3 p3 1k
+* chain as at top level
 xd1 ck m2 p0 c1 fb vdd_div 0 div23t
 xd2 c1 m3 p1 c2 m2 vdd_div 0 div23s
 xd3 c2 m4 p2 c3 m3 vdd_div 0 div23s
 xd4 c3 vdd_div p3 c4 m4 vdd_div 0 div23s
-* estimated wire load: fb, ~150 um from the divider to the PFD (as cwfb in cells/hogback.spice)
+* fb wire, about 150 um
 cwfb fb 0 15f
+* PFD as fb's load
 rref 0 ref 1k
 xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
-* defined start: a ring node of the VCO low; each cell's qb high, sw low, latch M holding m = 0
-* (mb high), and the static cells' master nodes low
+* defined start, ring and cells
 .ic v(xv.r1)=0
 + v(xd1.qb)={vddd} v(xd1.sw)=0 v(xd1.mb)={vddd}
 + v(xd2.qb)={vddd} v(xd2.sw)=0 v(xd2.mb)={vddd} v(xd2.ma)=0 v(xd2.bm)=0
@@ -63,11 +56,12 @@ xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
 .control
 save v(ck) v(fb) i(vchain)
 setplot const
+* ---- runs 1 and 2, N = 16 and 31 ----
 let miss = 0
 let fvco = 0
 let vh = vhalf
 foreach nn 16 31
-  * program bits p3..p0 of N - 16, each at vddd or 0
+  * program bits of N - 16
   let b = $nn - 16
   let v0 = (b - 2*floor(b/2))*const.vdl
   let b = floor(b/2)
@@ -80,20 +74,21 @@ foreach nn 16 31
   alter vp1 dc = $&v1
   alter vp2 dc = $&v2
   alter vp3 dc = $&v3
-  * six fb periods; run 2 uses the frequency run 1 measured. Run 1 assumes at least 1.1 GHz: the
-  * vco bench's slowest point at vc = vdda is 1.13 GHz (ss, 85 C, 1.62 V), and a slower VCO shows
-  * as miscounts.
+  * six fb periods
+  * Run 1 assumes a VCO of at least 1.1 GHz (the vco bench's slowest at vc = vdda is 1.13 GHz),
+  * and a slower one shows as miscounts.
   if const.fvco > 0
     let tstop = 6.5*$nn/const.fvco + 3n
   else
     let tstop = 6.5*$nn/1.1e9 + 3n
   end
   tran 10p $&tstop 0 20p
-  * rising edges of ck as a vector: 1 at the first point above vdd/2
+  * ck rising edges as 0/1
   let ckd = v(ck) gt const.vh
   let ln = length(ckd)
   let rise = ckd[1,ln-1]*(1 - ckd[0,ln-2])
   let tr = time[1,ln-1]
+  * count ck edges per period
   let nedge = 0
   let nper = 0
   let kk = 2
@@ -121,6 +116,7 @@ foreach nn 16 31
     let ratio = nedge/4
     echo "ratio_$nn = $&ratio"
   end
+  * VCO frequency, run 1
   if $nn eq 16
     let t1 = -1
     let t2 = -1
@@ -134,7 +130,7 @@ foreach nn 16 31
   end
 end
 echo "miscounts = $&const.miss"
-* run 3: N = 28, p3..p0 = 1100
+* ---- run 3, N = 28 (1100) ----
 alter vp0 dc = 0
 alter vp1 dc = 0
 let v2 = const.vdl
@@ -146,6 +142,7 @@ else
   let tstop = 4.5*28/1e9 + 3n
 end
 tran 10p $&tstop 0 20p
+* chain current, two fb periods
 let ta = -1
 let tb = -1
 meas tran ta when v(fb)=$&const.vh rise=2

@@ -1,51 +1,44 @@
-* vco: f(vc) from 0.5 V to vdda, lock voltage, KVCO and supply current at the lock point
-* One copy of the vco runs at each control voltage in turn (0.5 to 1.3 V by 0.1 V, and vdda),
-* loaded as in the loop: vc from a DC source through 10 kOhm (the pump's output
-* resistance is far higher; 10 kOhm keeps the node's DC exact) with the loop filter lf on vc; ck
-* into the first divider cell; out into 50 fF; nb from its own copy of the pump's ibias diode.
-* Everything is fed from {vdd} alone (the vco rows replace vdd and temperature).
-* Figures: f_lo_mhz (vc = 0.5 V), f_hi_mhz (1.3 V), f_vdda_mhz (vc = vdda); v_lock_v, the vc where
-* f = 896 MHz (N = 28), linear between the two points that bracket it; kvco_ghz_per_v, the slope of
-* that 0.1 V segment; i_vco_ua, the mean supply current interpolated the same way (buffers
-* included, ibias not). No bracket: all three print -1.
-* Frequency: 10 periods of ck, from its 6th to its 16th rising crossing of vdd/2.
+* vco bench: f(vc), lock voltage, KVCO and supply current
 vsup vdd 0 {vdd}
-* ck drives the first divider cell (div23t, mi high and p = 0 as at N = 28, its outputs into an
-* estimated 5 fF each, about the next cell's clock input) plus the ck wire of the top level (cwck in
-* cells/hogback.spice, 5 fF)
-* vdd: the copy's sensed supply; vb: the bias's supply, not sensed
+* VCO with its loop load
+* vb feeds the bias diode, so that its current stays out of the sensed vdd.
 .subckt vcoload vcs ck out vdd vb
+* 10 kOhm, vc exact at DC
 rvc vcs vc 10k
 xlf vc 0 lf
 xv vc ck out nb vdd 0 vco
+* first divider cell, N = 28
 xdiv ck vdd 0 dco dmo vdd 0 div23t
+* next cell's clock input
 cdco dco 0 5f
 cdmo dmo 0 5f
+* top-level ck wire
 cwck ck 0 5f
 cout out 0 50f
-* the SoC's 10 uA with 10 MOhm into the pump's diode (four units w = 4, l = 10, as in cp)
+* ibias, 10 uA with 10 MOhm
 ib vb nb dc 10u
 rib vb nb 10meg
+* ibias diode as in cp
 xmb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends vcoload
 .csparam vsupply = {vdd}
-* one copy, its control voltage stepped by alter: 0.5 to 1.3 V by 0.1 V, then vdda
+* one copy, vc by alter
 vc0 s0 0 0.5
 vi0 vdd d0 0
 x0 s0 ck0 out0 d0 vdd vcoload
-* defined start: one ring node held low in the operating point
+* one ring node low
 .ic v(x0.xv.r1)=0
 .control
 save v(vdd) v(ck0) i(vi0)
 setplot const
 let fc = vector(10)
 let ic = vector(10)
-* Each run ends 1 ns after the previous, slower one's 16th edge; the first allows 560 MHz. A run
-* too short for its edges prints -1 for its frequency.
+* first run allows 560 MHz
 let tstop = 32n
+* ---- 0.5 to 1.3 V, then vdda ----
 foreach k 0 1 2 3 4 5 6 7 8 9
   if $k < 9
     let vcs = 0.5 + 0.1*$k
@@ -53,9 +46,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     let vcs = const.vsupply
   end
   alter vc0 dc = $&vcs
-  * 8 ps bound: ten copies side by side ran at 6.4 ps a step, and one copy with a 10 ps bound
-  * read the fastest points up to 0.8 MHz lower
+  * Keep the step bound at 8 ps, because with 10 ps the fastest points read up to 0.8 MHz low.
   tran 2p $&const.tstop 0 8p
+  * 10 periods from the 6th edge
   let vh = v(vdd)[1]/2
   let ta = 0
   let tb = 0
@@ -66,6 +59,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     let const.fc[$k] = 10e-6/(tb - ta)
     meas tran ia avg i(vi0) from=ta to=tb
     let const.ic[$k] = ia*1e6
+    * next run ends 1 ns later
     let const.tstop = tb + 1n
   else
     echo "note: vc = $&vcs V, no 16th edge of ck"
@@ -73,6 +67,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     let const.ic[$k] = -1
   end
 end
+* curve ends
 setplot const
 let f_lo = fc[0]
 let f_hi = fc[8]
@@ -80,7 +75,7 @@ let f_top = fc[9]
 echo "f_lo_mhz = $&f_lo"
 echo "f_hi_mhz = $&f_hi"
 echo "f_vdda_mhz = $&f_top"
-* lock point: first 0.1 V segment of points 0 to 8 across 896 MHz
+* lock point, 896 MHz crossing
 let fl = 896
 let vlock = -1
 let kvco = -1
@@ -99,7 +94,7 @@ end
 echo "v_lock_v = $&vlock"
 echo "kvco_ghz_per_v = $&kvco"
 echo "i_vco_ua = $&ilock"
-* the curve between, for the table
+* curve points for the table
 foreach k 06 07 08 09 10 11 12
   let fk = fc[$k - 5]
   echo "f{$k}_mhz = $&fk"

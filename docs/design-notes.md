@@ -856,3 +856,105 @@ while the final offset is 37 ps, which checks the tail fit. tests/test_model.py 
 against closed forms: the phase margin and step response of L(s) = K (1 + s tau) / s^2, the
 filter's step against an ODE solver, and the offset that charge balance gives for a known current
 mismatch or reset charge.
+
+### benches/spo.sp
+
+The bench finds the static phase offset of the PFD, pump and filter with vc held at this corner's
+lock voltage. It first finds that voltage on a VCO loaded as in the loop (the first divider cell on
+ck and 50 fF on out). The VCO runs at 0.8 V and at 1.0 V, and one secant step on f(vctl) = 28 x
+32 MHz = 896 MHz gives the third point. The frequency is taken over 10 periods of ck, from its 3rd
+to its 13th rising edge. The runs change only vctls, so they need no reset. The first run is 19 ns
+long, since 10 periods end near 17 ns at 740 MHz, the second ends 1 ns after the first one's last
+edge and the third is 16 ns long. A run too short for 10 periods reads f = 0, which falls outside
+the lock window (880 to 912 MHz) and makes the bench print spo_ps = 9999.
+
+The charge runs preset the filter to that voltage (.ic) and drive ref at 32 MHz (200 ps edges
+through 50 Ohm) and fb with a pulse shaped like the divider's mo1 (one VCO period, 1.1 ns, with
+120 ps ramps through 200 Ohm). The net charge into the filter is read through a 0 V source under
+it, from 4 ns before the ref edge to 16.25 ns after. We run two offsets, fb 40 ps early and 40 ps
+late, and the second moves only fb's edge by alter, so it needs no reset. spo_ps is t(fb) - t(ref)
+at the PFD's pins at half vddd where the line through the two points crosses zero charge. Its
+slope is the effective pump current i_eff_ua, and a slope below 20 uA is taken as no pump gain.
+floor_en_v is the mean voltage on the gate of the start-up floor's enable over the first charge
+run, which is 0 V when the floor is off. Under mismatch a run is one sample.
+
+### benches/vco.sp
+
+One copy of the VCO runs at each control voltage in turn, 0.5 to 1.3 V by 0.1 V and then vdda, set
+by alter. It is loaded as in the loop. vc comes from a DC source through 10 kOhm with the loop
+filter on vc (the pump's output resistance is far higher, and 10 kOhm keeps the node's DC exact).
+ck drives the first divider cell (div23t with mi high and p = 0, as at N = 28), whose outputs each
+see an estimated 5 fF for the next cell's clock input, plus the 5 fF ck wire of the top level
+(cwck in cells/hogback.spice). out drives 50 fF. nb comes from its own copy of the pump's ibias
+diode. Everything is fed from vdd alone, and the vco rows set vdd and temperature.
+The supply current is sensed on the copy's vdd port, while the bias diode is fed from vb outside
+it, so i_vco_ua includes the buffers but not ibias.
+
+The frequency is taken over 10 periods of ck, from its 6th to its 16th rising crossing of vdd/2.
+Each run ends 1 ns after the previous, slower point's 16th edge, and the first allows 560 MHz. A
+run too short for its edges prints -1 for its frequency. The step bound is 8 ps. Ten copies side
+by side ran at 6.4 ps a step, and one copy with a 10 ps bound read the fastest points up to 0.8 MHz
+lower.
+
+| Figure | Meaning |
+|---|---|
+| f_lo_mhz, f_hi_mhz, f_vdda_mhz | frequency at vc = 0.5 V, 1.3 V and vdda |
+| v_lock_v | vc where f = 896 MHz (N = 28), linear between the two points that bracket it |
+| kvco_ghz_per_v | slope of that 0.1 V segment |
+| i_vco_ua | mean supply current, interpolated the same way |
+| f06_mhz to f12_mhz | the curve at 0.6 to 1.2 V, for the table |
+
+Without a bracket across 896 MHz, v_lock_v, kvco_ghz_per_v and i_vco_ua all print -1.
+
+### benches/pfd.sp
+
+ref is 32 MHz with 200 ps edges through 50 Ohm. fb is a pulse shaped like the divider's mo1, one
+VCO period wide (1.1 ns at lock) with 120 ps ramps (about 100 ps from 10 to 90%) through 200 Ohm,
+about the divider's output driver. Its 50% point is offset from ref's by toff, and the 40 ps in its
+delay aligns the 50% points of the 200 ps and 120 ps ramps. The PFD drives the pump's switches (cp
+with its error amplifier, biased as in the loop) and the filter, preset to 0.9 V.
+
+Run 1 has the edges aligned, so both pulses last the reset time. It gives the reset widths, the
+UP/DN skew and the skews between each output and its complement. i_pfd_ua is the mean vddd current
+over one reference cycle. wdiff_ps is the time upb is low less the time dn is high, the PFD's own
+share of the pump's offset. In run 2 ref leads by 1 ns, so UP lasts the lead plus the reset and DN
+the reset alone, and ref_lead_ps is UP's width less DN's. In run 3 fb leads by 1.5 ns, a different
+amount so that a swap of UP and DN shows, and fb_lead_ps is DN's width less UP's. Runs 2 and 3
+move only fb's edge by alter, so they need no reset, and they end after the second cycle's pulses.
+Each run prints its figures from its own measures, because a plot's vectors end with the next run.
+
+Edges are taken in the second reference cycle (td = 36 ns, 34 ns with fb leading), not counted
+from 0, because under mismatch the core's latches can start either way. Every measure is preset to
+a value that fails its figure, so a measure that fails leaves no stale or passing number. Start
+times are preset to 1 s and end times to 3 s, a width of 2 s, and dn's start to 2 s. The core
+starts idle (a = d = 0, which holds ub = db = 1). Otherwise, with ref leading by 1 ns, a core that
+starts with DN set has its first ref edge only clear it, and every later fb edge then sets DN for
+a whole cycle (ref_lead_ps read -30258 in 2 of 30 samples at tt).
+
+### benches/divmax.sp
+
+The bench checks that the divider chain follows the VCO at its fastest, with vc at the rail. The
+VCO's control voltage is vdda through 10 kOhm with the loop filter on vc. It drives the chain
+(div23t and then three div23s) as in cells/hogback.spice, with its 5 fF ck wire, and fb = mo1 with
+its 15 fF wire into the PFD, whose ref is held low through 1 kOhm. The VCO's out drives 50 fF. The
+program bits come from DC sources through 1 kOhm, standing for the N controller's outputs. The
+VCO is fed from vdd, the chain from its own vddd supply so that its current can be read, and the
+PFD load from another.
+
+Run 1 sets N = 16 (p3..p0 = 0000, every cell dividing by 2) and run 2 sets N = 31 (1111, every
+cell dividing by 3). After the first fb period, which is left for settling, the rising edges of ck
+between successive rising edges of fb are counted over four fb periods. A period whose count is
+not N, or whose fb edge was not found, is a miscount. Each run lasts 6.5 fb periods plus 3 ns.
+Run 2 uses the frequency run 1 measured, and run 1 assumes at least 1.1 GHz because the vco
+bench's slowest point at vc = vdda is 1.13 GHz (ss, 85 C, 1.62 V). A slower VCO shows as
+miscounts. Run 3 sets N = 28 (1100) and reads the chain's mean vddd current over two fb periods
+with the VCO still at vc = vdda, so this figure scales with the VCO frequency and is for
+information.
+
+| Figure | Meaning |
+|---|---|
+| miscounts | miscounted periods over both N |
+| f_vco_mhz | VCO frequency from ck in run 1 |
+| ratio_16, ratio_31 | ck edges over the four counted fb periods, divided by 4 |
+| i_chain_n28_ua | mean vddd current of the chain at N = 28 |
+| f_vco_n28_mhz | VCO frequency from fb at N = 28 |

@@ -1,59 +1,60 @@
-# hogback-synth: build, simulate and test.
-#   make tables                      gm/ID and inverter-delay tables from the kit (build/tables/)
-#   make sim BENCH=loop CORNER=tt    one bench at one corner through signoff (while designing)
-#   make loop                        the main job: the whole loop at tt, its figures and a PNG
-#   make model CORNER=tt             the loop model at one corner (block runs, then the model)
-#   make test                        the project's own tests (pytest)
-#   make cases                       regenerate the known-answer records in tests/cases/
-#   make layout                      GDS of the pump core (cp, ea) into build/gds/
-#   make logic                       the N controller's bench and reset test in Icarus
-#   make flow                        the N controller through the kit's OpenROAD flow (build/flow/)
-#   make crossings                   the blocks' short benches at the crossings, once (outside CI)
-#   make signoff                     the whole sign-off on both configurations (long)
+# hogback-synth
 PYTHON ?= python3
 BENCH ?= loop
 CORNER ?= tt
 
 .PHONY: tables sim loop model test cases signoff plots layout crossings logic flow
 
+# gm/ID and inverter-delay tables
 tables:
 	$(PYTHON) -m hogback.gmid build/tables
 
+# one bench at one corner
 sim:
 	signoff sim signoff/hogback.toml $(BENCH) --corner $(CORNER)
 
+# whole loop at tt
 loop:
 	signoff sim signoff/hogback.toml loop --corner tt | tee build/loop_tt.log
 	$(PYTHON) -m hogback.plots loop build/signoff/hogback.sim.loop/spec/loop/tt/loop.txt build/loop_tt.png
 
+# loop model at one corner
 model: layout
 	signoff sim signoff/hogback.toml model --corner $(CORNER)
 
+# pytest suite
 test:
 	$(PYTHON) -m pytest -q tests
 
+# known-answer records in tests/cases
 cases:
 	$(PYTHON) tests/make_cases.py
 
+# pump core GDS
 layout:
 	$(PYTHON) layout/cpcore.py build/gds
 
+# N controller in Icarus
 logic:
 	tb/run.sh logic
 	tb/run.sh reset
 
+# N controller through OpenROAD
 flow:
 	flow/run.sh
 
+# whole sign-off, both configurations
 signoff: layout
 	signoff run signoff/hogback.toml
 	signoff run signoff/cpcore.toml
 
+# short benches at the crossings
 CROSSINGS = ss_cold_low,ff_hot_low_supply,sf_low_supply,fs_low_supply,ff_cold_high
 
 crossings: layout
 	signoff sim crossings/crossings.toml spo cp ea vco divmax pfd --corner $(CROSSINGS) --samples 0 -j 3 | tee build/crossings.log
 
+# layout PNGs for docs
 plots: layout
 	$(PYTHON) -m hogback.plots layout build/gds/cp.gds docs/layout_cp.png
 	$(PYTHON) -m hogback.plots layout build/gds/ea.gds docs/layout_ea.png

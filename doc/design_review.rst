@@ -259,29 +259,32 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
      - from rest there is no fb edge, so the N controller's p must be valid before the divider
        first counts
      - high
-     - rst_n loads N = 28 asynchronously; the decks release it at 5 ns. The divider's operating
-       point still sees p = 0000 until the bridges pass the reset (0.9 ns): vc reads 0.24 V at
-       300 ns against 0.35 V without the controller (a 300 ns copy of the loop deck at tt)
-     - rows ``lock_time``, ``spo_lock`` at every corner with the controller in the loop (CI); the
-       loop and nsel decks fail unless p reads the expected N at the end
+     - rst_n loads N = 28 asynchronously. In the decks (commit 8b4f74e) the divider still saw
+       p = 0000 for 0.9 ns, the bridges' outputs before the logic's first event, and from that
+       start the loop at ss_cold locked at 2783.35 ns with its offset unsettled at 4 us (1.27 ps a
+       cycle). The controller was taken out of the decks again until the settling at ss_cold has
+       margin from any start
+     - ``signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold`` at commit
+       d181cfc (design notes, N controller); signoff/pending ``nctl_decks``
    * - X8
      - a missing or stale nctl.vvp leaves d_cosim's outputs stuck, and ngspice runs on
      - high
-     - the decks build nctl.vvp from source in their run folder and fail (quit 1) unless p holds
-       the N of the run at its end
-     - loop and nsel decks in CI
+     - the decks built nctl.vvp from source in their run folder and failed (quit 1) unless p held
+       the N of the run at its end (commit 8b4f74e)
+     - to be run again with the controller in the decks (``nctl_decks``)
    * - X9
      - the XSPICE bridges make ngspice cut trtol from 7 to 1: the loop's cost doubles
      - medium
      - ``xtrtol = 7`` in the loop and nsel decks; a 300 ns loop run gave the same fb edges (within
-       20 ps) and vc (within 0.1 mV) in 3.6 min instead of 6.2
-     - rows ``lock_time``, ``spo_lock`` in CI
+       20 ps) and vc (within 0.1 mV) in 3.6 min instead of 6.2 (commit 8b4f74e)
+     - to be run again with the controller in the decks (``nctl_decks``)
    * - X10
      - d_cosim's Icarus can't be restarted in one ngspice process, so nsel can't run N = 27 and
        N = 29 as two transients
      - medium
-     - one 3.5 us run: N = 27 from its preset, the pins changed to 29 at 1.51 us (35 min at tt)
-     - rows ``nsel_counts``, ``nsel_freq`` at tt in CI
+     - one 3.5 us run: N = 27 from its preset, the pins changed to 29 at 1.51 us (35 min at tt,
+       0 miscounts, 68 ppm; commit 8b4f74e)
+     - to be run again with the controller in the decks (``nctl_decks``)
    * - X11
      - a glitch on the N pins shorter than an fb period, or an N that changes while running
      - medium

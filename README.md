@@ -10,7 +10,7 @@ devices (cells/), simulated in ngspice; the whole loop locks on transistors.
 
 ```
  ref ─►[pfd: input stages ─► 9-NAND core]─up/upb─►[cp]──vc──┬──────────►[vco]──ck──►[div23t]─►[div23s]─►[div23s]─►[div23s]
-   fb ─►          (refi, fbi)           ─dn/dnb─►  ▲ │     │ [lf]       │  └─out (LO pin, 50 fF)  mo1 = fb       p3..p0 ◄─[nctl]◄─ n4..n0, rst_n
+   fb ─►          (refi, fbi)           ─dn/dnb─►  ▲ │     │ [lf]       │  └─out (LO pin, 50 fF)  mo1 = fb       p3..p0 = n3..n0       
    ▲                                               │ ▼rep  └─R─C1, C2   │
    │                                     vgp ◄─[ea]◄── vc               │
    └─────────────────────────────────────────────────────────────────────┘
@@ -25,8 +25,8 @@ devices (cells/), simulated in ngspice; the whole loop locks on transistors.
 | `vco` | cells/vco.spice | three current-starved stages, degenerated-NMOS V-to-I with an offset current mirrored from ibias (port nb), full-swing buffers to ck and out |
 | `div23t` | cells/div23t.spice | 2/3 cell in TSPC, first cell of the Vaucher chain |
 | `div23s` | cells/div23s.spice | 2/3 cell in static CMOS latches, cells 2 to 4 |
-| `nctl` | rtl/nctl.sv | the N controller, clocked by fb: two-flop synchronizer on n4..n0, a new N taken only when in band (27 to 29) and the same on two successive edges, n_err otherwise, reset to N = 28; in the decks through d_cosim (Icarus), routed by the kit's OpenROAD flow (flow/) |
-| top | cells/hogback.spice | the synthesizer, with pins vdda, vddd, vss, ibias, ref, n4..n0, rst_n, n_err and out |
+| `nctl` | rtl/nctl.sv | the N controller, clocked by fb: two-flop synchronizer on n4..n0, a new N taken only when in band (27 to 29) and the same on two successive edges, n_err otherwise, reset to N = 28; its bench, reset test and the kit's OpenROAD flow (flow/) run, but it is not in the transistor decks yet (signoff/pending, nctl_decks) |
+| top | cells/hogback.spice | the synthesizer, with pins vdda, vddd, vss, ibias, ref, n4..n0 and out; p3..p0 = n3..n0 until the N controller is in the decks |
 
 The loop model (hogback/model.py) takes its parameters from block runs at each corner: the pump's
 currents and the VCO's tuning from DC and transient sweeps, the PFD's pulses from a short run, the

@@ -542,6 +542,18 @@ acquisition overshoots +6.8% near 380 ns against +15% at 627 ns on transistors.
 
 ## N controller
 
+0. **In the decks, the loop at ss_cold lost its settled offset.** With the controller in the loop
+   deck through d_cosim (commit 8b4f74e; `signoff sim ... loop --corner tt,ss_hot,ss_cold,ff_cold`
+   at d181cfc) the loop read 2283.35 ns and +12.9 ps at tt and 2814.6 ns and +17.0 ps at ss_hot,
+   but at ss_cold it locked at 2783.35 ns and its offset still drifted 1.27 ps a cycle over the
+   last 16 cycles at 4 us (9999, unsettled), against 2627.1 ns and +14.6 ps without it. The
+   bridges' outputs are low until the logic's first event, so the divider starts with
+   p = 0000 for 0.9 ns, and vc took another path (0.63 V at 0.5 us against 0.29 V). From there vc
+   approached its lock voltage from below and the R C1 tail (about 485 ns at ss_cold) was 1.7
+   times larger at lock. Neither an undefined level for the bridges (their outputs start low
+   whatever it is) nor a zero logic delay changed the start. The loop's settling at ss_cold
+   depends on how the divider starts, so the margin there comes first; the controller is out of
+   the decks again and the top level ties p3..p0 to n3..n0 (signoff/pending, nctl_decks).
 1. **A missing nctl.vvp fails silently.** ngspice prints "Unable to open input file" and runs on
    with the bridges' outputs stuck. The loop and nsel decks build nctl.vvp from source in their
    run folder and stop with an error unless p holds the run's N at the end. signoff also refuses a

@@ -542,7 +542,7 @@ acquisition overshoots +6.8% near 380 ns against +15% at 627 ns on transistors.
 
 ## N controller
 
-0. **In the decks, the loop at ss_cold lost its settled offset.** With the controller in the loop
+1. **In the decks, the loop at ss_cold lost its settled offset.** With the controller in the loop
    deck through d_cosim (commit 8b4f74e; `signoff sim ... loop --corner tt,ss_hot,ss_cold,ff_cold`
    at d181cfc) the loop read 2283.35 ns and +12.9 ps at tt and 2814.6 ns and +17.0 ps at ss_hot,
    but at ss_cold it locked at 2783.35 ns and its offset still drifted 1.27 ps a cycle over the
@@ -554,14 +554,14 @@ acquisition overshoots +6.8% near 380 ns against +15% at 627 ns on transistors.
    whatever it is) nor a zero logic delay changed the start. The loop's settling at ss_cold
    depends on how the divider starts, so the margin there comes first; the controller is out of
    the decks again and the top level ties p3..p0 to n3..n0 (signoff/pending, nctl_decks).
-1. **A missing nctl.vvp fails silently.** ngspice prints "Unable to open input file" and runs on
+2. **A missing nctl.vvp fails silently.** ngspice prints "Unable to open input file" and runs on
    with the bridges' outputs stuck. The loop and nsel decks build nctl.vvp from source in their
    run folder and stop with an error unless p holds the run's N at the end. signoff also refuses a
    sim_args path under the project that does not exist when it prepares the deck, which is why
    the build is in the deck's control block and the path relative.
-2. **d_cosim maps its ports left to right, most significant bit first.** The first test had the
+3. **d_cosim maps its ports left to right, most significant bit first.** The first test had the
    inputs reversed. tb/nctl_cosim.sv wraps the controller in one input and one output vector.
-3. **Power.** 29.1 uW at tt from the flow (16 flops and a three-buffer clock tree) against a block
+4. **Power.** 29.1 uW at tt from the flow (16 flops and a three-buffer clock tree) against a block
    budget of 10 uA. The ten synchronizer flops and the clock net alone take about 10.3 uA at
    32 MHz. Clock gating of the six decision flops is not tried (signoff/pending, nctl_power).
 

@@ -544,8 +544,8 @@ acquisition overshoots +6.8% near 380 ns against +15% at 627 ns on transistors.
 
 1. **In the decks, the loop at ss_cold lost its settled offset.** With the controller in the loop
    deck through d_cosim (commit 8b4f74e; `signoff sim ... loop --corner tt,ss_hot,ss_cold,ff_cold`
-   at d181cfc) the loop read 2283.35 ns and +12.9 ps at tt and 2814.6 ns and +17.0 ps at ss_hot,
-   but at ss_cold it locked at 2783.35 ns and its offset still drifted 1.27 ps a cycle over the
+   at d181cfc) the loop read 2283.35 ns and +12.9 ps at tt, 2814.6 ns and +17.0 ps at ss_hot and
+   2002.1 ns and +13.6 ps at ff_cold (1877.1 ns without it), but at ss_cold it locked at 2783.35 ns and its offset still drifted 1.27 ps a cycle over the
    last 16 cycles at 4 us (9999, unsettled), against 2627.1 ns and +14.6 ps without it. The
    bridges' outputs are low until the logic's first event, so the divider starts with
    p = 0000 for 0.9 ns, and vc took another path (0.63 V at 0.5 us against 0.29 V). From there vc

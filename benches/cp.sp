@@ -39,6 +39,9 @@ rrbb ib_b 0 10meg
 xcpb up_b upb_b dn_b dnb_b vc_b rep_b vgp_b ib_b ibea_b vdda_cpb 0 cp
 xeab rep_b vc_b vgp_b ibea_b vdda_eab 0 ea
 
+* kick into copy a's vgp at 10 ns, for the stability check
+ikick 0 vgp_a pulse(0 1u 10n 1n 1n 10n 1)
+
 * start guess at 0.9 V
 * Set these so the first point converges without gmin stepping, because after a gmin-stepped
 * first point every later point was gmin-stepped again. A poor guess costs only time.
@@ -78,7 +81,7 @@ meas dc iup_09 find iup at=0.9
 meas dc idn_09 find idn at=0.9
 meas dc icp_09 find icp at=0.9
 meas dc iea_09 find iea at=0.9
-echo "mismatch_pct = $&worst"
+set worstv = "$&worst"
 if iup_09 > 0
   let a = iup_09 * 1e6
   echo "i_up_ua = $&a"
@@ -95,6 +98,26 @@ if icp_09 > 0
   echo "i_ea_ua = $&b"
   echo "i_supply_ua = $&c"
 end
+* stability, nominal run only
+* The nodesets let the DC sweep settle on an unstable balance too (a servo with its inputs
+* swapped), so the servo must also hold its current after a kick.
+if mcmm < 0.5
+  let ia_dc = 0
+  meas dc ia_dc find i(vsa) at=0.9
+  set iadc = "$&ia_dc"
+  set idn0 = "$&idn_09"
+  save i(vsa)
+  tran 0.5n 300n
+  let ia_end = 0
+  meas tran ia_end avg i(vsa) from=250n to=300n
+  let drift = abs(ia_end - $iadc) / abs($idn0) * 100
+  echo "kick_drift_pct = $&drift"
+  if drift > 1
+    echo "cp bench: the servo does not return after a kick at 0.9 V"
+    set worstv = 999
+  end
+end
+echo "mismatch_pct = $worstv"
 * start-up floor, nominal run only
 if mcmm < 0.5
   dc vcs 0.5 0 -0.025

@@ -528,6 +528,15 @@ moved by at most 5e-5 % (`signoff sim ... cp --corner tt,ff_cold,ss_hot --sample
 configurations, commit a4b87f9). The start-up sweep at ff_cold is still gmin-stepped at 12 of its
 21 points (one nominal run a configuration, about 11 s).
 
+The nodesets hid the planted fault ea_inputs_swapped. In the CI run of commit 1c68b79, with the
+amplifier's inputs swapped (positive feedback), the sweep settled on the servo's unstable balance,
+read a perfect match, and cp_match_tt passed: signoff's fault check failed. A DC sweep cannot tell
+a stable balance from an unstable one. The nominal run now kicks copy a's vgp with 1 uA for 10 ns
+at vc = 0.9 V and reads its current 250 to 300 ns later: it moved by at most 0.0033% of I_dn at
+the four corners, and by about 30% with the inputs swapped, where the bench prints a failing
+mismatch_pct (999). The samples skip the kick (commit after 1c68b79, `signoff sim ... cp` at
+every corner, with and without the patch).
+
 ## model: the servo in acquisition
 
 With UP on alone, the pump's DC sweep settles at 148 uA at tt (131 uA at ss_cold): DN's current is

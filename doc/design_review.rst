@@ -305,6 +305,15 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
      - low
      - the fast corner's hold slack is slightly optimistic at 1.95 V; both corners derated 5%
      - rows ``flow_routed``, ``flow_slack_slow``, ``flow_slack_fast``
+   * - X14
+     - the cp bench's nodesets let the DC sweep settle on the unstable balance of a servo with its
+       inputs swapped: a perfect match is read and the planted fault ea_inputs_swapped is missed
+       (CI run of commit 1c68b79: signoff's faults check failed)
+     - high
+     - the nominal run kicks the servo at vc = 0.9 V and fails mismatch_pct unless its current
+       returns within 1% of I_dn (it moves by at most 0.0033% at the four corners, about 30% with
+       the fault)
+     - fault ``ea_inputs_swapped`` caught by ``cp_match_tt`` (CI); design notes, cp bench
 
 Run cost
 --------

@@ -370,6 +370,12 @@ the benches took, summed over their runs: loop 143 min (about 36 min a corner), 
 sample), cp 44 (both configurations), nsel 29, vco 28, divmax 9, pfd 4, ea 1. Open in
 signoff/pending (``ci_budget``).
 
+In the CI run of commit 06fbe0d (8 cores, 3007 s, 253.1 core-minutes, exit 0) the benches took,
+summed over their runs as ``.ci/run`` prints them: loop 125.4 min, spo 54.3, nsel 21.5, cp 9.6
+and 8.3 (cpcore), model 8.1, divmax 7.9, vco 3.8, pfd 2.3, flow 1.3, ea 1.1; faults 4.5. The cuts
+of this pass (X5 and design notes, run cost 7) took 77 core-minutes off; the model, the flow and
+their faults added about 14. Still open (``ci_budget``).
+
 Crossings
 ---------
 

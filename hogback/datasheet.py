@@ -21,7 +21,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 PINS = {
     "vdda": ("supply", "pump, error amplifier, VCO and filter, 1.62 to 1.98 V"),
-    "vddd": ("supply", "PFD, divider and N controller, at the same voltage as vdda"),
+    "vddd": ("supply", "PFD and divider, at the same voltage as vdda"),
     "vss": ("ground", "the one ground"),
     "ibias": ("in, analog", "10 uA bias current from the SoC, into the pump's NMOS diode"),
     "ref": ("in", "32 MHz CMOS reference clock, vddd levels"),
@@ -314,6 +314,10 @@ The figure is the worst over the corners (tt; ss at 85 C and -40 C with 1.62 V; 
 sign-off's own word for the row.
 
 {performance(build, run)}
+
+The power row is the loop bench's supply power with the pins tied to p3..p0. The N controller is
+not in the transistor decks yet; its flow estimates 29 uW at tt, which would take the total from
+0.93 to about 0.96 mW.
 
 ## Curves
 

@@ -360,6 +360,15 @@ configurations), nsel 29, vco 28, divmax 9, pfd 4, ea 1.
    measured, but the loop took about 36 min a corner with eight runs side by side against 27 min
    alone, and spo 35 s a sample against 26 s alone. The budget stays open (signoff/pending).
 
+## CI of commit 06fbe0d
+
+`.ci/run` on a clean clone, 8 cores: 3007 s, 253.1 core-minutes, exit 0; hogback SIGNOFF OPEN
+(spo_mismatch only), cpcore SIGNOFF PASS, every planted fault caught. The CI run of the commit
+before, 1c68b79 (3146 s, 267.3 core-minutes), ended SIGNOFF FAIL because the cp bench's nodesets
+hid the fault ea_inputs_swapped (cp bench: gmin stepping at every point). loop_pm 50.8 to 58.4 deg,
+the model's lock 1877.1 ns against 2283.35 ns (17.8%), logic and reset clean, flow with no
+violation and slack 0.594 ns (slow) and 0.123 ns (fast).
+
 ## Loop at the corners, third circuit
 
 `signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 4`, cp and ea

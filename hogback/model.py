@@ -600,7 +600,7 @@ def characterise(folder, env, times):
 
 
 def figures(blocks, env):
-    """The model's figures, as (name, value) pairs, and notes."""
+    """The model's figures, as (name, value) pairs, notes, and the phase-noise curve."""
     pump = Pump(blocks["up"], blocks["dn"], blocks["both"])
     loop = Loop(pump, blocks["pfd"], blocks["lf"], blocks["vco"])
     v_lock = blocks["v_lock"]
@@ -642,19 +642,13 @@ def figures(blocks, env):
         "pn_1mhz_dbc: an estimate; the VCO part from .noise of one ring node at its switching point (ISF estimate, eta 0.75), pump and resistor noise from .noise, reference and divider noiseless",
         "r_kohm, c1_pf, c2_pf: fitted to an AC run of the filter as netlisted at this corner",
     ]
-    return values, notes
+    curve = phase_noise_curve(loop, icp, kvco, duty, blocks, node_charge)
+    return values, notes, curve
 
 
-def phase_noise_curve(blocks, env, offsets=np.logspace(4, 8, 41)):
+def phase_noise_curve(loop, icp, kvco, duty, blocks, node_charge, offsets=np.logspace(4, 8, 41)):
     """L(f) and its parts over offsets, the pump's and resistor's densities taken as white at their
     1 MHz values (an estimate, as at 1 MHz)."""
-    pump = Pump(blocks["up"], blocks["dn"], blocks["both"])
-    loop = Loop(pump, blocks["pfd"], blocks["lf"], blocks["vco"])
-    v_lock = blocks["v_lock"]
-    kvco = float(loop.vco.slope(v_lock))
-    icp = (float(pump.up(v_lock)) + float(pump.dn(v_lock))) / 2
-    duty = (loop.pfd.dn_width + abs(lock_offset(pump, loop.pfd, v_lock))) * loop.fref
-    node_charge = blocks["node_c"] * env["vdd"]
     rows = []
     for offset in offsets:
         vco_l = ring_phase_noise(blocks["node_noise"], node_charge, offset)
@@ -670,8 +664,8 @@ def main(argv=None):
     try:
         folder, env = environment()
         blocks = characterise(folder, env, times)
-        values, notes = figures(blocks, env)
-        np.savetxt(folder / "pn.txt", phase_noise_curve(blocks, env), fmt="%.6g",
+        values, notes, curve = figures(blocks, env)
+        np.savetxt(folder / "pn.txt", curve, fmt="%.6g",
                    header="offset_hz total_dbc vco_dbc pump_dbc resistor_dbc vco_free_dbc (estimate)")
     except (SimulationFailed, TableRange, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

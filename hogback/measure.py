@@ -127,21 +127,28 @@ def tail_fit(offsets):
     return best
 
 
+def window_drift(window):
+    """Drift a cycle of an offset window: the larger of end to end and the fitted slope."""
+    window = np.asarray(window, float)
+    end_to_end = abs(window[-1] - window[0]) / (len(window) - 1)
+    slope = abs(np.polyfit(np.arange(len(window)), window, 1)[0])
+    return float(max(end_to_end, slope))
+
+
 def static_offset(ref_edges, fb_edges, period):
-    """(offset in seconds, None) over the settled window, or (None, reason)."""
+    """(offset in seconds, drift in seconds a cycle, None) over the settled window, or with a reason."""
     _, d = phase_offsets(ref_edges, fb_edges, period)
     if len(d) < FIT_CYCLES:
-        return None, f"only {len(d)} fb edges, {FIT_CYCLES} needed"
+        return None, None, f"only {len(d)} fb edges, {FIT_CYCLES} needed"
     window = d[-SETTLE_CYCLES:]
-    drift = abs(window[-1] - window[0]) / (SETTLE_CYCLES - 1)
-    slope = abs(np.polyfit(np.arange(SETTLE_CYCLES), window, 1)[0])
+    drift = window_drift(window)
     mean = float(np.mean(window))
     final, rms = tail_fit(d[-FIT_CYCLES:])
-    if max(drift, slope) > MAX_DRIFT_PS * 1e-12:
-        return None, f"offset drifts {max(drift, slope) * 1e12:.2f} ps a cycle over the last {SETTLE_CYCLES} cycles"
+    if drift > MAX_DRIFT_PS * 1e-12:
+        return None, drift, f"offset drifts {drift * 1e12:.2f} ps a cycle over the last {SETTLE_CYCLES} cycles"
     if rms > FIT_RMS_PS * 1e-12:
-        return None, f"the tail fit is poor (rms {rms * 1e12:.2f} ps)"
-    return (final if abs(final) > abs(mean) else mean), None
+        return None, drift, f"the tail fit is poor (rms {rms * 1e12:.2f} ps)"
+    return (final if abs(final) > abs(mean) else mean), drift, None
 
 
 def measure_loop(record, n, fref, vdda, vddd):
@@ -165,14 +172,19 @@ def measure_loop(record, n, fref, vdda, vddd):
         if t_lock is None:
             figures.append((name, FAILED_PS))
             notes.append(f"{name}: the record does not end locked")
+            if name == "spo_ps":
+                figures.append(("spo_drift_ps", FAILED_PS))
             continue
         # refi and fbi are inverted, so their falling edges are the active ones
         if a == "refi":
             ea, eb = rising_edges(t, vddd - record[a], level), rising_edges(t, vddd - record[b], level)
         else:
             ea, eb = ref_edges, fb_edges
-        offset, why = static_offset(ea, eb[eb > t_lock], period)
+        offset, drift, why = static_offset(ea, eb[eb > t_lock], period)
         figures.append((name, offset * 1e12 if offset is not None else FAILED_PS))
+        # the settled window's drift at the pins, whatever the offset's verdict
+        if name == "spo_ps":
+            figures.append(("spo_drift_ps", drift * 1e12 if drift is not None else FAILED_PS))
         if why:
             notes.append(f"{name}: {why}")
     last = t >= t[-1] - 1e-6

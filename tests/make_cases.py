@@ -26,6 +26,8 @@ CASES = {
     "straddle_2ps": "locked from the start, an out edge 2 ps before or after each ref edge in turn",
     "ratio_n_minus_1": "out at (N - 1) fref with an edge 2 ps from each ref edge, never locked",
     "ratio_n_plus_1": "out at (N + 1) fref with an edge 2 ps from each ref edge, never locked",
+    "tail_rising": "offset rising to 20 ps on a 200-cycle tail, 0.5 ps a cycle at the last 16 cycles' centre",
+    "tail_falling": "offset falling to 20 ps on a 200-cycle tail, 0.3 ps a cycle at the last 16 cycles' centre",
 }
 
 
@@ -66,6 +68,11 @@ def make(name):
     elif name == "slow_tail":
         k = np.arange(CYCLES + 1) - (CYCLES - 32)
         offsets[:] = 37e-12 - 17e-12 * np.exp(-k / 9.5)
+    elif name in ("tail_rising", "tail_falling"):
+        # drift A / tau at cycle 55.5, the centre of the last 16 fb edges (cycles 48 to 63)
+        k = np.arange(CYCLES + 1) - 55.5
+        sign, drift = (-1.0, 0.5e-12) if name == "tail_rising" else (1.0, 0.3e-12)
+        offsets[:] = 20e-12 + sign * drift * 200 * np.exp(-k / 200)
     # lag of first out edge
     lag = np.full(CYCLES + 1, 0.1e-9)
     if name == "straddle_2ps":

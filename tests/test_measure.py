@@ -126,6 +126,37 @@ def test_unsettled_record_gives_failing_figure():
     assert "drifts" in text
 
 
+@pytest.mark.parametrize("case, drift", [("tail_rising", 0.5), ("tail_falling", 0.3)])
+def test_drift_of_a_known_tail_in_both_directions(case, drift):
+    values, text, status = figures(CASES / f"{case}.txt.gz")
+    assert status == 0, text
+    assert values["spo_drift_ps"] == pytest.approx(drift, rel=0.02)
+
+
+def test_unsettled_drift_is_reported():
+    values, text, status = figures(CASES / "unsettled.txt.gz")
+    assert status == 0, text
+    assert values["spo_drift_ps"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_drift_of_a_settled_record_is_zero_and_unlocked_fails():
+    values, text, status = figures(CASES / "fb_lags_17ps.txt.gz")
+    assert status == 0 and values["spo_drift_ps"] < 0.01, text
+    values, text, status = figures(CASES / "double_freq.txt.gz")
+    assert status == 0 and values["spo_drift_ps"] == measure.FAILED_PS, text
+
+
+def test_window_drift_takes_the_larger_of_end_to_end_and_slope():
+    # ends equal, slope not
+    window = np.array([0.0, 0.0, 0.0, 6.0, 6.0, 6.0, 6.0, 0.0])
+    slope = np.polyfit(np.arange(8), window, 1)[0]
+    assert slope > 0.3 and measure.window_drift(window) == pytest.approx(slope)
+    # a step at the last cycle: end to end beats the slope
+    window = np.array([0.0] * 7 + [7.0])
+    assert measure.window_drift(window) == pytest.approx(1.0)
+    assert measure.window_drift(-window) == pytest.approx(1.0)
+
+
 def test_slow_tail_reports_the_final_offset():
     # window mean only 33 ps
     values, text, status = figures(CASES / "slow_tail.txt.gz")
@@ -145,7 +176,7 @@ def test_truncated_record_fails(tmp_path):
     cut.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     values, text, status = figures(cut, "--tstop", f"{TEND:.6e}")
     assert status == 2 and not values
-    assert "truncated" in text
+    assert "truncated" in text and "spo_drift_ps" not in text
 
 
 def test_complete_record_passes_the_length_check():

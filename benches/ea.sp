@@ -41,6 +41,28 @@ iib2 vdda ib2 dc 5u
 rib2 ib2 vdda 10meg
 xea2 inp2 inn2 out2 ib2 vdda 0 ea
 
+* ---- start guess, so that every case's operating point converges by Newton ----
+* Without these, every case went through gmin or source stepping, and at ff_cold with UP on at
+* 0.5 V all three failed and the transient fallback left vc at 0.35 V with the filter still
+* charging (review Y7). The figures are solutions at vc = 0.9 V, each a line in vdd with one
+* slope below 1.8 V and one above: 1.62 V takes the mean of ss_hot and ss_cold (same vdd, up to
+* 0.18 V apart), 1.8 V tt and 1.98 V ff_cold. tn and tp follow vc (tp at most vdda), and xea2
+* shares the lines at vcm = 0.9 V.
+.param dv = {vdd - 1.8}
+.param dl = {min(dv, 0)} dh = {max(dv, 0)}
+.param dvc = {vcset - 0.9}
+.param nbias = {0.758-0.11*dl+0.01*dh} nib = {0.696-0.11*dl+0.09*dh} nvgp = {1.087+1.45*dl+0.89*dh}
+.param ntn = {0.372+0.14*dl-0.11*dh} ntp = {1.477-0.08*dl+0.34*dh} nxa = {0.689-0.05*dl+0.1*dh}
+.param ng = {0.248-0.02*dl-0.22*dh} nfa = {1.312+0.92*dl+1.32*dh} nfb = {1.324+0.93*dl+1.3*dh}
+.param nvbp = {1.017+1.4*dl+0.94*dh} nvcn = {0.998-0.12*dl-0.18*dh} nvcp = {0.509+1.38*dl+1.35*dh}
+.nodeset v(ibias)={nbias} v(ibea)={nib} v(vc)={vcset} v(rep)={vcset} v(vgp)={nvgp} v(vgpe)={nvgp}
+.nodeset v(xea.tn)={ntn+0.85*dvc} v(xea.tp)={min(ntp+0.8*dvc, vdd)} v(xea.xa)={nxa}
+.nodeset v(xea.ga)={ng} v(xea.gb)={ng} v(xea.fa)={nfa} v(xea.fb)={nfb}
+.nodeset v(xea.vbp)={nvbp} v(xea.vcn)={nvcn} v(xea.vcp)={nvcp}
+.nodeset v(ib2)={nib} v(xea2.tn)={ntn} v(xea2.tp)={ntp} v(xea2.xa)={nxa}
+.nodeset v(xea2.ga)={ng} v(xea2.gb)={ng} v(xea2.fa)={nfa} v(xea2.fb)={nfb}
+.nodeset v(xea2.vbp)={nvbp} v(xea2.vcn)={nvcn} v(xea2.vcp)={nvcp}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -55,6 +77,14 @@ foreach st 1 0
     alterparam vac1 = 1
     alterparam iac1 = 0
     reset
+    * Check the operating point: at a DC solution no current charges the filter or the inn
+    * low-pass, so vz and innf equal vc. A transient fallback that stopped early leaves them apart.
+    save vc xlf.vz xea.innf
+    op
+    let dcerr = abs(v(vc) - v(xlf.vz)) + abs(v(vc) - v(xea.innf))
+    let vcop = v(vc)
+    set dcerrs = "$&dcerr"
+    set vcops = "$&vcop"
     save vgp vi#branch
     ac dec 20 1e3 1e9
     let v1 = v(vgp)
@@ -84,14 +114,28 @@ foreach st 1 0
     meas ac fu when tm=1 fall=last
     meas ac phu find tp when tm=1 fall=last
     let tpk = vecmax(tm)
-    if tpk > 1 and fu > 0
-      let pm = 180 + phu
-      let fum = fu / 1e6
-      echo "ugf_{$sname}_{$vname}_mhz = $&fum"
-      let nok = nok + 1
-    else
-      echo "note: case {$sname} {$vname}: the loop gain never falls through 1 (dc gain $&tdc, peak $&tpk)"
+    let tp0 = tp[0]
+    echo "vc_{$sname}_{$vname} = $vcops"
+    if $dcerrs > 1e-6
+      echo "note: case {$sname} {$vname}: the operating point is not a DC solution (vz and innf $dcerrs V off vc)"
       let pm = -180
+    else
+      * A loop gain above 1 that leads at the low end is positive feedback (a servo with swapped
+      * inputs): the nodesets let it balance, and 180 + phu would read above 180 degrees.
+      if tdc > 1 and tp0 > 0
+        echo "note: case {$sname} {$vname}: positive feedback, the balance is unstable (gain $&tdc, phase $&tp0 deg at 1 kHz)"
+        let pm = -180
+      else
+        if tpk > 1 and fu > 0
+          let pm = 180 + phu
+          let fum = fu / 1e6
+          echo "ugf_{$sname}_{$vname}_mhz = $&fum"
+          let nok = nok + 1
+        else
+          echo "note: case {$sname} {$vname}: the loop gain never falls through 1 (dc gain $&tdc, peak $&tpk)"
+          let pm = -180
+        end
+      end
     end
     echo "pm_{$sname}_{$vname} = $&pm"
     * loop gain for the datasheet's plot

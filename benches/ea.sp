@@ -86,6 +86,11 @@ foreach st 1 0
     set dcerrs = "$&dcerr"
     set vcops = "$&vcop"
     save vgp vi#branch
+    * one point at 0.01 Hz for T(0), whose sign tells negative from positive feedback
+    ac lin 1 0.01 0.01
+    let v1z = v(vgp)
+    let i1z = i(vi)
+    set q1 = $curplot
     ac dec 20 1e3 1e9
     let v1 = v(vgp)
     let i1 = i(vi)
@@ -94,6 +99,12 @@ foreach st 1 0
     alterparam iac1 = 1
     reset
     save vgp vi#branch
+    ac lin 1 0.01 0.01
+    let v2z = v(vgp)
+    let i2z = i(vi)
+    let t0 = -1/(1 - 1/(2*({$q1}.i1z*v2z - {$q1}.v1z*i2z) + {$q1}.v1z + i2z))
+    let t0r = real(t0)
+    set t0s = "$&t0r"
     ac dec 20 1e3 1e9
     let v2 = v(vgp)
     let i2 = i(vi)
@@ -114,16 +125,16 @@ foreach st 1 0
     meas ac fu when tm=1 fall=last
     meas ac phu find tp when tm=1 fall=last
     let tpk = vecmax(tm)
-    let tp0 = tp[0]
     echo "vc_{$sname}_{$vname} = $vcops"
+    echo "t0_{$sname}_{$vname} = $t0s"
     if $dcerrs > 1e-6
       echo "note: case {$sname} {$vname}: the operating point is not a DC solution (vz and innf $dcerrs V off vc)"
       let pm = -180
     else
-      * A loop gain above 1 that leads at the low end is positive feedback (a servo with swapped
-      * inputs): the nodesets let it balance, and 180 + phu would read above 180 degrees.
-      if tdc > 1 and tp0 > 0
-        echo "note: case {$sname} {$vname}: positive feedback, the balance is unstable (gain $&tdc, phase $&tp0 deg at 1 kHz)"
+      * T(0) below -1 puts a closed-loop pole on the positive real axis: the balance is unstable
+      * (a servo with swapped inputs). The nodesets let it balance, and 180 + phu reads above 180.
+      if $t0s < -1
+        echo "note: case {$sname} {$vname}: positive feedback, the balance is unstable (T(0) = $t0s)"
         let pm = -180
       else
         if tpk > 1 and fu > 0

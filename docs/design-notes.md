@@ -1026,3 +1026,113 @@ information.
 | ratio_16, ratio_31 | ck edges over the four counted fb periods, divided by 4 |
 | i_chain_n28_ua | mean vddd current of the chain at N = 28 |
 | f_vco_n28_mhz | VCO frequency from fb at N = 28 |
+
+## ea bench: operating points (review Y7)
+
+**Which case fell back, and why.** ff_cold with UP and DN on at vc = 0.5 V. ngspice's default
+start failed Newton in every case: all 24 points (six cases, four corners) went through gmin or
+source stepping. In this one case dynamic gmin, true gmin and source stepping all failed, and
+ngspice fell back to a transient. That transient stopped while the filter was still charging
+(1 MOhm from vset into about 45 pF of C1, C2 and Cf, a time constant of about 45 us). It left vc at
+0.346 V with 154 nA still flowing in through the 1 MOhm. vz sat 1.15 mV below vc and innf 1.25 mV
+below. That cannot happen at DC, where the capacitors carry no current. The NMOS pair's tail sat
+at 0.9 mV, which left its current source no headroom. The crossover was 2.02 MHz and the margin
+read 74.9 deg.
+
+At the true point vc is 0.5007 V, tn 37 mV, the crossover 3.29 MHz and the margin 67.5 deg. A
+transient run that starts at vset = 0.346 V and steps vset to 0.5 V ends 400 us later 1.7 uV from
+that point in vc (0.3 uV in vgp). The crossing ff_cold_high had the same fault in the same case:
+vc sat at 0.427 V and the margin read 80.9 deg, against 77.9 deg at the settled point.
+
+**Fix.** benches/ea.sp now sets nodesets on ibias, ibea, vc, rep, vgp and vgpe, on ten nodes inside
+xea (tn, tp, xa, ga, gb, fa, fb, vbp, vcn, vcp), and on the same ten nodes plus ib2 for xea2. The
+values come from the solutions at vc = 0.9 V (UP and DN off, cp and ea extracted) at tt, ss_hot,
+ss_cold and ff_cold. tn and tp move with vc (0.85 and 0.8 V/V), and tp stops at vdda.
+- Lines through tt, ss_hot and ff_cold, as in benches/cp.sp, converge at those three corners.
+  At ss_cold, five of the six cases still stepped. ss_hot and ss_cold share 1.62 V, and their
+  points differ by up to 0.18 V (vgp 0.914 against 0.739 V, vbp 0.841 against 0.695 V). Each line
+  therefore has one slope below 1.8 V and one above, and at 1.62 V it passes through the mean of
+  the two ss corners.
+- The seven amplifier nodes of benches/cp.sp alone were not enough. ss_cold and ff_cold still
+  stepped, and ff_cold with UP on at 0.5 V still fell back to a transient.
+- xea2, the overlap amplifier, is solved in every operating point, so it needs its own nodesets.
+
+The ngspice logs (run.log in each corner's folder) now show all 30 analyses before pm_deg
+converging by Newton, at the four corners and at the five crossings. That is five for each case:
+an op, two ac at 0.01 Hz and the two ac sweeps. None went through gmin stepping or source
+stepping, and none fell back to a transient operating point.
+
+**Two checks in the bench.**
+- *The operating point must be a DC solution.* Each case first runs op and reads vc, xlf.vz and
+  xea.innf. If vz or innf lies more than 1 uV from vc, the case prints a note and -180. At a Newton
+  point the three are equal to all printed digits. The unsettled point above was 2.4 mV off.
+  Without its nodesets, the bench fails that case this way. The bench also prints vc_<state>_<vc>,
+  the vc at which each margin is read.
+- *A servo with swapped inputs must fail.* With the nodesets, such a servo balances. This is the
+  fault ea_inputs_swapped, tried with the pairs' gates swapped in the extracted ea. At ff_cold its
+  six cases then read 242 to 271 deg, which would pass ea_pm. Before the nodesets, the same servo
+  latched (loop gain 0.005 or less) and read -180.
+  - Each Tian run now adds one ac point at 0.01 Hz, which gives T(0) (printed as
+    t0_<state>_<vc>). T(0) below -1 puts a closed-loop pole on the positive real axis. Such a case
+    prints a note and -180. With the fault, T(0) is -53,000 to -289,000.
+  - In the sound cases T(0) is at least +28, with three exceptions at 1.3 V with UP on: +0.63 at
+    ss_hot, and -0.016 and -0.086 at the crossings fs_low_supply and ff_hot_low_supply.
+  - In those three cases the UP source's loop through rset's 1 MOhm nearly cancels the replica's
+    at DC ("cp: start-up floor and matching" 5). If it ever outweighed the replica's by more
+    than 1, the bench's own balance would be unstable and would read -180. That would be the
+    bench's set-up, not the synthesizer's, which holds vc at DC.
+  - The phase at 1 kHz does not tell positive feedback apart. ss_hot with UP on at 1.3 V leads
+    there by 36 deg, yet its T(0) is +0.63.
+
+**Figures**, pm_<state>_<vc> in deg, with cp and ea extracted and lf as its schematic. "Before" is
+commit 0bbe513. "After" is commits 6fb20d5 and 9033c45, which print the same figures. Both runs
+used `signoff sim signoff/hogback.toml ea --corner tt,ss_hot,ss_cold,ff_cold -j 2`.
+
+| Corner | on 0.5 | on 0.9 | on 1.3 | off 0.5 | off 0.9 | off 1.3 | pm_deg |
+|---|---|---|---|---|---|---|---|
+| tt before | 71.1926 | 67.9822 | 71.7491 | 91.9194 | 94.3113 | 92.3347 | 67.982 |
+| tt after | 71.1926 | 67.9824 | 71.7484 | 91.9194 | 94.3113 | 92.3348 | 67.982 |
+| ss_hot before | 74.4885 | 73.2374 | 96.0952 | 93.6387 | 96.5126 | 87.0508 | 73.237 |
+| ss_hot after | 74.4885 | 73.2374 | 96.0949 | 93.6387 | 96.5126 | 87.0508 | 73.237 |
+| ss_cold before | 82.7083 | 80.2435 | 77.7671 | 96.3926 | 99.2636 | 90.0582 | 77.767 |
+| ss_cold after | 82.7079 | 80.2404 | 77.7672 | 96.3929 | 99.2664 | 90.0582 | 77.767 |
+| ff_cold before | 74.9148 (transient point) | 62.0719 | 64.7920 | 89.5223 | 90.3609 | 90.5861 | 62.072 |
+| ff_cold after | 67.4564 | 62.0719 | 64.7920 | 89.5223 | 90.3609 | 90.5861 | 62.072 |
+
+Apart from the wrong point, no figure moved by more than 0.004 deg, and pm_deg did not change at
+any corner. With UP on at 1.3 V, ss_hot reads its margin at vc = 1.363 V, because 63 nA of net UP
+current flows out through the 1 MOhm. That is a settled DC point, and it was the same before.
+
+**Crossings**, after, `signoff sim crossings/crossings.toml ea --corner ss_cold_low,
+ff_hot_low_supply,sf_low_supply,fs_low_supply,ff_cold_high --samples 0 -j 2`:
+
+| Crossing | on 0.5 | on 0.9 | on 1.3 | off 0.5 | off 0.9 | off 1.3 | pm_deg |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low | 74.88 | 70.13 | 73.42 | 90.17 | 91.04 | 85.52 | 70.13 |
+| ff_hot_low_supply | 60.37 | 58.73 | -180 (no gain) | 85.38 | 86.57 | 83.93 | -180 |
+| sf_low_supply | 72.30 | 72.46 | 77.88 | 92.94 | 94.19 | 86.70 | 72.30 |
+| fs_low_supply | 69.81 | 64.06 | 134.89 | 89.99 | 91.83 | 85.74 | 64.06 |
+| ff_cold_high | 77.91 (was 80.91) | 75.09 | 76.84 | 98.21 | 101.87 | 100.95 | 75.09 |
+
+All other crossing figures moved by at most 0.006 deg.
+- ff_hot_low_supply with UP on at 1.3 V has a loop gain of 0.118 at 1 kHz and a peak of 0.47
+  (known, "Crossings" 1). Its vc sits at 1.451 V.
+- Because the failed measure feeds other figures, signoff voids that run ("not measured") instead
+  of judging the printed -180.
+- fs_low_supply's 134.9 deg at 1.3 V is read around a vc of 1.424 V, with T(0) = -0.016. The
+  margin comes from a bump in the gain that falls through 1 at 0.22 MHz.
+- At ff_hot_low_supply with UP on at 0.9 V, the margin is 58.7 deg, under 60. It was the same
+  before.
+
+**Left open.**
+- The overlap sweep (dc vcm) still gmin-steps some of its points: 6 of 37 at tt, 1 of 33 at ss_hot,
+  3 of 33 at ss_cold and 15 of 40 at ff_cold, where before it stepped every point. Each point is a
+  DC solution and none is a transient one. Its gm figures are unchanged (gm_max_us 89.066 against
+  89.068 at ss_cold). At ff_cold, splitting the sweep at 0.9 V put every stepped point below
+  0.9 V, and a larger itl2 did not help.
+- benches/cp.sp, whose lines pass through ss_hot, gmin-steps every solve at ss_cold: 39 of 39 in
+  `signoff sim ... cp --corner ss_cold --samples 0`, with its figures met. The cause is the same as
+  above. That bench is not this block's.
+- ss_hot's ea_pm case with UP on at 1.3 V reads 96.1 deg with T(0) = +0.63. The bench's low DC
+  gain there is known ("cp: start-up floor and matching" 5).
+- The datasheet's plot (docs/ea_gain.png) draws only the off 0.9 V case, so it does not change.

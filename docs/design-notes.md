@@ -262,6 +262,32 @@ Runs: `signoff sim signoff/hogback.toml cp --corner C` (30 samples), `... ea --c
    V1 window). The tail's time constant is R C1. Fix: C1 from 46 to 40.4 pF (14 units), C2 from
    1.9 to 1.65 pF: R C1 0.35 us at tt, about 0.45 us at ss_hot.
 
+2. **The phase still settled at 4 us at the slow corners** (review Y2; CI of 06fbe0d: at ss_hot
+   the offset fell from 774 ps at 2.5 us to 12.3 ps at 4 us, 0.93 ps a cycle against the
+   measurement's 1 ps bound). The tail is the slow closed-loop pole beside the zero, and its time
+   constant is near R C1 (0.46 us at ss_hot), which more loop gain lengthens. The event-driven
+   model, with the filter scaled and nothing else changed, gave the same picture: R C1 down a
+   fifth moves the zero up, and R down a fifth takes ff_cold's fc from 2.9 to 2.5 MHz, which
+   pays for the margin the higher zero costs at the slow corners; b up to 34 keeps the pole's lag
+   near 4 degrees. Fix: R 8.7 to 7.1 kOhm, C1 40.4 to 36.6 pF, C2 1.65 to 1.1 pF (commit 05eadcd).
+   `signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold` (pins straight to
+   the divider, cp and ea extracted, the rest schematic):
+
+   | corner | lock time | spo_ps | spo_drift_ps | lock before |
+   |---|---|---|---|---|
+   | tt | 1939.6 ns | +11.3 | 0.014 | 2283.35 ns |
+   | ss_hot | 2345.85 ns | +8.6 | 0.089 | 2814.6 ns |
+   | ss_cold | 2189.6 ns | +7.8 | 0.075 | 2627.1 ns |
+   | ff_cold | 1564.6 ns | +11.4 | 0.011 | 1877.1 ns |
+
+   loop_pm on the model: 56.3, 58.3, 58.4 and 52.6 degrees (54.1, 58.4, 56.3 and 50.8 before); at
+   the five crossings 50.6 (ss, -40 C, passives low, 1.62 V) to 56.1 degrees (`signoff sim
+   crossings/crossings.toml model`). The cost: ea_pm at ff_cold fell from 62.07 to 60.67 degrees
+   (UP on at 0.9 V), because with UP on the servo's second path runs through the UP source into
+   vc's impedance; C2 back at 1.65 pF gave 61.04, so most of it is R. Shaping the acquisition
+   (the floor, or more pump current during cycle slips) was not tried: the drift targets are met
+   with a margin of about three without it, and the floor is in the drawn core.
+
 ## Run cost (review V2)
 
 Loop deck at tt on one thread (user time, the first circuit, a copy of the deck signoff wrote),
@@ -868,21 +894,21 @@ about 50 um from each output to the pump's switches.
 
 ### cells/lf.spice
 
-The filter is R in series with C1 from vc to vss, with C2 across them. With b = 1 + C1/C2 = 25 the
-total capacitance is Ct = Icp KVCO sqrt(b) / (N (2 pi fc)^2) and R = sqrt(b) / (2 pi fc C1). The
-zero's time constant R C1 is the settling tail whatever KVCO is, so C1 is sized at the high passive
-corner. The table in the netlist evaluates the loop gain (Icp / 2 pi) Z(s) (2 pi KVCO / s) / N e^(-sT/2)
-at each corner, with R and C from the kit at that corner, KVCO at the lock point from the vco bench
-and Icp = 50 uA. The margin is thinnest at ff_cold, 51.2 degrees against a 52 degree target and the
-50 degree limit of loop_pm, because KVCO spreads 2.55x over the corners (vco 8 above). The model
-prints loop_pm.
+The filter is R in series with C1 from vc to vss, with C2 across them, b = 1 + C1/C2. Above the
+zero the crossover follows R (fc is about Icp R KVCO / (2 pi N)), so R is what the fast corner's
+sampling lag (e^(-sT/2), 16 degrees at 2.9 MHz) caps. The zero's time constant R C1 sets the
+phase's settling tail whatever KVCO is, so it is held short at the high passive corner. b = 34
+puts the pole far enough above fc that it costs 3 to 5 degrees. The table in the netlist is the
+model bench's own (R, C1 and C2 fitted to an AC run of this netlist at each corner, KVCO at the
+lock point). The margin is thinnest at ff_cold (52.6 degrees) because KVCO spreads 2.55x over the
+corners, and at the crossing ss, -40 C, passives low, 1.62 V (50.6 degrees), where fc is low and
+the zero high.
 
-R is res_high_po with w = 1 um and l = 25.6 um. The body gives 325 Ohm/sq x 25.85 squares, about
-8.4 kOhm, plus two heads of about 0.15 kOhm, 8.6 kOhm at tt. C1 is 14 cap_mim_m3_1 units of
-38 x 38 um (2.89 pF each, 20,200 um^2 in all) with the bottom plate on vss, 40.4 pF in all. R C1 is
-0.35 us at tt and 0.46 us at ss_hot, where 46 pF gave 0.51 us and a lock only 3 to 4% inside the
-limit (lf 1). C2 is one 29 x 29 um unit, 1.65 pF. The 30 fF on vc stands for about 300 um of metal
-2 from the pump to the filter and the VCO.
+R is res_high_po with w = 1 um and l = 20.7 um: 325 Ohm/sq over about 21 squares plus two heads,
+7.1 kOhm at tt. C1 is 14 cap_mim_m3_1 units of 36 x 36 um (2.61 pF each) with the bottom plate on
+vss, 36.6 pF at tt. C2 is one 23 x 23 um unit, 1.1 pF. R C1 is 0.26 us at tt and 0.34 us at
+ss_hot. The 30 fF on vc stands for about 300 um of metal 2 from the pump to the filter and the
+VCO.
 
 ### benches/cp.sp
 

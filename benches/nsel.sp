@@ -1,49 +1,60 @@
-* nsel: N = 27 and 29 from the pins, each from a preset near its lock voltage
+* nsel: N = 27 and then 29 from the pins, through the N controller, in one transient
+* Icarus can't be restarted in one ngspice process, so N = 27 runs from its preset to 1.5 us
+* (nsel27.txt) and the pins change to 29 at 1.51 us while it runs (nsel29.txt, to 3.5 us).
 .include cells/hogback.spice
 * integration as in the loop deck
-.option method=gear klu
-.param b3=1 b2=0 b1=1 b0=1 vpre=0.80
+.option method=gear klu xtrtol=7
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdda ibias dc 10u
 ribias vdda ibias 10meg
 vrefs refs 0 pulse(0 {vddd} 2n 200p 200p 15.425n 31.25n)
 rref refs ref 50
-* N pins through 1 kOhm
+* N pins through 1 kOhm: 27 (1 1 0 1 1), then 29 (1 1 1 0 1) from 1.51 us
 rn4 vddd n4 1k
-vn3 n3s 0 {b3*vddd}
-vn2 n2s 0 {b2*vddd}
-vn1 n1s 0 {b1*vddd}
-vn0 n0s 0 {b0*vddd}
-rn3 n3s n3 1k
+rn3 vddd n3 1k
+vn2 n2s 0 pwl(0 0 1.51u 0 1.5102u {vddd})
+vn1 n1s 0 pwl(0 {vddd} 1.51u {vddd} 1.5102u 0)
 rn2 n2s n2 1k
 rn1 n1s n1 1k
-rn0 n0s n0 1k
-xdut vdda vddd 0 ibias ref n4 n3 n2 n1 n0 out hogback
+rn0 vddd n0 1k
+* reset released at 5 ns, before the first fb edge
+vrsts rsts 0 pwl(0 0 5n 0 5.2n {vddd})
+rrst rsts rst_n 1k
+xdut vdda vddd 0 ibias ref n4 n3 n2 n1 n0 rst_n n_err out hogback
 cout out 0 50f
-.ic v(xdut.vc)={vpre} v(xdut.xlf.vz)={vpre}
+* SoC input on n_err
+cerr n_err 0 10f
+* preset near N = 27's lock voltage
+.ic v(xdut.vc)=0.80 v(xdut.xlf.vz)=0.80
 .control
-save v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc)
+* N controller, built from source
+shell iverilog -g2012 -s nctl_cosim -o nctl.vvp $ROOT/tb/nctl_cosim.sv $ROOT/rtl/nctl.sv
+save v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc) v(xdut.p3) v(xdut.p2) v(xdut.p1) v(xdut.p0) v(n_err) v(xdut.live) v(vddd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* N = 27: p3..p0 = 1 0 1 1
-alterparam b3 = 1
-alterparam b2 = 0
-alterparam b1 = 1
-alterparam b0 = 1
-alterparam vpre = 0.80
-reset
-tran 5p 1.5u 0 10p
+stop when time = 1.5u
+tran 5p 3.5u 0 10p
+* p must start at the reset value 1100 and read 1011 (N = 27) at 1.5 us
+let last = length(time) - 1
+let high = v(vddd)[last]/2
+if v(xdut.p3)[0] < high | v(xdut.p2)[0] < high | v(xdut.p1)[0] > high | v(xdut.p0)[0] > high
+  echo "nsel: p is not 1100 at t = 0"
+  quit 1
+end
+if v(xdut.p3)[last] < high | v(xdut.p2)[last] > high | v(xdut.p1)[last] < high | v(xdut.p0)[last] < high | v(n_err)[last] > high
+  echo "nsel: p is not 1011 at 1.5 us: the N controller did not act"
+  quit 1
+end
 wrdata nsel27.txt v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc)
-* N = 29: p3..p0 = 1 1 0 1
-alterparam b3 = 1
-alterparam b2 = 1
-alterparam b1 = 0
-alterparam b0 = 1
-alterparam vpre = 0.86
-reset
-tran 5p 1.5u 0 10p
+resume
+* p must read 1101 (N = 29) at the end
+let last = length(time) - 1
+if v(xdut.p3)[last] < high | v(xdut.p2)[last] < high | v(xdut.p1)[last] > high | v(xdut.p0)[last] < high | v(n_err)[last] > high
+  echo "nsel: p is not 1101 at 3.5 us: the N controller did not act"
+  quit 1
+end
 wrdata nsel29.txt v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc)
 .endc
 .end

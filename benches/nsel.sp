@@ -1,6 +1,7 @@
 * nsel: N = 27 and then 29 from the pins, through the N controller, in one transient
-* Icarus can't be restarted in one ngspice process, so N = 27 runs from its preset to 1.5 us
-* (nsel27.txt) and the pins change to 29 at 1.51 us while it runs (nsel29.txt, to 3.5 us).
+* Icarus can't be restarted in one ngspice process: N = 27 from its preset to 1.5 us (nsel27.txt),
+* then 29 to 3 us (nsel29.txt). p follows the pins at the fourth fb edge, so the change at 1.39 us
+* reaches p at about 1.503 us, after nsel27.txt ends (design notes, N controller, second attempt).
 .include cells/hogback.spice
 * integration as in the loop deck
 .option method=gear klu xtrtol=7
@@ -10,11 +11,11 @@ ibias vdda ibias dc 10u
 ribias vdda ibias 10meg
 vrefs refs 0 pulse(0 {vddd} 2n 200p 200p 15.425n 31.25n)
 rref refs ref 50
-* N pins through 1 kOhm: 27 (1 1 0 1 1), then 29 (1 1 1 0 1) from 1.51 us
+* N pins through 1 kOhm: 27 (1 1 0 1 1), then 29 (1 1 1 0 1) from 1.39 us
 rn4 vddd n4 1k
 rn3 vddd n3 1k
-vn2 n2s 0 pwl(0 0 1.51u 0 1.5102u {vddd})
-vn1 n1s 0 pwl(0 {vddd} 1.51u {vddd} 1.5102u 0)
+vn2 n2s 0 pwl(0 0 1.39u 0 1.3902u {vddd})
+vn1 n1s 0 pwl(0 {vddd} 1.39u {vddd} 1.3902u 0)
 rn2 n2s n2 1k
 rn1 n1s n1 1k
 rn0 vddd n0 1k
@@ -35,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 stop when time = 1.5u
-tran 5p 3.5u 0 10p
+tran 5p 3u 0 10p
 * p must start at the reset value 1100 and read 1011 (N = 27) at 1.5 us
 let last = length(time) - 1
 let high = v(vddd)[last]/2
@@ -52,7 +53,7 @@ resume
 * p must read 1101 (N = 29) at the end
 let last = length(time) - 1
 if v(xdut.p3)[last] < high | v(xdut.p2)[last] < high | v(xdut.p1)[last] > high | v(xdut.p0)[last] < high | v(n_err)[last] > high
-  echo "nsel: p is not 1101 at 3.5 us: the N controller did not act"
+  echo "nsel: p is not 1101 at 3 us: the N controller did not act"
   quit 1
 end
 wrdata nsel29.txt v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc)

@@ -6,7 +6,7 @@ SHELL := /bin/bash
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: deps tables sim loop model test cases signoff plots layout crossings logic flow
+.PHONY: deps tables sim loop model test cases signoff plots layout crossings ratios rail logic flow
 
 # Python packages the project imports (CI uses this target too)
 PACKAGES = numpy scipy pytest matplotlib gdstk
@@ -66,6 +66,24 @@ CROSSINGS = ss_cold_low,ff_hot_low_supply,sf_low_supply,fs_low_supply,ff_cold_hi
 
 crossings: deps layout
 	signoff sim crossings/crossings.toml spo cp ea vco divmax pfd model --corner $(CROSSINGS) --samples 0 -j 3 | tee build/crossings.log
+
+# the loop at N = 27 and 29 at the slow and fast corners, and from vc = vdda at the crossing where
+# the divider is slowest; copies of the loop deck with the pins' or the start's line changed
+build/outside/loop%.sp: benches/loop.sp
+	mkdir -p build/outside
+	sed 's/^\.param nsel=28$$/.param nsel=$*/' $< > $@
+	grep -q '^\.param nsel=$*$$' $@
+
+build/outside/loop_rail.sp: benches/loop.sp
+	mkdir -p build/outside
+	sed 's/^\.param vstart=0$$/.param vstart={vdd}/' $< > $@
+	grep -q '^\.param vstart={vdd}$$' $@
+
+ratios: deps layout build/outside/loop27.sp build/outside/loop29.sp
+	signoff sim crossings/crossings.toml loop27 loop29 --corner ss_hot,ss_cold,ff_cold -j 6 | tee build/ratios.log
+
+rail: deps layout build/outside/loop_rail.sp
+	signoff sim crossings/crossings.toml loop_rail --corner ss_cold_low | tee build/rail.log
 
 # layout PNGs for docs
 plots: deps layout

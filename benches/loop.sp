@@ -11,12 +11,21 @@ ribias vdda ibias 10meg
 * reference through 50 Ohm
 vrefs refs 0 pulse(0 {vddd} 2n 200p 200p 15.425n 31.25n)
 rref refs ref 50
-* N = 28 on the pins
-rn4 vddd n4 1k
-rn3 vddd n3 1k
-rn2 vddd n2 1k
-rn1 n1 0 1k
-rn0 n0 0 1k
+* N on the pins through 1 kOhm, and the start of vc and C1
+* `make ratios` and `make rail` run copies of this deck with these two lines changed.
+.param nsel=28
+.param vstart=0
+.csparam nsel=nsel
+vn4 n4s 0 {vddd*(floor(nsel/16) - 2*floor(nsel/32))}
+vn3 n3s 0 {vddd*(floor(nsel/8) - 2*floor(nsel/16))}
+vn2 n2s 0 {vddd*(floor(nsel/4) - 2*floor(nsel/8))}
+vn1 n1s 0 {vddd*(floor(nsel/2) - 2*floor(nsel/4))}
+vn0 n0s 0 {vddd*(nsel - 2*floor(nsel/2))}
+rn4 n4s n4 1k
+rn3 n3s n3 1k
+rn2 n2s n2 1k
+rn1 n1s n1 1k
+rn0 n0s n0 1k
 * reset released at 5 ns
 vrsts rsts 0 pwl(0 0 5n 0 5.2n {vddd})
 rrst rsts rst_n 1k
@@ -25,19 +34,32 @@ xdut vdda vddd 0 ibias ref n4 n3 n2 n1 n0 rst_n n_err out hogback
 cout out 0 50f
 * SoC input on n_err
 cerr n_err 0 10f
-* from rest
-.ic v(xdut.vc)=0 v(xdut.xlf.vz)=0
+.ic v(xdut.vc)={vstart} v(xdut.xlf.vz)={vstart}
 .control
 * N controller, built from source
 shell iverilog -g2012 -s nctl_cosim -o nctl.vvp $ROOT/tb/nctl_cosim.sv $ROOT/rtl/nctl.sv
 save v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc) v(xdut.p3) v(xdut.p2) v(xdut.p1) v(xdut.p0) v(n_err) v(xdut.live) v(vddd)
 tran 5p 4u 0 10p
-* p must read 1100 from t = 0 to the end, and the controller must have run (live high)
+* p must start at the reset value 1100, read N at the end, and hold 1100 throughout at N = 28
 let last = length(time) - 1
 let high = v(vddd)[last]/2
-if vecmin(v(xdut.p3)) < high | vecmin(v(xdut.p2)) < high | vecmax(v(xdut.p1)) > high | vecmax(v(xdut.p0)) > high | vecmax(v(n_err)) > high
-  echo "loop: p left 1100 or n_err rose"
+if v(xdut.p3)[0] < high | v(xdut.p2)[0] < high | v(xdut.p1)[0] > high | v(xdut.p0)[0] > high
+  echo "loop: p is not 1100 at t = 0"
   quit 1
+end
+let e3 = floor(nsel/8) - 2*floor(nsel/16)
+let e2 = floor(nsel/4) - 2*floor(nsel/8)
+let e1 = floor(nsel/2) - 2*floor(nsel/4)
+let e0 = nsel - 2*floor(nsel/2)
+if (v(xdut.p3)[last] > high) <> e3 | (v(xdut.p2)[last] > high) <> e2 | (v(xdut.p1)[last] > high) <> e1 | (v(xdut.p0)[last] > high) <> e0 | vecmax(v(n_err)) > high
+  echo "loop: p does not read N at the end, or n_err rose"
+  quit 1
+end
+if nsel = 28
+  if vecmin(v(xdut.p3)) < high | vecmin(v(xdut.p2)) < high | vecmax(v(xdut.p1)) > high | vecmax(v(xdut.p0)) > high
+    echo "loop: p left 1100"
+    quit 1
+  end
 end
 if v(xdut.live)[last] < high
   echo "loop: the N controller did not run"

@@ -218,7 +218,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="hogback.measure")
     parser.add_argument("bench", choices=["loop", "nsel"])
     parser.add_argument("--file", action="append", default=None,
-                        help="loop: the record (default loop.txt); nsel: RECORD:N, once for each N")
+                        help="loop: the record (default loop.txt); nsel: RECORD:N[:TSTOP], once for each N")
     parser.add_argument("--n", type=int, default=28)
     parser.add_argument("--fref", type=float, default=32e6)
     parser.add_argument("--tstop", type=float, default=None)
@@ -239,10 +239,17 @@ def main(argv=None):
         else:
             records = []
             for item in files:
-                name, _, n = item.rpartition(":")
-                if not name or not n.isdigit():
-                    raise BadRecord(f"--file {item}: give RECORD:N")
-                records.append((int(n), read_record(_path(folder, name), args.tstop)))
+                # RECORD:N, or RECORD:N:TSTOP for a record of its own length
+                parts = item.split(":")
+                tstop = args.tstop
+                if len(parts) == 3:
+                    try:
+                        tstop = float(parts.pop())
+                    except ValueError:
+                        raise BadRecord(f"--file {item}: give RECORD:N or RECORD:N:TSTOP") from None
+                if len(parts) != 2 or not parts[0] or not parts[1].isdigit():
+                    raise BadRecord(f"--file {item}: give RECORD:N or RECORD:N:TSTOP")
+                records.append((int(parts[1]), read_record(_path(folder, parts[0]), tstop)))
             figures, notes = measure_nsel(records, args.fref, vdda, vddd), []
     except BadRecord as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -242,3 +242,10 @@ def test_nsel_needs_n_and_a_whole_record(tmp_path):
     cut.write_text("\n".join(lines[:40]) + "\n")
     values, text, status = nsel(f"{cut}:4")
     assert status == 2 and not values
+    # a record's own end time: the whole record passes, a later end fails
+    values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:4:{TEND:.6e}")
+    assert status == 0, text
+    values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:4:{TEND * 1.5:.6e}")
+    assert status == 2 and "truncated" in text
+    values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:4:late")
+    assert status == 2 and "RECORD:N" in text

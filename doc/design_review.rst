@@ -37,8 +37,9 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - R4
      - model tables extrapolated on the path from rest
      - medium
-     - not built (the model is the next issue's)
-     - signoff/pending ``model``
+     - the model sweeps the pump and the VCO from vc = 0 to vdda, fine near the VCO's threshold
+       with f = 0 allowed, and a table asked outside its range raises an error (X3)
+     - tests/test_model.py; rows ``loop_pm`` and ``model_lock_time`` in CI
    * - R5
      - the VCO's low end is fastest hot
      - high

@@ -64,14 +64,14 @@ foreach nn 16 31
   let fp = 0
   let ff = 0
   let step = 0
-  let nbis = 0
-  * at most 25 runs: up by 15% to the first miscount, then three bisections
-  while (nbis < 3) & (step < 25)
+  let fine = 0
+  * at most 30 runs: up by 15% to the first miscount, then from the last pass up by 2.5% to the next
+  while (fine < 2) & (step < 30)
     let per = 1/f
     let tr = per/3
     let pw = per/6
     alter @vring[pulse] = [ 0 $&const.vsup 0.1n $&tr $&tr $&pw $&per ]
-    * six fb periods and 2 ns
+    * six and a half fb periods and 2 ns
     let tstop = 6.5*$nn*per + 2n
     let tmax = per/40
     tran 2p $&tstop 0 $&tmax
@@ -79,43 +79,47 @@ foreach nn 16 31
     let ln = length(ckd)
     let rise = ckd[1,ln-1]*(1 - ckd[0,ln-2])
     let tt = time[1,ln-1]
+    * fb's rising edges counted first, so that no meas is asked for an edge that is not there
+    let fbd = v(fb) gt const.vh
+    let fbr = fbd[1,ln-1]*(1 - fbd[0,ln-2])
+    let nfb = mean(fbr)*length(fbr)
     * ck edges in the 2nd to 5th fb periods
     let fail = 0
-    let kk = 2
-    while kk < 6
-      let ta = -1
-      let tb = -1
-      let kk1 = kk + 1
-      meas tran ta when v(fb)=$&const.vh rise=$&kk
-      meas tran tb when v(fb)=$&const.vh rise=$&kk1
-      if (ta > 0) & (tb > ta)
+    if nfb < 5.5
+      let fail = 1
+    else
+      let kk = 2
+      while kk < 6
+        let ta = -1
+        let tb = -1
+        let kk1 = kk + 1
+        meas tran ta when v(fb)=$&const.vh rise=$&kk
+        meas tran tb when v(fb)=$&const.vh rise=$&kk1
         let msk = (tt gt ta)*(tt le tb)
         let rm = rise*msk
         let cnt = mean(rm)*length(rm)
         if abs(cnt - $nn) > 0.5
           let fail = 1
         end
-      else
-        let fail = 1
+        let kk = kk + 1
       end
-      let kk = kk + 1
     end
     let fmhz = f/1e6
     if fail eq 0
       let fp = f
       echo "n$nn $&fmhz MHz: pass"
-    else
-      let ff = f
-      echo "n$nn $&fmhz MHz: miscount"
-    end
-    if ff eq 0
-      let f = f*1.15
-    else
-      if fp eq 0
-        let nbis = 3
+      if fine eq 0
+        let f = f*1.15
+      else
+        let f = f*1.025
       end
-      let f = sqrt(fp*ff)
-      let nbis = nbis + 1
+    else
+      echo "n$nn $&fmhz MHz: miscount"
+      let fine = fine + 1
+      let f = fp*1.025
+      if fp eq 0
+        let fine = 2
+      end
     end
     let step = step + 1
   end

@@ -1026,3 +1026,79 @@ information.
 | ratio_16, ratio_31 | ck edges over the four counted fb periods, divided by 4 |
 | i_chain_n28_ua | mean vddd current of the chain at N = 28 |
 | f_vco_n28_mhz | VCO frequency from fb at N = 28 |
+
+## Divider chain at the rail (review Y6, Z4)
+
+Runs: `signoff sim crossings/crossings.toml divmax --corner C --samples 0`, `signoff sim
+signoff/hogback.toml divmax --corner C`, and benches/divchain.sp (run through a scratch configuration
+that adds it as a bench; it has no entry in signoff/ yet). Cells of commit 86ba4fb, bench as committed
+with this note. All figures on the schematic.
+
+1. **divmax missed 8 periods at ss_cold_low** (VCO at vdda 1352 MHz, commit 0bbe513): fb made no
+   second rising edge at N = 16 or 31. The failing edge is cell 2's mo (m2) rising into cell 1's
+   latch M. In the divmax deck at N = 16: c1 rises at 10.765 ns; cell 2's ckb falls 87 ps later, its
+   qb rises through the 0.64 um slave PMOS stack 260 ps after that, q falls 156 ps later and m2 rises
+   through the NOR's PMOS stack at 11.417 ns, 650 ps after c1. Cell 1's mb starts to fall at
+   11.523 ns, after q1 has fallen (qb1 rises at 11.510 ns), and the keeper restores it: m1 and that
+   fb pulse are lost. Cause: the mo/mi loop between cells 1 and 2 must close within one VCO period
+   (from c1 rising to cell 1's latch M closing), and cell 2's mo came four gates after its clock,
+   three of them slow PMOS edges. The cells' own sweeps (a pulse into one cell) never closed this loop.
+2. **The chain's real limit** (divchain, old cells): 1288 MHz at N = 16 and 31 at ss, -40 C, 1.62 V,
+   the same at ss_cold and ss_cold_low since the chain has no kit passives; 2204 MHz (N = 16) and
+   3991 MHz (N = 31) at tt; 5632 MHz at ff_cold. ss_cold passed divmax at 1252 MHz with 3% to spare.
+3. **Fix, in the order tried** (limit at ss_cold_low, N = 16, scratch runs):
+   - div23s's slave A drives q from ma, so q falls through the ci NMOS at once and mo rises one NOR
+     later: 1400 MHz. The failing edge moved to m2 falling: q2's rise waits for ckb and the PMOS
+     stack, and cell 1's 0.42 um latch M PMOS stack then took 226 ps to raise mb.
+   - cell 1's latch M stack 1/0.65 and m inverter 0.84/0.65, cell 2's mo NOR 1.5/0.65: 1704 MHz.
+   - slave A's own clock inverter (0.84/0.42, driving xmasp2 and xmaln2 only), its PMOS stack 1.6 um,
+     the NOR's NMOS 0.84 um, cell 1's latch M PMOS 1.5 um and co inverter 2/1: 2204 MHz.
+   - master A's PMOS stack at 1.2 um failed at 1.9 GHz: the next loop, cell 3's mo into cell 2's
+     latch M, lost m3's fall (mb2 rose 361 ps after it through the 0.42 um stack, after q2 had
+     fallen), since cell 3's clock now comes two inverters after cell 2's q. Reverted; cell 2's latch
+     M stack 1/0.65 and its qb and co inverters 1/0.65 instead: 2135 MHz (scratch), 2128 MHz (bench).
+4. **Result** (divmax: VCO at vdda, miscounts; divchain: limit at N = 16 and 31; rule R3 asks
+   fVCO(vdda) / limit <= 0.8):
+
+   | corner | fVCO(vdda) MHz | miscounts | limit N=16 MHz | limit N=31 MHz | fVCO / limit |
+   |---|---|---|---|---|---|
+   | tt | 1580.6 | 0 | 3485 | 3485 | 0.45 |
+   | ss_hot | 1132.8 | 0 | 2349 | 2408 | 0.48 |
+   | ss_cold | 1251.9 | 0 | 2128 | 2181 | 0.59 |
+   | ff_cold | 2194.4 | 0 | 4922 | 4922 | 0.45 |
+   | ss_cold_low | 1352.0 | 0 | 2128 | 2181 | 0.64 |
+   | ff_hot_low_supply | 1435.9 | 0 | 3485 | 3572 | 0.41 |
+   | sf_low_supply | 1369.6 | 0 | 2635 | 2701 | 0.52 |
+   | fs_low_supply | 1264.8 | 0 | 3317 | 3236 | 0.39 |
+   | ff_cold_high | 1952.3 | 0 | 4922 | 4922 | 0.40 |
+
+   N = 27, 28 and 29 at ss_cold_low (scratch): 2181, 2128 and 2181 MHz. ff_cold's limit fell from
+   5632 to 4922 MHz with the heavier nodes; it is still 2.2 times the VCO there.
+5. **Pass windows above the limit.** Near the limit the count can fail at one frequency and pass
+   5% higher (tt, N = 16: miscount at 3572 and 3722 MHz, pass at 3954 MHz). A coarse search with
+   bisection read 2282 MHz where the 2.5% grid reads 2128 MHz, so the bench keeps the first
+   miscount on its grid, never a bisection.
+6. **Race in cell 2's master A.** While ci and ckb overlap high, master A still pulls down, and qb
+   now rises one slave and one inverter after ci. Worst margin from ckb's fall to qb's rise 62 ps at
+   ff_cold (3.3 GHz, N = 16), where ma dips to 1.75 V of 1.98 V and holds.
+7. **Cost.** At tt, N = 28, 896 MHz (VCO-shaped clock, a supply for each cell): div23t 36.4 to
+   41.0 uA (budget 120), div23s 17.5, 9.4, 3.7 to 23.3, 12.2, 4.6 uA (30.6 to 40.2 uA, budget 60),
+   about +26 uW in the loop's 0.93 mW. fb: the driver and its load are unchanged, 10-90% rise
+   101.3 to 101.7 ps, fall 78.3 to 78.9 ps; its delay from ck's rising edge 247.7 to 258.4 ps
+   (+10.7 ps, the 2/1 co inverter on qb1). The pfd bench (fb from a source) reads as before at tt:
+   1002.4 / 1504 / 289.9 / 0.38 ps.
+
+### benches/divchain.sp
+
+The chain as in cells/hogback.spice with fb's 15 fF wire and 10 fF for the PFD's input, program
+bits through 1 kOhm. The clock is a trapezoid with a third of the period in each edge, standing for
+a ring node, through copies of the VCO's ck buffers (1/0.5 and 2/1) and the 5 fF ck wire, so ck has
+the VCO's own edges at any frequency. At N = 16 and 31 the frequency starts at 0.8 GHz and rises by
+15% to the first miscount, then from the last pass by 2.5% to the next. Each run is 6.5 fb periods
+and 2 ns; the ck edges in the 2nd to 5th fb periods must each count N, and a run with fewer than six
+fb edges is a miscount (counted before any meas, so no meas fails). About 9 to 14 minutes a corner.
+
+| Figure | Meaning |
+|---|---|
+| flim16_mhz, flim31_mhz | highest frequency on the grid below the first miscount, N = 16 and 31 |
+| flim_mhz | the lower of the two |

@@ -544,8 +544,9 @@ extracted:
    the UP source needs nearly all of the 0.32 V left above vc and vgp leaves the amplifier's
    range. The locked corners keep vc at 0.79 to 1.03 V, but the matching window reaches 1.3 V.
    Not mended (signoff/pending).
-2. **divmax misses at ss, -40 C, res/cap low, 1.62 V** (8 miscounts, VCO at vdda 1352 MHz). Not
-   mended (signoff/pending): a VCO current limit that tracks the chain's speed is the lever (R3).
+2. **divmax misses at ss, -40 C, res/cap low, 1.62 V** (8 miscounts, VCO at vdda 1352 MHz).
+   Mended in the chain itself: cell 2's mo returned to cell 1 too late ("Divider chain at the
+   rail" below); 0 miscounts there since commit 86ba4fb.
 3. **Offset +35 and +36 ps without mismatch at ff 85 C and fs, 1.62 V**, against the loop row's
    +-30 ps. Same cause as "Offset of the drawn core" 1. With the PFD's steep-edge drivers
    (commit 5ffb542) the five crossings read -14.5 to +29.3 ps.

@@ -21,7 +21,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 PINS = {
     "vdda": ("supply", "pump, error amplifier, VCO and filter, 1.62 to 1.98 V"),
-    "vddd": ("supply", "PFD and divider, at the same voltage as vdda"),
+    "vddd": ("supply", "PFD, divider and N controller, at the same voltage as vdda"),
     "vss": ("ground", "the one ground"),
     "ibias": ("in, analog", "10 uA bias current from the SoC, into the pump's NMOS diode"),
     "ref": ("in", "32 MHz CMOS reference clock, vddd levels"),
@@ -315,9 +315,9 @@ sign-off's own word for the row.
 
 {performance(build, run)}
 
-The power row is the loop bench's supply power with the pins tied to p3..p0. The N controller is
-not in the transistor decks yet; its flow estimates 29 uW at tt, which would take the total from
-0.93 to about 0.96 mW.
+The power row is the loop bench's supply power with the N controller in the loop through d_cosim,
+which draws no supply current there. Its flow estimates 29 uW at tt, to be added to the row's
+figure.
 
 ## Curves
 

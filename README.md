@@ -10,9 +10,9 @@ devices (cells/), simulated in ngspice; the whole loop locks on transistors.
 
 ```
  ref ─►[pfd: input stages ─► 9-NAND core]─up/upb─►[cp]──vc──┬──────────►[vco]──ck──►[div23t]─►[div23s]─►[div23s]─►[div23s]
-   fb ─►          (refi, fbi)           ─dn/dnb─►  ▲ │     │ [lf]       │  └─out (LO pin, 50 fF)  mo1 = fb       p3..p0 = n3..n0       
-   ▲                                               │ ▼rep  └─R─C1, C2   │
-   │                                     vgp ◄─[ea]◄── vc               │
+   fb ─►          (refi, fbi)           ─dn/dnb─►  ▲ │     │ [lf]       │  └─out (LO pin, 50 fF)  mo1 = fb   ▲ p3..p0
+   ▲                                               │ ▼rep  └─R─C1, C2   │                            [nctl]◄── n4..n0, rst_n
+   │                                     vgp ◄─[ea]◄── vc               │                       (clocked by fb) ──► n_err
    └─────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -21,12 +21,12 @@ devices (cells/), simulated in ngspice; the whole loop locks on transistors.
 | `pfd` | cells/pfd.spice | identical three-inverter input stages on ref and fb, 9-NAND tri-state core acting on rising edges, reset-delay chain, complementary outputs with drivers sized for steep edges at the pump's switches |
 | `cp` | cells/cp.spice | 50 uA pump; DN mirrors ibias x5; half-scale replica branch sharing vgp with the UP source; off-state current steered into the replica node; start-up floor enabled while vc is below vref (0.33 to 0.43 V over the corners); Miller compensation of the servo. Drawn: layout/cpcore.py |
 | `ea` | cells/ea.spice | complementary-input folded-cascode error amplifier (lvt input pairs), holds rep = vc. Drawn: layout/cpcore.py |
-| `lf` | cells/lf.spice | 8.6 kOhm res_high_po in series with 40.4 pF, 1.65 pF shunt (cap_mim_m3_1); sizing in its comments |
+| `lf` | cells/lf.spice | 7.1 kOhm res_high_po in series with 36.6 pF, 1.1 pF shunt (cap_mim_m3_1), R C1 0.34 us at ss_hot; sizing in its comments |
 | `vco` | cells/vco.spice | three current-starved stages, degenerated-NMOS V-to-I with an offset current mirrored from ibias (port nb), full-swing buffers to ck and out |
 | `div23t` | cells/div23t.spice | 2/3 cell in TSPC, first cell of the Vaucher chain |
-| `div23s` | cells/div23s.spice | 2/3 cell in static CMOS latches, cells 2 to 4 |
-| `nctl` | rtl/nctl.sv | the N controller, clocked by fb: two-flop synchronizer on n4..n0, a new N taken only when in band (27 to 29) and the same on two successive edges, n_err otherwise, reset to N = 28; its bench, reset test and the kit's OpenROAD flow (flow/) run, but it is not in the transistor decks yet (signoff/pending, nctl_decks) |
-| top | cells/hogback.spice | the synthesizer, with pins vdda, vddd, vss, ibias, ref, n4..n0 and out; p3..p0 = n3..n0 until the N controller is in the decks |
+| `div23s` | cells/div23s.spice | 2/3 cell in static CMOS latches, cells 2 to 4; its slave drives q straight from the master so that mo returns to the cell before within one of its clock periods |
+| `nctl` | rtl/nctl.sv | the N controller, clocked by fb: two-flop synchronizer on n4..n0, a new N taken only when in band (27 to 29) and the same on two successive edges, n_err otherwise, reset to N = 28; its bench, reset test and the kit's OpenROAD flow (flow/); in the loop and nsel decks it runs in Icarus through d_cosim (tb/nctl_cosim.sv), with p at its reset value 1100 from the operating point on |
+| top | cells/hogback.spice | the synthesizer, with pins vdda, vddd, vss, ibias, ref, n4..n0, rst_n, n_err and out |
 
 The loop model (hogback/model.py) takes its parameters from block runs at each corner: the pump's
 currents and the VCO's tuning from DC and transient sweeps, the PFD's pulses from a short run, the
@@ -103,20 +103,36 @@ with its curves, is docs/datasheet.md.
 
 ## Commands
 
+On a fresh clone these two commands do all the set-up: each installs the Python packages the
+project imports (`make deps`: numpy, scipy, pytest, matplotlib and gdstk from PyPI) and builds what
+it needs. The EDA tools (signoff, ngspice, Magic, netgen, KLayout, Icarus, Yosys, OpenROAD) are
+those of the design machines.
+
 - Main job, the whole loop from rest at tt with its figures and a PNG of the lock transient
-  (build/loop_tt.png): `make loop`
+  (build/loop_tt.png, about 30 min on one thread): `make loop`
+- Tests (the project's own: known-answer tests of the measurement and the model): `make test`
+
+While designing:
+
+- One bench at one corner: `make sim BENCH=cp CORNER=ss_cold`
 - The loop model at one corner: `make model CORNER=tt`
 - The N controller's bench and reset test in Icarus: `make logic`; its OpenROAD flow: `make flow`
-- The datasheet and this file's results from a sign-off run's folders:
-  `python3 -m hogback.datasheet --run "NAME OF THE RUN" --verdict hogback="LAST LINE" ...`
-- Tests (the project's own: known-answer tests of the measurement and the model): `make test`
-- One bench at one corner while designing: `make sim BENCH=cp CORNER=ss_cold`
 - Sizing tables from the kit (build/tables/): `make tables`
 - GDS of the pump core (build/gds/cp.gds, ea.gds) from layout/cpcore.py: `make layout`; its
   PNGs in docs/: `make plots`
-- The blocks' short benches at the crossings of the ranges, once, outside CI: `make crossings`
+- The datasheet and this file's results from a sign-off run's folders:
+  `python3 -m hogback.datasheet --run "NAME OF THE RUN" --verdict hogback="LAST LINE" ...`
 - The whole sign-off, both configurations (long): `make signoff`; CI runs `.ci/run`, which prints
   its wall time and core-minutes.
+
+Once, outside CI (crossings/crossings.toml):
+
+- The blocks' short benches and the model at the crossings of the ranges: `make crossings`
+- The loop at N = 27 and 29 at ss_hot, ss_cold and ff_cold: `make ratios`
+- The loop from vc = vdda at the crossing where the divider is slowest (ss, -40 C, passives low,
+  1.62 V): `make rail`
+- The divider chain's real limit with the VCO's own clock (9 to 14 min a corner):
+  `signoff sim crossings/crossings.toml divchain --corner tt,ss_cold`
 
 ## Sign-off
 

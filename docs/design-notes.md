@@ -288,6 +288,18 @@ Runs: `signoff sim signoff/hogback.toml cp --corner C` (30 samples), `... ea --c
    (the floor, or more pump current during cycle slips) was not tried: the drift targets are met
    with a margin of about three without it, and the floor is in the drawn core.
 
+3. **The model's lock time fell further than the transistors'.** With the filter of lf 2 the model
+   locks at tt in 1439.6 ns (`signoff sim ... model` at commit 05eadcd) and the transistors, with
+   the N controller and the faster divider, in 1877.1 ns (`signoff sim ... loop` at commit
+   5363ed8): 23.3% against the agreement goal's 20 (17.8% before, 1877.1 against 2283.35 ns).
+   Read cycle by cycle at tt (the mean out frequency of each reference cycle), the transistors come
+   out of acquisition with a smaller overshoot (908.8 MHz at 1.0 us, the model 932.6) and then a
+   slower tail (909.5 MHz at 1.25 us and 898.4 at 1.75 us, the model 901.6 and 896.2). From 1 us
+   on, each cycle's mean vc gives the cycle's frequency through the VCO's static table within
+   1 mV, so the VCO is not what the model lacks; the pump's small-error behaviour and the
+   servo's state after acquisition are the candidates. Not mended here (signoff/pending,
+   model_agreement_pct).
+
 ## Run cost (review V2)
 
 Loop deck at tt on one thread (user time, the first circuit, a copy of the deck signoff wrote),

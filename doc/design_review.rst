@@ -3,7 +3,8 @@ Design review
 
 The one review table of hogback-synth: every finding of the review of the plan (R1 to R15), of
 the second review (S1 to S4), of the review of the landed circuit (V1 to V10) and of that
-revision's own review (W1 to W5). Severity: *high* breaks a locked row or the lock itself,
+revision's own review (W1 to W5), of the third part (X1 to X14), and of the review of the corners
+and the drawn core (Y1 to Y10) with its own review (Z1 to Z5). Severity: *high* breaks a locked row or the lock itself,
 *medium* takes a row's margin or the CI budget, *low* is a bench or document fault. Figures are
 from the schematic unless marked *extracted* (cp and ea drawn, layout/cpcore.py). "CI" is the
 run of ``.ci/run`` named in the README's results table; the other runs are
@@ -315,6 +316,126 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
        returns within 1% of I_dn (it moves by at most 0.0033% at the four corners, about 30% with
        the fault)
      - fault ``ea_inputs_swapped`` caught by ``cp_match_tt`` (CI); design notes, cp bench
+
+Review of the corners and the drawn core
+----------------------------------------
+
+Held on commit 0bbe513. This pass took the loop's settling, the N controller in the decks, the
+lock-up at the rail, the ea bench's operating points and the README's commands (Y2, Y6, Y7, Y8,
+Y9, Z1, Z2, Z4, Z5). The offset under mismatch, the spo bench against the loop, the CI budget and
+the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) are the next passes'; they stand open below with
+their figures. Loop figures are with cp and ea extracted and the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Y1
+     - offset under mismatch on the drawn core: -98.7 to +70.5 ps at ss_cold (sigma 28.2 ps); pd,
+       nd and nr carry 58, 125 and 92 fF of wiring
+     - high
+     - not taken in this pass (short drain straps, contribution table, sizing)
+     - row ``spo_mismatch`` in CI; signoff/pending
+   * - Y2
+     - the phase still settles at 4 us at the slow corners: ss_hot drifts 0.93 ps a cycle against the
+       1 ps bound; N = 29 at ss_cold unsettled
+     - high
+     - R C1 from 0.46 to 0.34 us at ss_hot (R 8.7 to 7.1 kOhm, C1 40.4 to 36.6 pF) and b from 25 to
+       34 (commit 05eadcd); the measurement prints ``spo_drift_ps``. With the N controller in:
+       lock 1877.1, 2314.6, 2314.6 and 1564.6 ns, offset +10.8, +7.6, +6.7 and +11.3 ps, drift
+       0.017, 0.084, 0.128 and 0.011 ps a cycle (tt, ss_hot, ss_cold, ff_cold; commit 5363ed8)
+     - rows ``spo_settled`` (<= 0.25), ``lock_time``, ``spo_lock`` at every corner in CI; tests
+       ``test_drift_of_a_known_tail_in_both_directions``; ``make ratios`` (design notes)
+   * - Y3
+     - the model's spur is 50 dB optimistic (-94 to -111 dBc against about -58 from the records)
+     - medium
+     - not taken in this pass
+     - row ``ref_spur`` (stretch)
+   * - Y4
+     - the model's lock time is 12 to 18% fast at every corner
+     - medium
+     - not taken in this pass; the new filter widened the gap at tt to 23.3% (model 1439.6 ns,
+       transistors 1877.1 ns), past the agreement goal's 20 (design notes, lf 3)
+     - goal ``model_agreement_pct`` in CI; signoff/pending
+   * - Y5
+     - CI 253 core-minutes; the loop's 60-minute time-out against 56 min seen at ff_cold
+     - medium
+     - the loop's time-out is 120 min and nsel's 90 (twice the longest corner seen); the cost itself
+       is not cut in this pass
+     - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
+   * - Y6
+     - ss, -40 C, passives low, 1.62 V: the chain miscounts with the VCO at vdda (1352 MHz), and a
+       loop started at vc = vdda stays at the rail
+     - high
+     - the failing edge is cell 2's mo reaching cell 1's latch M after it closes (650 ps after c1).
+       div23s's slave drives q straight from the master and its mo NOR, latch M and co inverter
+       are widened; div23t's latch M and co widened (commit 86ba4fb). The chain's limit at that
+       crossing rose from 1288 to 2128 MHz, and the VCO's top is at most 0.64 of the limit at every
+       corner and crossing
+     - row ``divmax`` at every corner in CI and at the five crossings; benches/divchain.sp (the
+       chain's limit); ``make rail`` (design notes)
+   * - Y7
+     - one case of the ea bench (ff_cold, UP on at 0.5 V) converged only by the transient
+       fallback, at vc = 0.35 V with the filter still charging: 74.9 deg where the settled point
+       reads 67.5
+     - low
+     - nodesets from the settled solutions at the four corners; each case checks that its
+       operating point is a DC solution and fails a servo whose T(0) is below -1 (commits 6fb20d5,
+       9033c45)
+     - row ``ea_pm`` in CI; fault ``ea_inputs_swapped``
+   * - Y8
+     - the review table said the model was not built (R4)
+     - low
+     - R4 brought up to date
+     - this file
+   * - Y9
+     - ``make loop`` on a fresh clone stops at once (no layout, no build/, no install step)
+     - medium
+     - ``make deps`` installs the Python packages and ``.ci/run`` uses it; ``loop``, ``sim``,
+       ``model``, ``signoff``, ``crossings`` and ``plots`` build the layout first; recipes run with
+       pipefail
+     - ``make loop`` and ``make test`` on a fresh clone before this pass's CI run
+   * - Y10
+     - the spo bench reads ss_cold 20 ps low against the loop's settled offset
+     - high
+     - not taken in this pass
+     - row ``spo_mismatch``; signoff/pending
+   * - Z1
+     - more loop gain slows the phase tail
+     - high
+     - the tail cut by R C1, not by gain (Y2)
+     - row ``spo_settled``
+   * - Z2
+     - an fc floor with a 1.5x spread breaks the margin at ff_cold and at ff, -40 C, passives high,
+       1.98 V
+     - high
+     - no fc floor: R lowered so that ff_cold's fc falls from 2.9 to 2.5 MHz. loop_pm 56.3, 58.3,
+       58.4 and 52.6 deg at the four corners; at the crossings 50.6 (ss, -40 C, passives low,
+       1.62 V) to 56.1 deg, 56.1 at ff, -40 C, passives high, 1.98 V
+     - row ``loop_pm`` in CI; the model in ``make crossings``
+   * - Z3
+     - nd's wiring is mostly the DN array's own strap
+     - high
+     - not taken in this pass (Y1)
+     - signoff/pending ``spo_mismatch``
+   * - Z4
+     - the cells' sweeps overstate the chain's limit: with the real ck and cell 2's feedback the old
+       chain failed at 1288 MHz at ss_cold, a margin of 3% in CI
+     - high
+     - the chain characterized by benches/divchain.sp and mended (Y6)
+     - row ``divmax``; ``signoff sim crossings/crossings.toml divchain``
+   * - Z5
+     - the N controller's start moved the lock times by 6 to 7%
+     - high
+     - p3 and p2 leave tb/nctl_cosim.sv inverted into bridges that map logic 0 to vddd, so the
+       divider sees p = 1100 from the operating point on (commit a799d1f); the loop deck fails
+       unless p reads 1100 at t = 0 and throughout. The model starts at N = 28 as before
+     - ``loop`` at every corner in CI (lock, offset, drift); ``nsel`` at tt
 
 Run cost
 --------

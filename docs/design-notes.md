@@ -668,7 +668,7 @@ diffusion (ad = as = 0.29 w, pd = ps = 2 (w + 0.29)).
 ### cells/div23t.spice
 
 The first 2/3 cell is built in TSPC logic and clocked at the VCO frequency (864 to 928 MHz at lock,
-up to 1.6 GHz at tt and 2.34 GHz at ff_cold with vc at vdda). All state changes on rising ci:
+up to 1.58 GHz at tt and 2.19 GHz at ff_cold with vc at vdda). All state changes on rising ci:
 
 - qb_next = NOR(qb, sw), so q toggles but holds high one extra period while sw = 1
 - sw_next = qb & m & p, the swallow, set on the edge where q rises if mi was high
@@ -698,8 +698,11 @@ neither at ss_hot nor at ss_cold and only loaded ci. The q inverter went from 0.
 for 2.8 to 3.0 GHz at ss_hot. co is a separate 0.65/1.3 inverter so cell 2's clock load (about
 10 fF) stays off the flip-flop loop, with 59 ps into 10 fF at tt from the inverter delay table.
 The fb driver is 4/2 because fb carries the PFD's input stage (about 10 fF) and about 15 fF of wire,
-and it gives a 100 ps 10-90% rising edge at tt where 2/1 gave 180 ps. The cell draws 36 uA at tt,
-N = 28, 896 MHz, against a budget of 120 uA.
+and it gives a 100 ps 10-90% rising edge at tt where 2/1 gave 180 ps. These sweeps overstated the
+chain's limit, because they had neither the VCO's own ck nor cell 2's mo returning to cell 1
+("Divider chain at the rail" below). Since then latch M's input stack is 1.5/0.65, its m inverter
+0.84/0.65 and co 2/1 for cell 2's two clock inverters. The cell draws 41 uA at tt, N = 28,
+896 MHz, against a budget of 120 uA.
 
 ### cells/div23s.spice
 
@@ -712,12 +715,14 @@ delay after the edge. mo = NOR(q, mb) = qb & m rises one clock-to-output delay a
 q falls and is held low by q while latch M is open, so it is clean where the previous cell samples
 it.
 
-Devices are minimum except on speed paths. fmax came from a scratch sweep with a 0.65/1.3 inverter
-standing for cell 1's co and a div23s as load. /3 passes to 2.1 GHz at tt, 1.4 GHz at ss 85 C
-1.62 V, 1.2 GHz at ss -40 C 1.62 V and 3.1 GHz at ff -40 C 1.98 V (/2 gives 2.3 GHz at tt and
-1.55 GHz at ss 85 C). The chain needs 2 fmax(div23s) >= fVCO(vdda) / 0.8, which is 2.0, 1.4, 1.5
-and 2.9 GHz at those corners. At tt, N = 28 and 896 MHz the three cells draw 17.5, 9.4 and 3.7 uA
-(30.6 uA against a budget of 60 uA).
+Devices are minimum except on speed paths. Flip-flop A's slave drives q straight from the master
+node, with its own clock inverter, so that q falls through the ci NMOS and mo rises one NOR after
+ci: mo must reach the cell before within one of that cell's clock periods. The mo NOR (1.5/0.84),
+latch M's input stack and the qb and co inverters (1/0.65) are widened for the same loop one cell
+further on. The chain's limit with the VCO's own ck is 3.5 GHz at tt, 2.35 GHz at ss_hot,
+2.13 GHz at ss_cold and 4.9 GHz at ff_cold (benches/divchain.sp, first miscount on a 2.5% grid).
+At tt, N = 28 and 896 MHz the three cells draw 23.3, 12.2 and 4.6 uA (40.2 uA against a budget of
+60 uA).
 
 ### cells/cp.spice
 

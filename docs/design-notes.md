@@ -1256,3 +1256,25 @@ fb edges is a miscount (counted before any meas, so no meas fails). About 9 to 1
 |---|---|
 | flim16_mhz, flim31_mhz | highest frequency on the grid below the first miscount, N = 16 and 31 |
 | flim_mhz | the lower of the two |
+
+## Loop at N = 27 and 29, and from the rail (review Y2, Y6)
+
+`make ratios` and `make rail` at commit c1054cc (the filter of lf 2, the divider of "Divider chain
+at the rail", the N controller in the deck; cp and ea extracted, the rest schematic), once outside
+CI. Each deck is benches/loop.sp with its `nsel` or `vstart` line changed; the controller starts at
+p = 1100 and takes N from the pins after its synchronizer.
+
+| run | corner | lock time | spo_ps | spo_drift_ps | power |
+|---|---|---|---|---|---|
+| N = 27 | ss_hot | 2283.35 ns | -7.1 | 0.111 | 0.78 mW |
+| N = 27 | ss_cold | 2314.6 ns | +5.2 | 0.142 | 0.74 mW |
+| N = 27 | ff_cold | 1533.35 ns | +10.8 | 0.006 | 1.12 mW |
+| N = 29 | ss_hot | 2252.1 ns | +7.4 | 0.115 | 0.83 mW |
+| N = 29 | ss_cold | 2283.35 ns | +7.5 | 0.095 | 0.78 mW |
+| N = 29 | ff_cold | 1564.6 ns | +11.5 | 0.008 | 1.17 mW |
+| N = 28 from vc = vdda | ss, -40 C, passives low, 1.62 V | 1689.6 ns | +2.8 | 0.007 | 0.76 mW |
+
+Every run ends locked with exactly N out edges a cycle and its phase settled (at most 0.142 ps a
+cycle against the 0.25 of spo_settled). N = 29 at ss_cold, unsettled at 1.03 ps a cycle in the
+review's run, now drifts 0.095. The loop started at the rail at the crossing where the old chain
+miscounted (42 out edges a cycle for 4 us in the review's run) comes down and locks.

@@ -376,9 +376,9 @@ their figures. Loop figures are with cp and ea extracted and the rest schematic.
        div23s's slave drives q straight from the master and its mo NOR, latch M and co inverter
        are widened; div23t's latch M and co widened (commit 86ba4fb). The chain's limit at that
        crossing rose from 1288 to 2128 MHz, and the VCO's top is at most 0.64 of the limit at every
-       corner and crossing
+       corner and crossing. Started at vc = vdda at that crossing, the loop locks in 1689.6 ns
      - row ``divmax`` at every corner in CI and at the five crossings; benches/divchain.sp (the
-       chain's limit); ``make rail`` (design notes)
+       chain's limit); ``make rail`` at commit c1054cc (design notes)
    * - Y7
      - one case of the ea bench (ff_cold, UP on at 0.5 V) converged only by the transient
        fallback, at vc = 0.35 V with the filter still charging: 74.9 deg where the settled point
@@ -399,7 +399,8 @@ their figures. Loop figures are with cp and ea extracted and the rest schematic.
      - ``make deps`` installs the Python packages and ``.ci/run`` uses it; ``loop``, ``sim``,
        ``model``, ``signoff``, ``crossings`` and ``plots`` build the layout first; recipes run with
        pipefail
-     - ``make loop`` and ``make test`` on a fresh clone before this pass's CI run
+     - ``make test`` (40 passed) and ``make loop`` (1877.1 ns, exit 0) on a fresh clone of commit
+       bfedce6 with an empty HOME
    * - Y10
      - the spo bench reads ss_cold 20 ps low against the loop's settled offset
      - high

@@ -124,6 +124,8 @@ def test_unsettled_record_gives_failing_figure():
     assert status == 0, text
     assert values["spo_ps"] == measure.FAILED_PS
     assert "drifts" in text
+    # the drift itself is still printed
+    assert values["spo_drift_ps"] == pytest.approx(3.0, rel=0.01)
 
 
 @pytest.mark.parametrize("case, drift", [("tail_rising", 0.5), ("tail_falling", 0.3)])
@@ -131,12 +133,6 @@ def test_drift_of_a_known_tail_in_both_directions(case, drift):
     values, text, status = figures(CASES / f"{case}.txt.gz")
     assert status == 0, text
     assert values["spo_drift_ps"] == pytest.approx(drift, rel=0.02)
-
-
-def test_unsettled_drift_is_reported():
-    values, text, status = figures(CASES / "unsettled.txt.gz")
-    assert status == 0, text
-    assert values["spo_drift_ps"] == pytest.approx(3.0, rel=0.01)
 
 
 def test_drift_of_a_settled_record_is_zero_and_unlocked_fails():

@@ -1026,3 +1026,64 @@ information.
 | ratio_16, ratio_31 | ck edges over the four counted fb periods, divided by 4 |
 | i_chain_n28_ua | mean vddd current of the chain at N = 28 |
 | f_vco_n28_mhz | VCO frequency from fb at N = 28 |
+
+## N controller in the decks, second attempt
+
+Commits a799d1f (controller back in the top level, loop and nsel decks) and 26a4957 (shorter
+nsel). Every figure is on the schematic with cp and ea extracted, as the benches run, one thread,
+on a machine shared with other runs (so wall times vary by about 30%).
+
+1. **The divider saw p = 0000 at the start.** d_cosim sets its outputs to logic 0 when it
+   initialises, and a dac bridge gives its logic-0 level until the logic's first event (0.9 ns).
+   Fix (a799d1f): tb/nctl_cosim.sv gives p3 and p2 out inverted and their bridge maps logic 0 to
+   vddd, so the divider sees p = 1100 from the operating point on, as rst_n held low through
+   power-up gives the real block; after the first event the lines carry the logic's own value. A
+   300 ns copy of the loop deck at tt: p3 = p2 = 1.8 V, p1 = p0 = n_err = 0 at t = 0 and
+   throughout; against the deck without the controller (0bbe513) the seven fb edges are 2.5 to
+   3.4 ps later and vc within 0.86 mV (0.3458 against 0.3457 V at 299 ns). With the controller's
+   clock pin (2.2 fF on fb) added to the deck without it: within 0.41 ps and 0.19 mV.
+2. **At ss_cold the loop still took the first attempt's path, and p was not its cause.**
+   `signoff sim ... loop --corner ss_cold` at a799d1f: lock 2783.35 ns, offset unsettled (9999,
+   30.2 to 11.2 ps over the last 16 cycles), vc 0.627 V at 0.5 us, the first attempt's figures.
+   The latches of the PFD and the divider have several DC solutions and the operating point picks
+   one by the solver's path: without the controller (p through 1 kOhm from the pins) the PFD starts
+   with UP high, with the bridges with DN high, and c2, c3, m4 and c4 differ. At tt both give the
+   same state. 4 us runs at ss_cold (scratch copies of that deck):
+
+   | deck | start | lock | offset |
+   |---|---|---|---|
+   | without controller (CI) | UP high | 2627.1 ns | +14.6 ps |
+   | with controller, nodesets at the other deck's operating point | UP high | 2627.1 ns | +13.3 ps |
+   | without controller, p from DC sources | DN high | 2752.1 ns | 9999 (1.15 ps a cycle) |
+   | with controller (a799d1f) | DN high | 2783.35 ns | 9999 (1.2 ps a cycle) |
+
+   The controller does not change the result; where the loop starts does. The first attempt's
+   note (N controller, 1) blamed p = 0000, wrongly. Open: the offset at ss_cold is not settled at
+   4 us from the DN start, with or without the controller, so spo_lock is missed at ss_cold with
+   these commits. Fixing it needs settling margin from either start, or a start the bench states
+   and defends. Picking the start that passes is not a fix.
+3. **With p at 1100 from the start, the loop deck could not tell a dead controller.** The wrapper
+   also sends back rst_n as the logic sees it (`live`, high from 6.1 ns). The loop deck stops
+   unless live ends high and p held 1100 over the whole run. On a small test deck the check
+   stopped with p3 and p2 not inverted. A missing nctl.vvp made ngspice 45 print "Unable to open
+   input file" and then hang (killed after 60 s), which signoff fails on.
+4. **nsel took 35 min.** nsel27.txt must reach 1.5 us (the post-script's --tstop), so only the
+   N = 29 part can be cut. The controller takes a new N at the fourth fb edge after the pins
+   change, so a change at 1.51 us reached p at 1.627 us. The pins now change at 1.39 us (between
+   the fb edges at 1.377 and 1.408 us), p changes at about 1.503 us, just after nsel27.txt ends,
+   and the run ends at 3 us instead of 3.5 (26a4957). A preset nearer N = 27's lock voltage
+   shortens nothing while that record must reach 1.5 us.
+5. **Figures at tt** (`signoff sim signoff/hogback.toml loop|nsel --corner tt`):
+
+   | run | commit | figures | wall |
+   |---|---|---|---|
+   | loop without controller | 0bbe513 | 2283.35 ns, +13.56 ps, 0.9314 mW, vc 0.83202 V | 30.6 min |
+   | loop with controller | a799d1f | 2283.35 ns, +12.83 ps, 0.9316 mW, vc 0.83202 V | 29.2 min |
+   | nsel, 3.5 us | a799d1f | 0 miscounts, 68.4 ppm; N = 29 settled in every cycle from 2.596 us | 30.5 min |
+   | nsel, 3 us | 26a4957 | 0 miscounts, 133.7 ppm; 21 and 16 settled cycles at the end (8 counted) | 21.5 min |
+
+   The offset moves by 0.7 ps from the clock pin's load. The 0.5 us cut is about 4 min at either
+   run's pace, and the rest of the gap is the machine's load. The power excludes the controller,
+   which runs in Icarus (29.1 uW from the flow, nctl_power). The 300 ns tt copy took 158 s of CPU
+   with the controller against 154.5 s without, under the same load. Its wall time was 3:02
+   against 2:38: ngspice ran at 88% of a core while it handed steps to Icarus's thread.

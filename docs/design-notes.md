@@ -1055,7 +1055,7 @@ on a machine shared with other runs (so wall times vary by about 30%).
    | without controller (CI) | UP high | 2627.1 ns | +14.6 ps |
    | with controller, nodesets at the other deck's operating point | UP high | 2627.1 ns | +13.3 ps |
    | without controller, p from DC sources | DN high | 2752.1 ns | 9999 (1.15 ps a cycle) |
-   | with controller (a799d1f) | DN high | 2783.35 ns | 9999 (1.2 ps a cycle) |
+   | with controller (a799d1f) | DN high | 2783.35 ns | 9999 (1.26 ps a cycle) |
 
    The controller does not change the result; where the loop starts does. The first attempt's
    note (N controller, 1) blamed p = 0000, wrongly. Open: the offset at ss_cold is not settled at

@@ -261,7 +261,8 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
      - from rest there is no fb edge, so the N controller's p must be valid before the divider
        first counts
      - high
-     - rst_n loads N = 28 asynchronously. In the decks (commit 8b4f74e) the divider still saw
+     - (the cause found later: the latches' start state, not p; see Z5) rst_n loads N = 28
+       asynchronously. In the decks (commit 8b4f74e) the divider still saw
        p = 0000 for 0.9 ns, the bridges' outputs before the logic's first event, and from that
        start the loop at ss_cold locked at 2783.35 ns with its offset unsettled at 4 us (1.27 ps a
        cycle). The controller was taken out of the decks again until the settling at ss_cold has
@@ -273,20 +274,21 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
      - high
      - the decks built nctl.vvp from source in their run folder and failed (quit 1) unless p held
        the N of the run at its end (commit 8b4f74e)
-     - to be run again with the controller in the decks (``nctl_decks``)
+     - the loop and nsel decks in CI (commit a799d1f on: p checked at t = 0, throughout and at the
+       end, and ``live`` high at the end)
    * - X9
      - the XSPICE bridges make ngspice cut trtol from 7 to 1: the loop's cost doubles
      - medium
      - ``xtrtol = 7`` in the loop and nsel decks; a 300 ns loop run gave the same fb edges (within
        20 ps) and vc (within 0.1 mV) in 3.6 min instead of 6.2 (commit 8b4f74e)
-     - to be run again with the controller in the decks (``nctl_decks``)
+     - the loop and nsel decks in CI (commit a799d1f on)
    * - X10
      - d_cosim's Icarus can't be restarted in one ngspice process, so nsel can't run N = 27 and
        N = 29 as two transients
      - medium
-     - one 3.5 us run: N = 27 from its preset, the pins changed to 29 at 1.51 us (35 min at tt,
-       0 miscounts, 68 ppm; commit 8b4f74e)
-     - to be run again with the controller in the decks (``nctl_decks``)
+     - one run: N = 27 from its preset, the pins changed to 29 at 1.39 us, the run ending at 3 us
+       (commit 26a4957: 0 miscounts, 133.7 ppm, 21.5 min at tt)
+     - rows ``nsel_counts``, ``nsel_freq`` in CI
    * - X11
      - a glitch on the N pins shorter than an fb period, or an N that changes while running
      - medium
@@ -435,7 +437,11 @@ their figures. Loop figures are with cp and ea extracted and the rest schematic.
      - high
      - p3 and p2 leave tb/nctl_cosim.sv inverted into bridges that map logic 0 to vddd, so the
        divider sees p = 1100 from the operating point on (commit a799d1f); the loop deck fails
-       unless p reads 1100 at t = 0 and throughout. The model starts at N = 28 as before
+       unless p reads 1100 at t = 0 and throughout. p = 0000 was not what moved the lock: the
+       latches' operating point starts the PFD with DN high with the bridges and UP high without
+       them, and at ss_cold the old filter settled only from UP high. With the new filter the
+       DN-high start settles (0.128 ps a cycle); the UP-high start was not run again. The model
+       starts at N = 28 as before
      - ``loop`` at every corner in CI (lock, offset, drift); ``nsel`` at tt
 
 Run cost

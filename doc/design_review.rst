@@ -268,7 +268,7 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
        cycle). The controller was taken out of the decks again until the settling at ss_cold has
        margin from any start
      - ``signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold`` at commit
-       d181cfc (design notes, N controller); signoff/pending ``nctl_decks``
+       d181cfc (design notes, N controller); then ``nctl_decks`` in signoff/pending, closed by Z5
    * - X8
      - a missing or stale nctl.vvp leaves d_cosim's outputs stuck, and ngspice runs on
      - high

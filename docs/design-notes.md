@@ -1345,3 +1345,14 @@ on a machine shared with other runs (so wall times vary by about 30%).
    offset of +6.7 ps drifting 0.128 ps a cycle (spo_settled's bound is 0.25). The UP-high start
    was not run again with the new filter; it settled sooner than the DN-high start with the old
    one. The first attempt's cause (p = 0000, N controller 1 above) is corrected by item 2.
+
+## CI of commit 3ec2760
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores: 3206 s, 260.3 core-minutes, exit 0;
+hogback SIGNOFF OPEN (spo_mismatch and the model's agreement goal, both in signoff/pending),
+cpcore SIGNOFF PASS, the four planted faults caught (lf_resistor_decade against the new filter).
+With the N controller in the loop: lock 1564.6 to 2314.6 ns, offset +6.7 to +11.3 ps, drift at
+most 0.128 ps a cycle (ss_cold), power 0.957 mW at tt; nsel 0 miscounts; divmax 0 at every
+corner; loop_pm 52.6 to 58.4 deg; ea_pm 60.67 deg worst (ff_cold). Bench minutes summed over
+runs: loop 150.7, spo 50.5, nsel 26.7, model 10.1, divmax 7.4, cp 7.0 and 6.0, vco 3.1, pfd 1.9,
+flow 1.3, ea 0.3.

@@ -21,12 +21,40 @@ xvco vcv ckv outv ibias vddv 0 vco
 xld ckv vddd 0 c1v mov vddd 0 div23t
 coutv outv 0 50f
 * ---- PFD, pump, amplifier and filter ----
-* ref 32 MHz, fb like mo1
-* The 40 ps in fb's delay aligns the 50% points of the 200 ps and 120 ps ramps.
+* ref 32 MHz, as in the loop deck
 vrefs refs 0 pulse(0 {vddd} 5n 200p 200p {tref/2-200p} {tref})
 rref refs ref 50
-vfbs fbs 0 pulse(0 {vddd} {5n+40p+toff} 120p 120p 1.1n {tref})
-rfb fbs fb 200
+* ---- fb as the loop makes it ----
+* The loop's fb is div23t's mo: qb's pull-up, the NAND with m and the 4/2 driver into the top's
+* fb wire. The same devices here give fb the corner's own edge (120 to 150 ps 10-90 at ss, 85 at
+* ff_cold), which a fixed ramp did not.
+* ya, the TSPC stage-2 node that pulls qb up, from a 60 ps ramp
+vyas ya 0 pulse({vddd} 0 {5n+toff-60p} 60p 60p 1n {tref})
+* qb driver: xmpa5 and the xmna5/xmna6 stack with ci high
+xfqp qb ya vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfqn1 qb vddd fq1 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfqn2 fq1 ya 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* qb's other gates: the q inverter, the co inverter, xmpa1/xmna1 and the m latch
+xfl1p fl1 qb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfl1n fl1 qb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xfl2p fl2 qb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfl2n fl2 qb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfl3p fl3 qb vddd vddd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=6.98 ps=6.98
+xfl3n fl3 qb 0 0 sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.31 as=0.31 pd=2.72 ps=2.72
+cfqb qb 0 1f
+cfl2 fl2 0 4f
+* mob = NAND(qb, m) with m high
+xfop1 mob qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfop2 mob vddd vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfon1 mob qb fo1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfon2 fo1 vddd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* fb driver
+xfdp fb mob vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfdn fb mob 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mo's own wire, the top's 150 um fb wire and the N controller's clock pin
+cfmo fb 0 2f
+cwfb fb 0 15f
+cnctlfb fb 0 2.2f
 xpfd ref fb up upb dn dnb vddd 0 pfd
 xcp up upb dn dnb vc rep vgp ibias ib_ea vdda 0 cp
 xea rep vc vgp ib_ea vdda 0 ea
@@ -48,34 +76,52 @@ vsense lfg 0 0
 .nodeset v(xea.tn)={0.37-0.08*dv+0.85*dvc} v(xea.tp)={1.48+0.34*dv+0.8*dvc} v(xea.xa)={0.69+0.09*dv}
 .nodeset v(xea.ga)={0.25-0.2*dv} v(xea.gb)={0.25-0.2*dv}
 .nodeset v(xea.fa)={1.31+1.27*dv} v(xea.fb)={1.33+1.22*dv}
+* Gear, as in the loop deck: trapezoidal steps stopped "timestep too small" at the third reference
+* edge at ss_cold.
+.option method=gear
 .control
 * Pass values between runs as strings, because a plot's vectors end with the next run. Preset
 * each measure to a failing value, because a failed meas keeps the previous run's.
-save v(ckv) v(ref) v(fb) i(vsense) v(vc) v(vddd)
+save v(ckv) v(ref) v(fb) i(vsense) v(vddd) v(xcp.en)
 * ---- lock voltage ----
-* run at 0.8 V
-tran 5p 19n 0 10p
-* frequency over 10 periods
+* Four periods from the second rise: the lock voltage moves the offset by 0.005 ps a mV, so the
+* search needs tens of mV, not the 10 periods of three runs that cost half the bench.
+* run at 0.8 V, the slowest of the three
+tran 5p 10n 0 10p
+* half vddd for edge times
+meas tran vh avg v(vddd) from=0 to=1n
+let vhalf = vh/2
+set vhs = "$&vhalf"
+* fb stage's delay at toff = 0: the charge runs centre fb's edge on ref's with it
+let tr = 0
+let tf = 0
+meas tran tr when v(ref)=$vhs rise=1
+meas tran tf when v(fb)=$vhs rise=1
+let dst = tf - tr
+set dstage = "$&dst"
+* frequency over 4 periods
 let ta = 0
 let tb = 0
-meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=13
+meas tran ta when v(ckv)=0.9 rise=2
+meas tran tb when v(ckv)=0.9 rise=6
 let f = 0
 if tb > ta
-  let f = 10/(tb - ta)
+  let f = 4/(tb - ta)
 end
 set f1 = "$&f"
+* the later runs are faster: end them just past this run's last edge
+let tstop = tb + 0.1n
+set tvco = "$&tstop"
 * run at 1.0 V
 alter vctls dc = 1.0
-let tstop = tb + 1n
-tran 5p $&tstop 0 10p
+tran 5p $tvco 0 10p
 let ta = 0
 let tb = 0
-meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=13
+meas tran ta when v(ckv)=0.9 rise=2
+meas tran tb when v(ckv)=0.9 rise=6
 let f = 0
 if tb > ta
-  let f = 10/(tb - ta)
+  let f = 4/(tb - ta)
 end
 set f2 = "$&f"
 * secant step to 896 MHz
@@ -86,40 +132,44 @@ end
 set v3 = "$&vn"
 alter vctls dc = $v3
 * run at the secant point
-tran 5p 16n 0 10p
+tran 5p $tvco 0 10p
 let ta = 0
 let tb = 0
-meas tran ta when v(ckv)=0.9 rise=3
-meas tran tb when v(ckv)=0.9 rise=13
+meas tran ta when v(ckv)=0.9 rise=2
+meas tran tb when v(ckv)=0.9 rise=6
 let f = 0
 if tb > ta
-  let f = 10/(tb - ta)
+  let f = 4/(tb - ta)
 end
 set f3 = "$&f"
-* half vddd for edge times
-meas tran vh avg v(vddd) from=0 to=1n
-let vhalf = vh/2
-set vhs = "$&vhalf"
 let vlock_v = $v3
 let f_at_vlock_mhz = $f3/1e6
 echo "vlock_v = $&vlock_v"
 echo "f_at_vlock_mhz = $&f_at_vlock_mhz"
 * ---- charge per reference cycle ----
-* first offset, VCO off
+* Four reference cycles a run and the charge of the last full cycle: the pump carries state from
+* cycle to cycle (at ss_cold the DN path's node nd1 recovers over the whole period, and the
+* floor's nf2 climbs for several cycles), so a single cycle from the operating point read the
+* offset 25 ps low there. Three cycles before the read one leave 0.2 ps.
+* 100 ps step bound: the pulses set their own steps, and 10 ps cost three times as long for the
+* same figure within the runs' 0.5 ps scatter.
 alterparam vctl = 0
 alterparam vcoon = 0
 alterparam vlock = $v3
-alterparam toff = -40p
+* first offset, fb 40 ps before ref
+let tof = -40p - $dstage
+set toff0 = "$&tof"
+alterparam toff = $toff0
 reset
-tran 2p 22n 0 10p
+tran 5p 116.5n 0 100p
 let tr = 0
 let tf = 0
 let q = 0
-meas tran tr when v(ref)=$vhs rise=1
-meas tran tf when v(fb)=$vhs rise=1
-* charge around the ref edge
-let t1 = tr - 4n
-let t2 = tr + 16.25n
+meas tran tr when v(ref)=$vhs rise=4
+meas tran tf when v(fb)=$vhs rise=4
+* one full cycle around the fourth ref edge, ending where the run ends
+let t1 = tr - 14n
+let t2 = tr + 17.25n
 if tr > 0
   meas tran q integ i(vsense) from=$&t1 to=$&t2
 end
@@ -128,19 +178,21 @@ set d0 = "$&dt"
 set q0 = "$&q"
 * floor enable, 0 V off
 let en = 9
-meas tran en avg v(xcp.en) from=1n to=22n
+meas tran en avg v(xcp.en) from=1n to=116n
 set en0 = "$&en"
-* second offset, fb edge only
-let vtop = 2*$vhs
-alter @vfbs[pulse] = [ 0 $&vtop 5.08n 120p 120p 1.1n 31.25n ]
-tran 2p 22n 0 10p
+* second offset, fb 40 ps after ref
+let tof = 40p - $dstage
+set toff1 = "$&tof"
+alterparam toff = $toff1
+reset
+tran 5p 116.5n 0 100p
 let tr = 0
 let tf = 0
 let q = 0
-meas tran tr when v(ref)=$vhs rise=1
-meas tran tf when v(fb)=$vhs rise=1
-let t1 = tr - 4n
-let t2 = tr + 16.25n
+meas tran tr when v(ref)=$vhs rise=4
+meas tran tf when v(fb)=$vhs rise=4
+let t1 = tr - 14n
+let t2 = tr + 17.25n
 if tr > 0
   meas tran q integ i(vsense) from=$&t1 to=$&t2
 end

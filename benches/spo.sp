@@ -76,8 +76,8 @@ vsense lfg 0 0
 .nodeset v(xea.tn)={0.37-0.08*dv+0.85*dvc} v(xea.tp)={1.48+0.34*dv+0.8*dvc} v(xea.xa)={0.69+0.09*dv}
 .nodeset v(xea.ga)={0.25-0.2*dv} v(xea.gb)={0.25-0.2*dv}
 .nodeset v(xea.fa)={1.31+1.27*dv} v(xea.fb)={1.33+1.22*dv}
-* Gear, as in the loop deck: trapezoidal steps stopped "timestep too small" at the third reference
-* edge at ss_cold.
+* Gear, as in the loop deck: with trapezoidal steps a four-cycle run at ss_cold stopped at the third
+* reference edge ("timestep too small").
 .option method=gear
 .control
 * Pass values between runs as strings, because a plot's vectors end with the next run. Preset

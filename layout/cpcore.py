@@ -18,8 +18,15 @@ PAIR = dict(w=5, l=1)            # ea pair unit, two a device
 
 # ---- unit orders, d a dummy ----
 # NMOS array, D DN, R replica, B ibias diode, P bias
-# The lower two rows are the upper two turned through 180 degrees, a common centroid in x and y.
 N_COUNT = dict(D=20, R=10, B=4, P=2)
+# The NMOS units stand as columns (gate length upright), two units a column about one shared
+# drain, so that each source's drains lie on one line and its strap is one short metal-2 run.
+# Column order, mirrored about the centre R: a common centroid in x for D, R and B (each column
+# is its own centroid in y). P (the 5 uA bias) takes one end and a dummy the other.
+N_HALF = "PDRDBDRDD"
+N_COLS = "d" + N_HALF + "R" + N_HALF[::-1].replace("P", "d") + "d"
+# Old four-row order: no longer drawn; tests/faults/up_unit_as_dummy.patch quotes the two lines
+# below as its context, so they stay as they were.
 N_A, N_B = "DRDBRDRDD", "RDPDBDRDD"
 N_ROWS = ["d" + r + "d" for r in (N_A, N_B, N_B[::-1], N_A[::-1])]
 # PMOS row, U UP, R replica
@@ -208,9 +215,109 @@ def mim(w, l, top, bot):
     return e
 
 
+# ---- NMOS mirror bank ----
+def nbank(cols, drain, w, l, straps, outs):
+    """Columns of two n-units (gate length upright) about a shared drain; one poly gate strip for
+    each unit row across the active columns, with contact heads at its left end, tied to the
+    ibias strap. The dummies at the ends ("d", drain vss) have strips of their own tied to vss.
+    Each drain net gets one metal-2 strap at straps[net] (dy from the drain line) and leaves at
+    the bank's left edge at outs[net] (x), upwards; ties above and below."""
+    e = Elem()
+    c = e.c
+    s, gx = 0.29, 0.5                 # source/drain length; column gap (the drains' m1 0.61 apart)
+    hg = 1.0                          # gap before the first active column, for its gate heads
+    act = [i for i, u in enumerate(cols) if u != "d"]
+    assert act == list(range(act[0], act[-1] + 1)), "dummies only at the ends"
+    xs, x = [], 0.0
+    for i in range(len(cols)):
+        x += hg if i == act[0] else (gx if i else 0)
+        xs.append(x)
+        x += w
+    h = 3 * s + 2 * l                 # column height: source, gate, drain, gate, source
+    x1 = xs[-1] + w                   # right edge of the last diffusion
+    nl = fit(w - 0.12, 0.17, 0.17)
+    lx0 = (w - (nl * 0.34 - 0.17)) / 2
+    nm = fit(w - 0.12, 0.17, 0.19)
+    mx0 = (w - (nm * 0.36 - 0.19)) / 2
+    yd = s + l + s / 2                # drain line
+    rows = (s / 2, yd, h - s / 2)     # source, drain, source contact rows
+    for x0, u in zip(xs, cols):
+        rect(c, "diff", x0, 0, x0 + w, h)
+        for yc in rows:
+            for x in array(nl, 0.17, 0.17, x0 + lx0):
+                rect(c, "licon", x, yc - 0.085, x + 0.17, yc + 0.085)
+            for x in array(nm, 0.17, 0.19, x0 + mx0):
+                rect(c, "mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
+            rect(c, "li", x0 + min(lx0, mx0) - 0.08, yc - 0.085, x0 + w - min(lx0, mx0) + 0.08, yc + 0.085)
+            rect(c, "m1", x0 + mx0 - 0.06, yc - 0.115, x0 + w - mx0 + 0.06, yc + 0.115)
+        xc = x0 + w / 2
+        net = drain[u]
+        if net == "vss":              # a dummy's drain up to the source rail
+            rect(c, "m1", xc - 0.115, yd, xc + 0.115, h - s / 2)
+        else:                         # drain stub to its strap
+            ys = yd + straps[net]
+            rect(c, "m1", xc - 0.115, min(yd, ys), xc + 0.115, max(yd, ys))
+            rect(c, "m1", xc - 0.13, ys - 0.16, xc + 0.13, ys + 0.16)
+            rect(c, "via", xc - 0.075, ys - 0.075, xc + 0.075, ys + 0.075)
+
+    def strips(p0, p1, hx):
+        """gate strips from p0 to p1 with contact heads at hx (licon 0.21 from the diffusion)"""
+        for g0 in (s, 2 * s + l):
+            rect(c, "poly", p0, g0, p1, g0 + l)
+            n = fit(l - 0.16, 0.17, 0.17)
+            for y in array(n, 0.17, 0.17, g0 + (l - (n * 0.34 - 0.17)) / 2):
+                rect(c, "licon", hx, y, hx + 0.17, y + 0.17)
+            rect(c, "li", hx, g0 + 0.05, hx + 0.17, g0 + l - 0.05)
+            n = fit(l - 0.8, 0.17, 0.19)        # clear of the source rails
+            for y in array(n, 0.17, 0.19, g0 + (l - (n * 0.36 - 0.19)) / 2):
+                rect(c, "mcon", hx, y, hx + 0.17, y + 0.17)
+            rect(c, "npc", hx - 0.1, g0 + 0.02, hx + 0.27, g0 + l - 0.02)
+        return hx + 0.085
+    a0, a1 = xs[act[0]], xs[act[-1]] + w
+    hc = strips(a0 - 0.46, a1 + 0.13, a0 - 0.38)
+    rect(c, "m1", hc - 0.115, s + 0.34, hc + 0.115, h - s - 0.34)     # both heads, one bar
+    gi = yd + straps["ibias"]                                          # the bar onto ibias
+    rect(c, "m1", hc - 0.13, gi - 0.16, hc + 0.13, gi + 0.16)
+    rect(c, "via", hc - 0.075, gi - 0.075, hc + 0.075, gi + 0.075)
+    # the dummies' strips: heads at the cell's ends, bars on the vss rails
+    hl = strips(-0.46, xs[act[0] - 1] + w + 0.13, -0.38) if act[0] else None
+    hr = strips(xs[act[-1] + 1] - 0.13, x1 + 0.46, x1 + 0.21) if act[-1] < len(cols) - 1 else None
+    # straps: from the leftmost of the net's columns and its exit to the rightmost
+    for net, dy in straps.items():
+        xn = [x0 + w / 2 for x0, u in zip(xs, cols) if drain[u] == net] + [outs[net], hc]
+        ys = yd + dy
+        rect(c, "m2", min(xn) - 0.3, ys - 0.15, max(xn) + 0.3, ys + 0.15)
+        xo = outs[net]
+        rect(c, "m1", xo - 0.13, ys - 0.16, xo + 0.13, ys + 0.16)
+        rect(c, "via", xo - 0.075, ys - 0.075, xo + 0.075, ys + 0.075)
+        e.terms.append((xo, ys, net, "up"))
+    # ties 0.55 from the diffusion above and below, joined to the source rails by metal 1
+    r0x = hl - 0.115 if hl else mx0 - 0.06
+    for t0, r0, r1 in ((-1.05, -0.945, s / 2 + 0.115), (h + 0.55, h - s / 2 - 0.115, h + 0.945)):
+        rect(c, "tap", 0, t0, x1, t0 + 0.5)
+        rect(c, "psdm", -0.125, t0 - 0.125, x1 + 0.125, t0 + 0.625)
+        n = fit(x1 - 0.24, 0.17, 0.17)
+        for x in array(n, 0.17, 0.17, (x1 - (n * 0.34 - 0.17)) / 2):
+            rect(c, "licon", x, t0 + 0.165, x + 0.17, t0 + 0.335)
+        rect(c, "li", 0.04, t0 + 0.165, x1 - 0.04, t0 + 0.335)
+        n = fit(x1 - 0.24, 0.17, 0.19)
+        for x in array(n, 0.17, 0.19, (x1 - (n * 0.36 - 0.19)) / 2):
+            rect(c, "mcon", x, t0 + 0.165, x + 0.17, t0 + 0.335)
+        rect(c, "m1", r0x, r0, x1 - mx0 + 0.06, r1)
+    if hl:
+        rect(c, "m1", hl - 0.115, -0.945, hl + 0.115, h + 0.945)
+    rect(c, "m1", x1 - mx0 - 0.17, -0.945, (hr + 0.115) if hr else x1 - mx0 + 0.06, h + 0.945)
+    rect(c, "nsdm", -0.125, -0.125, x1 + 0.125, h + 0.125)
+    # vss leaves at the lower left, downwards
+    rect(c, "m1", -1.5, -0.945, mx0, -0.6)
+    e.terms.append((-1.2, -0.945, "vss", "dn"))
+    return e
+
+
 # ---- rows, channels and spines ----
-def build(name, rows, ports):
-    """The cell from rows of (gap, [Elem, ...]), top to bottom."""
+def build(name, rows, ports, first=()):
+    """The cell from rows of (gap, [Elem, ...]), top to bottom. Nets in first take the tracks
+    nearest their rows and the spines nearest the cell (the sources' drains: short and apart)."""
     cell = gdstk.Cell(name)
     y = 0.0
     spine_y = {}        # net -> list of via2 y
@@ -232,6 +339,7 @@ def build(name, rows, ports):
         y -= 0.8
     # track order
     order = {n: i for i, n in enumerate(ports)}
+    order.update({n: i - len(first) for i, n in enumerate(first)})
 
     def key(n):
         return (order.get(n, 99), n)
@@ -318,12 +426,12 @@ def cp():
     prow += [p(["vdda", "vdda"], ["vdda"]) if u == "d" else p(["vdda", pdrain[u]], ["vgp"]) for u in P_ROW]
     prow += [tap("vdda", "p", P_UNIT["w"])]
     for u, k in N_COUNT.items():
-        assert "".join(N_ROWS).count(u) == k, u
-    nrows = []
-    for r in N_ROWS:
-        nrow = [tap("vss", "n", N_UNIT["w"])]
-        nrow += [n(["vss", "vss"], ["vss"]) if u == "d" else n(["vss", ndrain[u]], ["ibias"]) for u in r]
-        nrows.append((0.6, nrow + [tap("vss", "n", N_UNIT["w"])]))
+        assert 2 * N_COLS.count(u) == k, u
+    # straps 1 um either side of the drain line for nd and nr (1.7 um of space to the next),
+    # ibias and vbpc 4 um out; exits at the left edge, 0.7 um apart
+    bank = nbank(N_COLS, dict(ndrain, d="vss"), N_UNIT["w"], N_UNIT["l"],
+                 straps=dict(nd=1.0, nr=-1.0, ibias=4.0, vbpc=-4.0),
+                 outs=dict(nd=-1.2, nr=-1.9, vbpc=-2.6, ibias=-3.3))
     ws, ls = P_SW["w"], P_SW["l"]
     psw = [tap("vdda", "p", ws),
            mos("p", ws, ls, ["vc", "pu1", "pd", "pu1", "vc"], ["vss", "upb", "upb", "vss"]),
@@ -353,8 +461,10 @@ def cp():
               tap("vss", "n", 4)]
     pas = [hipo(RZ["w"], RZ["l"], 1, "rep", "nz"), hipo(RREF["w"], RREF["l"], RREF["n"], "vss", "vref"),
            mim(CC["w"], CC["l"], "nz", "vgp")]
-    rows = [(0.6, prow), (1.0, pbias), (1.0, psw), (1.5, pas), (1.0, nsw)] + nrows + [(1.0, nstart)]
-    return build("cp", rows, "up upb dn dnb vc rep vgp ibias ib_ea vdda vss".split())
+    # each switch row right against its source array: pd, nd and nr go one row down or up
+    rows = [(0.6, prow), (1.0, psw), (1.0, pbias), (1.5, pas), (1.0, nsw), (0.6, [bank]), (1.0, nstart)]
+    return build("cp", rows, "up upb dn dnb vc rep vgp ibias ib_ea vdda vss".split(),
+                 first="nd pd nr pr".split())
 
 
 def ea():

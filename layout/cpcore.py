@@ -89,8 +89,9 @@ class Elem:
 
 
 # ---- unit device ----
-def mos(kind, w, l, sd, g, lvt=False, s=None):
-    """One diffusion with gate g[i] between nodes sd[i] and sd[i + 1]."""
+def mos(kind, w, l, sd, g, lvt=False, s=None, part=None):
+    """One diffusion with gate g[i] between nodes sd[i] and sd[i + 1]. part = (nets, span): the
+    contacts of those nets cover only the lowest span um (less li and metal beside the gates)."""
     e = Elem(implant="nsdm" if kind == "n" else "psdm", lvt=lvt, well=(kind == "p"))
     e.w = w
     c = e.c
@@ -103,12 +104,15 @@ def mos(kind, w, l, sd, g, lvt=False, s=None):
     my0 = (w - (nm * 0.17 + (nm - 1) * 0.19)) / 2
     for i in range(n + 1):
         xc = i * (s + l) + s / 2
-        for y in array(nl, 0.17, 0.17, ly0):
+        top = part[1] if part and sd[i] in part[0] else w
+        lc = [y for y in array(nl, 0.17, 0.17, ly0) if y + 0.17 <= top - ly0]
+        mc = [y for y in array(nm, 0.17, 0.19, my0) if y + 0.17 <= top - my0]
+        for y in lc:
             rect(c, "licon", xc - 0.085, y, xc + 0.085, y + 0.17)
-        for y in array(nm, 0.17, 0.19, my0):
+        for y in mc:
             rect(c, "mcon", xc - 0.085, y, xc + 0.085, y + 0.17)
-        rect(c, "li", xc - 0.085, min(ly0, my0) - 0.08, xc + 0.085, w - min(ly0, my0) + 0.08)
-        rect(c, "m1", xc - 0.115, my0 - 0.06, xc + 0.115, w - my0 + 0.06)
+        rect(c, "li", xc - 0.085, min(ly0, my0) - 0.08, xc + 0.085, max(lc[-1], mc[-1]) + 0.25)
+        rect(c, "m1", xc - 0.115, my0 - 0.06, xc + 0.115, mc[-1] + 0.17 + 0.06)
         e.terms.append((xc, my0 - 0.06, sd[i], "dn"))
     hx = []
     w0 = w + (0.045 if kind == "p" else 0)     # poly contact to p+ diffusion 0.235
@@ -319,6 +323,20 @@ def build(name, rows, ports, first=()):
     """The cell from rows of (gap, [Elem, ...]), top to bottom. Nets in first take the tracks
     nearest their rows and the spines nearest the cell (the sources' drains: short and apart)."""
     cell = gdstk.Cell(name)
+    # track order: first, then ports, then the rest; an empty track after each of first
+    order = {n: i for i, n in enumerate(ports)}
+    order.update({n: i - len(first) for i, n in enumerate(first)})
+
+    def key(n):
+        return (order.get(n, 99), n)
+
+    def slots(nets):
+        """net -> track index in a channel, and the channel's track count"""
+        k, at = 0, {}
+        for n in sorted(nets, key=key):
+            at[n] = k
+            k += 2 if n in first else 1
+        return at, max(at.values(), default=-1) + 1
     y = 0.0
     spine_y = {}        # net -> list of via2 y
     placed = []
@@ -333,20 +351,14 @@ def build(name, rows, ports, first=()):
         up = {t[2] for e in elems for t in e.terms if t[3] == "up"}
         dn = {t[2] for e in elems for t in e.terms if t[3] == "dn"}
         ych_top = y
-        base = y - 1.2 - TRACK_P * len(up) - top     # diffusion bottom of this row
+        base = y - 1.2 - TRACK_P * slots(up)[1] - top     # diffusion bottom of this row
         placed.append((base, gap, elems, xs, up, dn, ych_top))
-        y = base + bot - 1.2 - TRACK_P * len(dn)
+        y = base + bot - 1.2 - TRACK_P * slots(dn)[1]
         y -= 0.8
-    # track order
-    order = {n: i for i, n in enumerate(ports)}
-    order.update({n: i - len(first) for i, n in enumerate(first)})
-
-    def key(n):
-        return (order.get(n, 99), n)
     tracks = []         # (net, y, [x...])
     for base, gap, elems, xs, up, dn, ych_top in placed:
         for dirn, nets in (("up", up), ("dn", dn)):
-            for k, net in enumerate(sorted(nets, key=key)):
+            for net, k in slots(nets)[0].items():
                 ty = (ych_top - 0.6 - k * TRACK_P) if dirn == "up" else (base - 1.4 - k * TRACK_P)
                 pts = []
                 for e, ex in zip(elems, xs):
@@ -419,11 +431,26 @@ def build(name, rows, ports, first=()):
 
 def cp():
     n = lambda sd, g, w=N_UNIT["w"], l=N_UNIT["l"], lvt=False: mos("n", w, l, sd, g, lvt)
-    p = lambda sd, g, w=P_UNIT["w"], l=P_UNIT["l"], lvt=True: mos("p", w, l, sd, g, lvt)
+    p = lambda sd, g, w=P_UNIT["w"], l=P_UNIT["l"], lvt=True, part=None: mos("p", w, l, sd, g, lvt, part=part)
     pdrain = dict(U="pd", R="pr")
+    # The drains of the UP and replica units are contacted over their lowest 4 of 12 um, next to
+    # their strap: the li and metal beside the gates were a third of pd's wiring (vgp and the well).
+    PART = (("pd", "pr"), 4.0)
     ndrain = dict(D="nd", R="nr", B="ibias", P="vbpc")
-    prow = [tap("vdda", "p", P_UNIT["w"])]
-    prow += [p(["vdda", "vdda"], ["vdda"]) if u == "d" else p(["vdda", pdrain[u]], ["vgp"]) for u in P_ROW]
+    # Two neighbouring units of one source share a drain (six pd drains for ten UP units); a single
+    # unit's drain faces the row's centre.
+    prow, i = [tap("vdda", "p", P_UNIT["w"])], 0
+    while i < len(P_ROW):
+        u = P_ROW[i]
+        if u == "d":
+            prow.append(p(["vdda", "vdda"], ["vdda"]))
+        elif P_ROW[i:i + 2] == u + u:
+            prow.append(p(["vdda", pdrain[u], "vdda"], ["vgp", "vgp"], part=PART))
+            i += 1
+        else:
+            sd = ["vdda", pdrain[u]]
+            prow.append(p(sd if i < len(P_ROW) // 2 else sd[::-1], ["vgp"], part=PART))
+        i += 1
     prow += [tap("vdda", "p", P_UNIT["w"])]
     for u, k in N_COUNT.items():
         assert 2 * N_COLS.count(u) == k, u

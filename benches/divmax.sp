@@ -56,7 +56,7 @@ xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
 .control
 save v(ck) v(fb) i(vchain)
 setplot const
-* ---- runs 1 and 2, N = 16 and 31 ----
+* ---- two runs, N = 16 and 31 ----
 let miss = 0
 let fvco = 0
 let vh = vhalf
@@ -116,6 +116,22 @@ foreach nn 16 31
     let ratio = nedge/4
     echo "ratio_$nn = $&ratio"
   end
+  * chain current over the four counted periods at N = 31, every cell in /3 (it was a third
+  * run at N = 28, a ratio that the loop, not this bench, holds at the rail)
+  if $nn eq 31
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(fb)=$&const.vh rise=2
+    meas tran tb when v(fb)=$&const.vh rise=6
+    let ich = 1
+    if (ta > 0) & (tb > ta)
+      meas tran ich avg i(vchain) from=$&ta to=$&tb
+      if ich < 0
+        let iua = -ich*1e6
+        echo "i_chain_n31_ua = $&iua"
+      end
+    end
+  end
   * VCO frequency, run 1
   if $nn eq 16
     let t1 = -1
@@ -130,32 +146,5 @@ foreach nn 16 31
   end
 end
 echo "miscounts = $&const.miss"
-* ---- run 3, N = 28 (1100) ----
-alter vp0 dc = 0
-alter vp1 dc = 0
-let v2 = const.vdl
-alter vp2 dc = $&v2
-alter vp3 dc = $&v2
-if const.fvco > 0
-  let tstop = 4.5*28/const.fvco + 3n
-else
-  let tstop = 4.5*28/1e9 + 3n
-end
-tran 10p $&tstop 0 20p
-* chain current, two fb periods
-let ta = -1
-let tb = -1
-meas tran ta when v(fb)=$&const.vh rise=2
-meas tran tb when v(fb)=$&const.vh rise=4
-let ich = 1
-if (ta > 0) & (tb > ta)
-  meas tran ich avg i(vchain) from=$&ta to=$&tb
-  if ich < 0
-    let iua = -ich*1e6
-    echo "i_chain_n28_ua = $&iua"
-  end
-  let f28 = 2*28/(tb - ta)/1e6
-  echo "f_vco_n28_mhz = $&f28"
-end
 .endc
 .end

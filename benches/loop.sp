@@ -2,6 +2,11 @@
 .include cells/hogback.spice
 * Use Gear because the trapezoidal rule stopped at ss_hot near rest. The XSPICE bridges make
 * ngspice cut trtol to 1, which doubles the run, so xtrtol keeps it at 7.
+* Any looser step control (reltol 3e-4 or 1e-3, with or without rshunt = 1e12, itl4 or delmin;
+* xtrtol = 20; reltol 3e-4 with Sparse in place of KLU) stopped with "timestep too small", a step
+* of 1.25e-23 s, at one of vrefs' corners (48.875, 64.5 or 95.75 ns) at ss_hot or tt in 300 ns
+* copies: the trouble is the step onto the reference's breakpoints, whatever node ngspice names.
+* vntol = 1e-5 with abstol = 1e-10 ran through but saved 3 to 5% of the Newton iterations.
 .option method=gear klu xtrtol=7
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -109,7 +109,7 @@ if tb > ta
   let f = 4/(tb - ta)
 end
 set f1 = "$&f"
-* the later runs are faster: end them just past this run's last edge
+* the run at 1.0 V is faster: end it just past this run's last edge
 let tstop = tb + 0.1n
 set tvco = "$&tstop"
 * run at 1.0 V
@@ -131,8 +131,9 @@ if $f2 > $f1
 end
 set v3 = "$&vn"
 alter vctls dc = $v3
-* run at the secant point
-tran 5p $tvco 0 10p
+* run at the secant point, 10 ns like the first: the lock voltage can lie below 0.8 V (tt and
+* ff_cold under mismatch), where this run is slower than the first
+tran 5p 10n 0 10p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=2

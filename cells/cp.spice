@@ -79,6 +79,11 @@ xsrp1 pr1 vss pr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xsrp2 rep vss pr1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- DN switches ----
+* Every NMOS of the DN and replica paths is 2/0.5 um, not 1/0.15: the always-on devices hold nd
+* near vdda - Vt and the switches set it as the current moves between vc and rep, so their
+* thresholds' mismatch becomes charge on nd. At 1/0.15 the kit draws about 25 mV of threshold
+* sigma for each (its short-channel factors), which carried 24 of the 26 ps of offset sigma at
+* ss_cold; at 2/0.5 it is about 5 mV (docs/design-notes.md, contribution table).
 * on path to vc
 xsdon1 nd1 dn nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdon2 nd1 dn nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

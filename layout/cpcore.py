@@ -25,10 +25,6 @@ N_COUNT = dict(D=20, R=10, B=4, P=2)
 # is its own centroid in y). P (the 5 uA bias) takes one end and a dummy the other.
 N_HALF = "PDRDBDRDD"
 N_COLS = "d" + N_HALF + "R" + N_HALF[::-1].replace("P", "d") + "d"
-# Old four-row order: no longer drawn; tests/faults/up_unit_as_dummy.patch quotes the two lines
-# below as its context, so they stay as they were.
-N_A, N_B = "DRDBRDRDD", "RDPDBDRDD"
-N_ROWS = ["d" + r + "d" for r in (N_A, N_B, N_B[::-1], N_A[::-1])]
 # PMOS row, U UP, R replica
 P_ROW = "d" + "URUURUU" + "R" + "UURUURU" + "d"
 # ea input pairs, A inp, B innf

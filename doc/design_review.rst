@@ -322,11 +322,12 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
 Review of the corners and the drawn core
 ----------------------------------------
 
-Held on commit 0bbe513. This pass took the loop's settling, the N controller in the decks, the
+Held on commit 0bbe513. The pass after it took the spo bench against the loop, the offset under
+mismatch on the drawn core and part of the CI cost (Y1, Y5, Y10, Z3; rows updated below). The pass
+before it took the loop's settling, the N controller in the decks, the
 lock-up at the rail, the ea bench's operating points and the README's commands (Y2, Y6, Y7, Y8,
 Y9, Z1, Z2, Z4, Z5). The offset under mismatch, the spo bench against the loop, the CI budget and
-the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) are the next passes'; they stand open below with
-their figures. Loop figures are with cp and ea extracted and the rest schematic.
+the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Loop figures are with cp and ea extracted and the rest schematic.
 
 .. list-table::
    :header-rows: 1
@@ -341,8 +342,12 @@ their figures. Loop figures are with cp and ea extracted and the rest schematic.
      - offset under mismatch on the drawn core: -98.7 to +70.5 ps at ss_cold (sigma 28.2 ps); pd,
        nd and nr carry 58, 125 and 92 fF of wiring
      - high
-     - not taken in this pass (short drain straps, contribution table, sizing)
-     - row ``spo_mismatch`` in CI; signoff/pending
+     - contribution table at ss_cold (design notes): the 1/0.15 um NMOS of the DN and replica paths
+       carry 24 of 26.3 ps (the kit draws 23 to 29 mV of threshold sigma for them). Those NMOS at
+       2/0.5 um (commit e9ec89e) and the drain wiring redrawn (Z3). Extracted, mended bench (Y10),
+       commit c8320e3: sigma 5.0, 7.7, 9.85 and 4.07 ps, without mismatch +4.35, +5.49, -4.52 and
+       +7.48 ps (tt, ss_hot, ss_cold, ff_cold); worst mean +- 3 sigma -32.7 to +30.6 ps (ss_cold)
+     - row ``spo_mismatch`` at every corner in CI
    * - Y2
      - the phase still settles at 4 us at the slow corners: ss_hot drifts 0.93 ps a cycle against the
        1 ps bound; N = 29 at ss_cold unsettled
@@ -367,8 +372,10 @@ their figures. Loop figures are with cp and ea extracted and the rest schematic.
    * - Y5
      - CI 253 core-minutes; the loop's 60-minute time-out against 56 min seen at ff_cold
      - medium
-     - the loop's time-out is 120 min and nsel's 90 (twice the longest corner seen); the cost itself
-       is not cut in this pass
+     - the loop's time-out is 120 min and nsel's 90 (twice the longest corner seen). divmax in two
+       runs (commit 1e6750f, 21% less). A held-start nsel deck (1.2 us) was not taken: its windows
+       read 317 ppm against 10.8 settled. Looser step control stops at the reference source's
+       breakpoints at ss_hot (design notes, run cost 12). The budget is still missed
      - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
    * - Y6
      - ss, -40 C, passives low, 1.62 V: the chain miscounts with the VCO at vdda (1352 MHz), and a
@@ -406,8 +413,13 @@ their figures. Loop figures are with cp and ea extracted and the rest schematic.
    * - Y10
      - the spo bench reads ss_cold 20 ps low against the loop's settled offset
      - high
-     - not taken in this pass
-     - row ``spo_mismatch``; signoff/pending
+     - the pump carries state from cycle to cycle (nd1 and the floor's nf2 recover over several
+       periods) and fb's edge is div23t's, not a fixed ramp. The bench's fb comes from a copy of
+       div23t's output path and each charge run covers four reference cycles, Gear (commit
+       61c5a7f). Bench against loop without mismatch (loop records of the CI run of 3ec2760):
+       +9.82/+10.81, +5.74/+7.58, +5.03/+6.72, +11.48/+11.35 ps, within 1.9 ps at every corner. The
+       secant run lengthened after 9 of 120 samples found no lock voltage (commit c8320e3)
+     - row ``spo_mismatch`` in CI; design notes, the spo bench against the loop
    * - Z1
      - more loop gain slows the phase tail
      - high
@@ -424,8 +436,11 @@ their figures. Loop figures are with cp and ea extracted and the rest schematic.
    * - Z3
      - nd's wiring is mostly the DN array's own strap
      - high
-     - not taken in this pass (Y1)
-     - signoff/pending ``spo_mismatch``
+     - the NMOS units stand as 21 columns about shared drains, one strap a drain net, the DN
+       switches against the bank, the UP switches against the PMOS row (commits 1305a45, 4399a83):
+       extracted wiring pd 58.2 to 18.9 fF, nd 125.5 to 23.3, nr 92.4 to 18.9. cp_match_mismatch
+       at ss_cold then read 3.90% (3.08 before; the draws are reordered, not settled)
+     - rows ``spo_mismatch``, ``cp_match_mismatch`` in CI; fault ``up_unit_as_dummy``
    * - Z4
      - the cells' sweeps overstate the chain's limit: with the real ck and cell 2's feedback the old
        chain failed at 1288 MHz at ss_cold, a margin of 3% in CI

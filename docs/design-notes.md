@@ -1059,17 +1059,17 @@ between successive rising edges of fb are counted over four fb periods. A period
 not N, or whose fb edge was not found, is a miscount. Each run lasts 6.5 fb periods plus 3 ns.
 Run 2 uses the frequency run 1 measured, and run 1 assumes at least 1.1 GHz because the vco
 bench's slowest point at vc = vdda is 1.13 GHz (ss, 85 C, 1.62 V). A slower VCO shows as
-miscounts. Run 3 sets N = 28 (1100) and reads the chain's mean vddd current over two fb periods
-with the VCO still at vc = vdda, so this figure scales with the VCO frequency and is for
-information.
+miscounts. The chain's mean vddd current is read over run 2's four counted periods, where every
+cell divides by 3, with the VCO at vc = vdda, so this figure scales with the VCO frequency and is
+for information. (Until commit 1e6750f a third run at N = 28 read it; it checked nothing else and
+cost a fifth of the bench.)
 
 | Figure | Meaning |
 |---|---|
 | miscounts | miscounted periods over both N |
 | f_vco_mhz | VCO frequency from ck in run 1 |
 | ratio_16, ratio_31 | ck edges over the four counted fb periods, divided by 4 |
-| i_chain_n28_ua | mean vddd current of the chain at N = 28 |
-| f_vco_n28_mhz | VCO frequency from fb at N = 28 |
+| i_chain_n31_ua | mean vddd current of the chain over run 2's counted periods (N = 31) |
 
 ## ea bench: operating points (review Y7)
 
@@ -1356,3 +1356,172 @@ most 0.128 ps a cycle (ss_cold), power 0.957 mW at tt; nsel 0 miscounts; divmax 
 corner; loop_pm 52.6 to 58.4 deg; ea_pm 60.67 deg worst (ff_cold). Bench minutes summed over
 runs: loop 150.7, spo 50.5, nsel 26.7, model 10.1, divmax 7.4, cp 7.0 and 6.0, vco 3.1, pfd 1.9,
 flow 1.3, ea 0.3.
+
+## The spo bench against the loop (review Y10)
+
+Without mismatch the bench read ss_cold 20.9 ps below the loop's settled offset (bench -14.14,
+loop +6.72 ps; tt +10.41 against +10.81, ss_hot +11.74 against +7.58, ff_cold +7.58 against
++11.35; `signoff sim ... spo --samples 0` at 771ab75, extracted core, against the loop records
+of the CI run of 3ec2760).
+
+1. **The pump carries state from cycle to cycle** (the main cause, about +25 ps at ss_cold). A
+   three-cycle run at ss_cold with every node saved showed nd1 (between the DN switch and the
+   always-on xsddm, whose gate drive is about 0.67 V there) recovering over the whole period:
+   0.910 V before each edge against 0.952 V at the operating point. The floor's floating nf2
+   (between xmfsw and xmfen, enable off) climbs 1.00, 1.57, 1.70, 1.73 V over the cycles. The
+   charge per cycle settles by the third or fourth (-1.63, -2.90, -3.22, -3.26 fC with fb 40 ps
+   early); the servo's state hardly moves. A single charge run from the operating point has
+   none of this.
+2. **fb's edge.** The loop's fb is div23t's mo on the top's fb wire, 10 to 90% in 107, 142, 148
+   and 84 ps (tt, ss_hot, ss_cold, ff_cold), not a fixed 120 ps ramp. The recorded edge played
+   into the old bench moved ss_hot to +7.6 ps and ss_cold by -7 ps.
+3. **Integration method**, about 1 ps: the loop runs Gear.
+
+Fix (benches/spo.sp, commit 61c5a7f): fb from a copy of div23t's output path (qb pull-up, NAND,
+4/2 driver, the top's 19 fF), within 0.2 ps of the loop's edge from 10 to 90% at tt, ss_cold and
+ff_cold, its delay read in the first VCO run; four reference cycles a charge run with the charge
+of the last full period (a fifth moved 0.15 ps); Gear with a 100 ps bound in the charge runs (10
+ps gave the same figure within 0.5 ps at three times the cost); the VCO search over 4 periods in
+runs of at most 10 ns (vlock moves the offset by 0.005 ps a mV). After, same runs: tt +9.82,
+ss_hot +5.74, ss_cold +5.03, ff_cold +11.48 ps against the loop's +10.81, +7.58, +6.72, +11.35:
+within 1.9 ps at every corner. 15 to 20 s a run on one thread, as before.
+
+4. **The shorter VCO search failed 9 of 120 mismatch samples** (tt and ff_cold, on the redrawn
+   core of the next section; `signoff sim signoff/hogback.toml spo`): where the lock voltage lies
+   below 0.8 V (0.73 V in tt sample 1) the secant run is slower than the first, and it had been
+   cut to the first run's length, so its sixth edge never came. Fix (c8320e3): the secant run is
+   10 ns like the first. 120 of 120 then gave a value.
+
+## Contribution table at ss_cold (review Y1)
+
+Method: a copy of the spo deck at ss_cold (the bench of 771ab75, extracted core of 771ab75, the
+lock voltage of the nominal run held so that only the charge runs repeat, the kit's start-up file
+that signoff writes) run once without mismatch (-14.14 ps) and once for each of 199 devices of
+pfd, cp and ea with 10 mV in series with that device's gate; S = the offset's change per mV
+(checked linear at -30 and +30 mV on the ten largest). Each device's threshold sigma is read from
+the kit's own draws: delvto of every device in op-only copies of the 30 ss_cold samples of the CI
+run of 3ec2760, less the nominal. The kit's draws are much larger than A/sqrt(WL) for short
+NMOS: at 1/0.15 um the short-channel factors in the nfet_01v8 model scale the 3.356 mV um term
+by about 2.8, and the draws give 23 to 29 mV (0.65/0.15: 37 mV). A first table with A/sqrt(WL)
+read 15.1 ps of sigma and placed half of it. The scripts were scratch copies outside the
+repository and are not committed; the figures below are their output.
+
+| device group | devices | sigma ps | largest device (W/L um, sigma Vt mV, ps) |
+|---|---|---|---|
+| cp always-on series devices | 12 | 20.21 | cp.X11 1/0.15, 22.7 mV, +10.44 |
+| cp DN switch pair (dn) | 2 | 10.12 | cp.X102 1/0.15, 28.8 mV, +7.91 |
+| cp DN switch pair (dnb) | 2 | 8.17 | cp.X87 1/0.15, 23.3 mV, -5.86 |
+| PFD upb chain (tu, ou4, oupb) | 6 | 6.22 | pfd.xou4.xp 2/0.15, 8.3 mV, +5.27 |
+| PFD n9 (DN reset) | 6 | 3.88 | pfd.xn9.xp3 2/0.15, 11.8 mV, +3.79 |
+| PFD n8 (UP reset) | 6 | 3.71 | pfd.xn8.xp3 2/0.15, 7.2 mV, -3.27 |
+| PFD reset delay d1-d4 | 8 | 3.29 | pfd.xd2.xn 0.65/0.15, 38.1 mV, +2.26 |
+| cp UP switch pair (upb) | 3 | 2.50 | cp.X54 2/0.15, 10.8 mV, +1.80 |
+| PFD dn chain (od1, od2, odn) | 6 | 2.38 | pfd.xod1.xn 1/0.15, 19.0 mV, -1.77 |
+| PFD dnb chain (td, od4, odnb) | 6 | 2.25 | pfd.xtd.xn 0.65/0.15, 36.7 mV, +2.03 |
+| PFD fb input stages | 6 | 2.07 | pfd.xinf3.xn 1/0.15, 22.4 mV, +1.79 |
+| cp UP switch pair (up) | 2 | 1.98 | cp.X26 2/0.15, 11.3 mV, -1.41 |
+| PFD ref input stages | 6 | 1.80 | pfd.xinr1.xn 3/0.15, 8.4 mV, -1.18 |
+| PFD n1 (ref latch) | 4 | 1.35 | pfd.xn1.xp1 2/0.15, 9.4 mV, +1.35 |
+| PFD n4 (fb latch) | 4 | 1.27 | pfd.xn4.xp1 2/0.15, 10.3 mV, -1.26 |
+| PFD reset nand n7 | 8 | 1.25 | pfd.xn7.xn1 1.5/0.15, 14.2 mV, +1.14 |
+| PFD up chain (ou1, ou2, oup) | 6 | 0.87 | pfd.xou2.xn 1/0.15, 17.6 mV, -0.60 |
+| ea other (folds, loads, bias) | 17 | 0.64 | ea.X1 8/2, 2.8 mV, +0.41 |
+| cp replica P units | 5 | 0.53 | cp.X5 12/3.5, 1.9 mV, -0.29 |
+| PFD latches n2,n3,n5,n6 | 16 | 0.51 | pfd.xn2.xn2 0.65/0.15, 37.6 mV, +0.32 |
+| cp UP source units | 10 | 0.42 | cp.X55 12/3.5, 1.9 mV, +0.14 |
+| ea input pairs | 8 | 0.34 | ea.X24 5/1, 2.5 mV, -0.17 |
+| cp other (floor, bias) | 14 | 0.17 | cp.X6 2/2, 5.0 mV, -0.16 |
+| cp DN source units | 20 | 0.14 | cp.X2 4/10, 0.7 mV, +0.04 |
+| cp replica N units | 10 | 0.14 | cp.X43 4/10, 0.6 mV, -0.05 |
+| cp bias (ibias diode, vbpc) | 6 | 0.04 | cp.X8 4/10, 0.6 mV, -0.02 |
+
+Read: the NMOS of the DN and replica paths (the always-on series devices with their gates at
+vdda, and the dn and dnb switches, all 1/0.15 um) carry 24 of the 26.3 ps. The always-on devices
+hold nd near vdda - Vt while the current flows to rep, and the on path holds it at another
+voltage, so their thresholds' difference is a step on nd at every switch, charge through nd's
+capacitance. Sample 7 (-72.8 ps) reads -10.8 ps with the cp's mismatch turned off
+(mismatch_factor = 0 in the cp subcircuit only), -74.5 with the PFD's off. Not placed: about 9 ps
+in quadrature (28.2 measured against 26.3), the draws' own sampling error and the mismatch of
+the resistors and MIM capacitors, which the table does not perturb.
+
+**Attempt 9 (the ninth on this row): the DN and replica path NMOS at 2/0.5 um** (cells/cp.spice
+and N_SW in layout/cpcore.py; about 5 mV of threshold sigma each). Schematic, old bench, ss_cold:
+-10.46 to +3.80 ps without mismatch, and over 30 samples sigma 11.6 ps (18.2 before), mean +- 3
+sigma -28.5 to +40.9 ps (`signoff sim ... spo --corner ss_cold --schematic`, commit e9ec89e's
+cell on the bench of 771ab75). With the redrawn core and the mended bench (commit c8320e3,
+extracted, `signoff sim signoff/hogback.toml spo`, 30 samples a corner):
+
+| corner | without mismatch | sigma | min to max of 30 | mean +- 3 sigma |
+|---|---|---|---|---|
+| tt | +4.35 | 5.0 | -2.9 to +14.9 | met |
+| ss_hot | +5.49 | 7.7 | -6.4 to +20.3 | met |
+| ss_cold | -4.52 | 9.85 | -20.7 to +14.1 | -32.7 to +30.6 (worst) |
+| ff_cold | +7.48 | 4.07 | +0.8 to +18.4 | met |
+
+spo_mismatch is met at every corner, every sigma is under 15 ps and every mean within about 8 ps
+without re-centring. ea_pm read 60.67 deg at ff_cold (unchanged) and cp_match_mismatch 3.92% at
+ss_cold (the redrawn layout's figure, next section). The sizes of the UP path (PMOS 2/0.15,
+about 11 mV) and the PFD's reset and upb chain are the next terms (about 6, 4 and 4 ps at
+ss_cold in the table) and were not changed.
+
+## cp layout: drain wiring (review Y1, Z3)
+
+The extracted core carried 58, 125 and 92 fF of wiring on pd, nd and nr against 5 fF estimated:
+nd's strap crossed four rows of l = 10 units laid lengthwise (about 375 of 570 um), and pd and
+nd ran through the left spines to switches 50 to 100 um away.
+
+- NMOS (commit 1305a45): the 36 units stand upright as 21 columns of two about a shared drain,
+  mirrored about a centre replica column (`dPDRDBDRDDRDDRDBDRDdd`): D, R and B share a centroid
+  in x, each column is its own centroid in y, dummy columns at the ends. Each drain net is one
+  metal-2 strap along the drain line (nd and nr 1 um either side), and the DN switch row sits
+  right above the bank. No strap had to be longer for matching.
+- PMOS (commit 4399a83): the UP switch row right under the PMOS row, neighbouring UP units
+  sharing a drain; pd and pr contacted over the lowest 4 um of their 12 um drains, next to their
+  strap. pd was 30 fF before the partial contacts (li and metal 1 over the drains), 18.9 after.
+- Read as the sum of every capacitor magic puts on the net (coupling included) in the extracted
+  cp netlist (`signoff run signoff/cpcore.toml --only drc,lvs,pex`):
+
+  | net | before (771ab75) | after (98272ec) | target |
+  |---|---|---|---|
+  | pd | 58.2 | 18.9 | 20 |
+  | nd | 125.5 | 23.3 | 40 |
+  | nr | 92.4 | 18.9 | 30 |
+  | pr | 38.5 | 18.6 | |
+  | rep | 22.3 | 30.8 | |
+  | ibias | 253.6 | 67.0 | |
+  | all wiring | 1147 | 774 | |
+
+  cp's area went from 25,741 to 19,661 um2; DRC clean, LVS match. With the 2/0.5 um switches of
+  the section above the area is 19,782 um2, DRC and LVS again clean.
+- cp_match_mismatch at ss_cold, 30 samples: 3.08% before, 3.90% after on seed 1 and 3.53% on
+  seed 2 (the old layout on seed 2 was not run). The extracted netlist orders its devices
+  differently, so each seed hands out a different set of draws; whether the rise is more than
+  that is not settled (signoff/pending, cp_match_target). tt: 2.03 to 1.96%.
+- The fault patch up_unit_as_dummy was regenerated against the new script; LVS fails with it
+  (`signoff run signoff/cpcore.toml --only lvs` on a patched copy).
+
+## Run cost, continued (review Y5)
+
+10. **nsel from a held start: a first cut, not taken.** The old deck spends about 1 us on N = 27's
+    phase pull-in and 0.94 us on the step to 29 (record of the CI run of 3ec2760). A deck that
+    holds vc and C1 through two 10 Ohm bench switches at a voltage from a VCO search in the deck,
+    aligns ref's next edge with fb's at a stop and releases the hold, ran N = 27 and 29 in 1.2 us:
+    0 miscounts, 316.8 ppm at tt (9.7 CPU-min) and 351.3 ppm at ss_cold (schematic; branch hC,
+    bf749c9). Its windows are not settled (the old deck reads 10.8 ppm): the hold sits 0.1 to
+    0.3% off because the VCO reads differently just after a step (f(0.8 V) 863.4 MHz 3 ns after,
+    858.0 MHz at 6 ns). Two earlier tries failed: aligning refi's and fbi's rising edges put ref
+    half a period off (the PFD's inputs are inverted; 8 miscounts), and 18 ns search windows were
+    too short for ss_cold's 777 MHz. CI keeps the 3 us deck; the held start needs the hold's
+    frequency read later, or against fb's own period, and under 50 ppm before it replaces it.
+11. **divmax in two runs** (commit 1e6750f): the chain current is read over N = 31's counted
+    periods and the N = 28 run is gone. tt, one thread: 74.5 to 58.7 s, miscounts 0, ratios 16
+    and 31 and f_vco 1580.6 MHz unchanged; the other corners run first in CI.
+12. **Looser step control stops at the reference's corners.** 300 ns copies of the loop deck:
+    reltol 3e-4 and 1e-3 (with or without rshunt = 1e12, itl4 50 or 100, delmin 1e-26), reltol 3e-4
+    with Sparse, and xtrtol 20 all stopped at ss_hot with "timestep too small" (a 1.25e-23 s step,
+    "trouble with node vrefs#branch") at 48.875 or 64.5 ns, corners of the vrefs pulse, as was
+    the earlier 95.75 ns; so the stops are at the reference source's breakpoints, not at cp.nr and
+    cp.nd as this file and the tool notes had it. At tt reltol 3e-4 with rshunt took 15% off the
+    iterations and xtrtol 20 12.6%; vntol 1e-5 with abstol 1e-10 ran through at both corners for 3
+    to 5%. Nothing accepted. The lever left is the reference source's edges (a smooth source
+    with no breakpoints, or breakpoints the step control can take), not tried.

@@ -418,7 +418,9 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
        div23t's output path and each charge run covers four reference cycles, Gear (commit
        61c5a7f). Bench against loop without mismatch (loop records of the CI run of 3ec2760):
        +9.82/+10.81, +5.74/+7.58, +5.03/+6.72, +11.48/+11.35 ps, within 1.9 ps at every corner. The
-       secant run lengthened after 9 of 120 samples found no lock voltage (commit c8320e3)
+       secant run lengthened after 9 of 120 samples found no lock voltage (commit c8320e3). With the
+       redrawn core and the 2/0.5 um switches: loop (CI) +5.99, +7.59, -2.32, +7.87 ps against the
+       bench's +4.35, +5.49, -4.52, +7.48 (signoff sim at c8320e3), within 2.2 ps
      - row ``spo_mismatch`` in CI; design notes, the spo bench against the loop
    * - Z1
      - more loop gain slows the phase tail

@@ -1525,3 +1525,16 @@ nd ran through the left spines to switches 50 to 100 um away.
     iterations and xtrtol 20 12.6%; vntol 1e-5 with abstol 1e-10 ran through at both corners for 3
     to 5%. Nothing accepted. The lever left is the reference source's edges (a smooth source
     with no breakpoints, or breakpoints the step control can take), not tried.
+
+## CI of commit 025e5d9
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores: 3368 s, 272.7 core-minutes, exit 0;
+hogback SIGNOFF OPEN (the model's agreement goal only, 25.8%, signoff/pending), cpcore SIGNOFF
+PASS, the four planted faults caught. spo_mismatch is met at every corner (extracted core, 30
+samples): mean +5.7, +7.5, -3.1, +8.3 ps, sigma 5.00, 7.70, 9.85, 4.07 ps (tt, ss_hot, ss_cold,
+ff_cold), worst mean +- 3 sigma -32.7 ps at ss_cold. The loop's settled offset against the spo
+bench without mismatch (signoff sim at c8320e3, same circuit): +5.99/+4.35, +7.59/+5.49,
+-2.32/-4.52, +7.87/+7.48 ps, within 2.2 ps at every corner. Lock 1595.9 to 2345.9 ns (1939.6 at
+tt), drift at most 0.105 ps a cycle, power 0.959 mW, cp_match_mismatch 3.92% at ss_cold, ea_pm
+60.67 deg (ff_cold), nsel 7.1 ppm. The loop cost 176.7 bench-minutes against 150.7 in the run of
+3ec2760 (40 to 48 min a corner); the run is over its 200 core-minute ceiling (ci_budget).

@@ -244,10 +244,8 @@ def nbank(cols, drain, w, l, straps, outs):
     for x0, u in zip(xs, cols):
         rect(c, "diff", x0, 0, x0 + w, h)
         for yc in rows:
-            for x in array(nl, 0.17, 0.17, x0 + lx0):
-                rect(c, "licon", x, yc - 0.085, x + 0.17, yc + 0.085)
-            for x in array(nm, 0.17, 0.19, x0 + mx0):
-                rect(c, "mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
+            cuts(c, "licon", x0 + 0.06, yc - 0.085, x0 + w - 0.06, yc + 0.085, 0.17, 0.17)
+            cuts(c, "mcon", x0 + 0.06, yc - 0.085, x0 + w - 0.06, yc + 0.085, 0.17, 0.19)
             rect(c, "li", x0 + min(lx0, mx0) - 0.08, yc - 0.085, x0 + w - min(lx0, mx0) + 0.08, yc + 0.085)
             rect(c, "m1", x0 + mx0 - 0.06, yc - 0.115, x0 + w - mx0 + 0.06, yc + 0.115)
         xc = x0 + w / 2
@@ -264,13 +262,9 @@ def nbank(cols, drain, w, l, straps, outs):
         """gate strips from p0 to p1 with contact heads at hx (licon 0.21 from the diffusion)"""
         for g0 in (s, 2 * s + l):
             rect(c, "poly", p0, g0, p1, g0 + l)
-            n = fit(l - 0.16, 0.17, 0.17)
-            for y in array(n, 0.17, 0.17, g0 + (l - (n * 0.34 - 0.17)) / 2):
-                rect(c, "licon", hx, y, hx + 0.17, y + 0.17)
+            cuts(c, "licon", hx, g0 + 0.08, hx + 0.17, g0 + l - 0.08, 0.17, 0.17)
             rect(c, "li", hx, g0 + 0.05, hx + 0.17, g0 + l - 0.05)
-            n = fit(l - 0.8, 0.17, 0.19)        # clear of the source rails
-            for y in array(n, 0.17, 0.19, g0 + (l - (n * 0.36 - 0.19)) / 2):
-                rect(c, "mcon", hx, y, hx + 0.17, y + 0.17)
+            cuts(c, "mcon", hx, g0 + 0.4, hx + 0.17, g0 + l - 0.4, 0.17, 0.19)   # clear of the source rails
             rect(c, "npc", hx - 0.1, g0 + 0.02, hx + 0.27, g0 + l - 0.02)
         return hx + 0.085
     a0, a1 = xs[act[0]], xs[act[-1]] + w
@@ -296,13 +290,9 @@ def nbank(cols, drain, w, l, straps, outs):
     for t0, r0, r1 in ((-1.05, -0.945, s / 2 + 0.115), (h + 0.55, h - s / 2 - 0.115, h + 0.945)):
         rect(c, "tap", 0, t0, x1, t0 + 0.5)
         rect(c, "psdm", -0.125, t0 - 0.125, x1 + 0.125, t0 + 0.625)
-        n = fit(x1 - 0.24, 0.17, 0.17)
-        for x in array(n, 0.17, 0.17, (x1 - (n * 0.34 - 0.17)) / 2):
-            rect(c, "licon", x, t0 + 0.165, x + 0.17, t0 + 0.335)
+        cuts(c, "licon", 0.12, t0 + 0.165, x1 - 0.12, t0 + 0.335, 0.17, 0.17)
         rect(c, "li", 0.04, t0 + 0.165, x1 - 0.04, t0 + 0.335)
-        n = fit(x1 - 0.24, 0.17, 0.19)
-        for x in array(n, 0.17, 0.19, (x1 - (n * 0.36 - 0.19)) / 2):
-            rect(c, "mcon", x, t0 + 0.165, x + 0.17, t0 + 0.335)
+        cuts(c, "mcon", 0.12, t0 + 0.165, x1 - 0.12, t0 + 0.335, 0.17, 0.19)
         rect(c, "m1", r0x, r0, x1 - mx0 + 0.06, r1)
     if hl:
         rect(c, "m1", hl - 0.115, -0.945, hl + 0.115, h + 0.945)

@@ -130,8 +130,11 @@ xmfen vc en nf2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 * ---- servo compensation ----
 * Cc sits here, across the replica PMOS, because inside ea it would close a positive loop.
-* Rz near 1/gm of the replica PMOS
-xrz rep nz vss sky130_fd_pr__res_high_po w=1 l=15
+* Rz 6.9 kOhm at tt, above 1/gm of the replica PMOS (0.19 to 0.21 mS: 5.2 to 4.7 kOhm), so
+* its zero lies in the left half-plane and leads the crossover. With UP on only the replica drives
+* rep while the UP gates still load vgp, and the margin there rose from 61.5 to 68.5 deg at ff_cold.
+* Longer lifts it more but costs gain margin with UP off (three sources drive rep): 9 dB at l = 22.
+xrz rep nz vss sky130_fd_pr__res_high_po w=1 l=20
 * Cc, bottom plate on vgp
 xcc nz vgp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

@@ -9,7 +9,7 @@ N_UNIT = dict(w=4, l=10)         # NMOS mirror unit nfet_01v8
 P_UNIT = dict(w=12, l=3.5)       # PMOS mirror unit pfet_01v8_lvt
 N_SW = dict(w=2, l=0.5)          # NMOS switch unit, threshold sigma (docs/design-notes.md, contribution table)
 P_SW = dict(w=2, l=0.15)         # PMOS switch unit
-RZ = dict(w=1, l=15)             # cp Rz
+RZ = dict(w=1, l=20)             # cp Rz
 RREF = dict(w=0.5, l=21.6, n=5)  # cp Rref, 108 um in all
 CC = dict(w=40, l=40)            # cp Cc
 RF = dict(w=0.5, l=17, n=9)      # ea Rf, 153 um in all

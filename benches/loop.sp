@@ -1,20 +1,23 @@
 * loop: the whole synthesizer from rest, N = 28, 4 us
 .include cells/hogback.spice
-* Use Gear because the trapezoidal rule stopped at ss_hot near rest. The XSPICE bridges make
-* ngspice cut trtol to 1, which doubles the run, so xtrtol keeps it at 7.
-* Any looser step control (reltol 3e-4 or 1e-3, with or without rshunt = 1e12, itl4 or delmin;
-* xtrtol = 20; reltol 3e-4 with Sparse in place of KLU) stopped with "timestep too small", a step
-* of 1.25e-23 s, at one of vrefs' corners (48.875, 64.5 or 95.75 ns) at ss_hot or tt in 300 ns
-* copies: the trouble is the step onto the reference's breakpoints, whatever node ngspice names.
-* vntol = 1e-5 with abstol = 1e-10 ran through but saved 3 to 5% of the Newton iterations.
-.option method=gear klu xtrtol=7
+* Gear at reltol = 1e-3 with a 15 ps bound (design notes, run cost 13 to 15). Gear at 1e-4 and
+* 10 ps took 40 to 48 min a corner in CI. On this deck the looser setting locks on the same
+* reference cycle at tt, ss_hot, ss_cold and ff_cold, with spo_ps within 0.82 ps. The step bound
+* sets the ring's phase error, which grows with the square of the step. The trapezoidal rule at
+* 15 or 20 ps left a cycle-to-cycle wobble of 2 to 3 ps in the settled offset, and its tail fit
+* failed at ff_cold. Looser settings used to stop at vrefs' pulse corners, so ref now comes from a
+* smooth source. The XSPICE bridges make ngspice cut trtol to 1, which doubles the run, so xtrtol
+* keeps it at 7.
+.option method=gear klu reltol=1e-3 xtrtol=7
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * SoC bias, from vdda so that its power counts
 ibias vdda ibias dc 10u
 ribias vdda ibias 10meg
-* reference through 50 Ohm
-vrefs refs 0 pulse(0 {vddd} 2n 200p 200p 15.425n 31.25n)
+* reference through 50 Ohm: a squared sine, as from a TCXO's clipped output. It has no breakpoints.
+* Its mid-point slope is the old 200 ps ramp's (vddd/2 x 50 x 2 pi x 32 MHz = vddd/199 ps), and its
+* rising mid-point is at 2.1 ns, as before.
+brefs refs 0 v={vddd/2}*(1+tanh(50*sin(2*pi*32e6*(time-2.1n))))
 rref refs ref 50
 * N on the pins through 1 kOhm, and the start of vc and C1
 * `make ratios` and `make rail` run copies of this deck with these two lines changed.
@@ -40,11 +43,21 @@ cout out 0 50f
 * SoC input on n_err
 cerr n_err 0 10f
 .ic v(xdut.vc)={vstart} v(xdut.xlf.vz)={vstart}
+* The divider has no reset, so the operating point left its latches in whatever state the solver
+* found. That state differed at each corner and each tolerance, and it moved the first fb edge by
+* up to 13 ns. The bench now gives one state at every corner: the one the solver chose at tt in the
+* CI run of 025e5d9. The ring's first node starts at 0, so the ring runs from t = 0 and not from a
+* start that numerical noise set.
+.ic v(xdut.xd1.q)={vddd} v(xdut.xd1.sw)=0 v(xdut.xd1.m)=0
+.ic v(xdut.xd2.q)={vddd} v(xdut.xd2.sw)={vddd} v(xdut.xd2.m)=0 v(xdut.xd2.ma)=0 v(xdut.xd2.bm)={vddd}
+.ic v(xdut.xd3.q)={vddd} v(xdut.xd3.sw)=0 v(xdut.xd3.m)=0 v(xdut.xd3.ma)=0 v(xdut.xd3.bm)=0
+.ic v(xdut.xd4.q)={vddd} v(xdut.xd4.sw)=0 v(xdut.xd4.m)={vddd} v(xdut.xd4.ma)=0 v(xdut.xd4.bm)=0
+.ic v(xdut.xvco.r1)=0
 .control
 * N controller, built from source
 shell iverilog -g2012 -s nctl_cosim -o nctl.vvp $ROOT/tb/nctl_cosim.sv $ROOT/rtl/nctl.sv
 save v(out) v(ref) v(xdut.fb) v(xdut.xpfd.refi) v(xdut.xpfd.fbi) i(vdda) i(vddd) v(xdut.vc) v(xdut.p3) v(xdut.p2) v(xdut.p1) v(xdut.p0) v(n_err) v(xdut.live) v(vddd)
-tran 5p 4u 0 10p
+tran 5p 4u 0 15p
 * p must start at the reset value 1100, read N at the end, and hold 1100 throughout at N = 28
 let last = length(time) - 1
 let high = v(vddd)[last]/2

@@ -3,13 +3,13 @@
 * then 29 to 3 us (nsel29.txt). p follows the pins at the fourth fb edge, so the change at 1.39 us
 * reaches p at about 1.503 us, after nsel27.txt ends (design notes, N controller, second attempt).
 .include cells/hogback.spice
-* integration as in the loop deck
-.option method=gear klu xtrtol=7
+* integration, reference and divider start as in the loop deck (reasons there)
+.option method=gear klu reltol=1e-3 xtrtol=7
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdda ibias dc 10u
 ribias vdda ibias 10meg
-vrefs refs 0 pulse(0 {vddd} 2n 200p 200p 15.425n 31.25n)
+brefs refs 0 v={vddd/2}*(1+tanh(50*sin(2*pi*32e6*(time-2.1n))))
 rref refs ref 50
 * N pins through 1 kOhm: 27 (1 1 0 1 1), then 29 (1 1 1 0 1) from 1.39 us
 rn4 vddd n4 1k
@@ -28,6 +28,11 @@ cout out 0 50f
 cerr n_err 0 10f
 * preset near N = 27's lock voltage
 .ic v(xdut.vc)=0.80 v(xdut.xlf.vz)=0.80
+.ic v(xdut.xd1.q)={vddd} v(xdut.xd1.sw)=0 v(xdut.xd1.m)=0
+.ic v(xdut.xd2.q)={vddd} v(xdut.xd2.sw)={vddd} v(xdut.xd2.m)=0 v(xdut.xd2.ma)=0 v(xdut.xd2.bm)={vddd}
+.ic v(xdut.xd3.q)={vddd} v(xdut.xd3.sw)=0 v(xdut.xd3.m)=0 v(xdut.xd3.ma)=0 v(xdut.xd3.bm)=0
+.ic v(xdut.xd4.q)={vddd} v(xdut.xd4.sw)=0 v(xdut.xd4.m)={vddd} v(xdut.xd4.ma)=0 v(xdut.xd4.bm)=0
+.ic v(xdut.xvco.r1)=0
 .control
 * N controller, built from source
 shell iverilog -g2012 -s nctl_cosim -o nctl.vvp $ROOT/tb/nctl_cosim.sv $ROOT/rtl/nctl.sv
@@ -36,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 stop when time = 1.5u
-tran 5p 3u 0 10p
+tran 5p 3u 0 15p
 * p must start at the reset value 1100 and read 1011 (N = 27) at 1.5 us
 let last = length(time) - 1
 let high = v(vddd)[last]/2

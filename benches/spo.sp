@@ -21,8 +21,8 @@ xvco vcv ckv outv ibias vddv 0 vco
 xld ckv vddd 0 c1v mov vddd 0 div23t
 coutv outv 0 50f
 * ---- PFD, pump, amplifier and filter ----
-* ref 32 MHz, as in the loop deck
-vrefs refs 0 pulse(0 {vddd} 5n 200p 200p {tref/2-200p} {tref})
+* ref 32 MHz, the loop deck's squared sine, rising through vddd/2 at 5.1 ns
+brefs refs 0 v={vddd/2}*(1+tanh(50*sin(2*pi*(time-5.1n)/tref)))
 rref refs ref 50
 * ---- fb as the loop makes it ----
 * The loop's fb is div23t's mo: qb's pull-up, the NAND with m and the 4/2 driver into the top's

@@ -749,8 +749,10 @@ next to vc with its gate at 0 V at lock, so it injects nothing.
 
 The servo has two high-impedance nodes, vgp (about 4 pF of UP and replica gates) and rep (about
 1 MOhm). We compensate it as a two-stage amplifier, with ea as the first stage and the replica PMOS
-as the second, and a Miller Cc with a nulling Rz from rep to vgp. Rz (res_high_po w = 1, l = 15,
-about 5.1 kOhm) is near 1/gm of the replica PMOS and cancels the right-half-plane zero. Cc is a
+as the second, and a Miller Cc with a nulling Rz from rep to vgp. Rz (res_high_po w = 1, l = 20,
+6.9 kOhm at tt) lies above 1/gm of the replica PMOS (4.7 to 5.2 kOhm), so its zero sits in the
+left half-plane and leads the crossover with UP on (section "Servo margin with UP on"). It was
+l = 15, about 1/gm, which only cancelled the right-half-plane zero. Cc is a
 40 x 40 um cap_mim_m3_1 (3.2 pF) with its bottom plate on vgp, where the 4 pF of gates swamp its
 parasitic. Cc placed inside ea, from its output back to its own input, closed a positive local loop.
 
@@ -1538,3 +1540,121 @@ bench without mismatch (signoff sim at c8320e3, same circuit): +5.99/+4.35, +7.5
 tt), drift at most 0.105 ps a cycle, power 0.959 mW, cp_match_mismatch 3.92% at ss_cold, ea_pm
 60.67 deg (ff_cold), nsel 7.1 ppm. The loop cost 176.7 bench-minutes against 150.7 in the run of
 3ec2760 (40 to 48 min a corner); the run is over its 200 core-minute ceiling (ci_budget).
+
+## Run cost, second pass (review Y5)
+
+Scratch copies of the loop deck that signoff wrote for the CI run of 025e5d9, on one thread each,
+with 5 to 10 other runs on the machine; the CPU times compare settings, not machines.
+
+13. **The divider's start was the solver's choice.** The divider has no reset, so the transient's
+    operating point left its latches in whatever state Newton found. At tt the state with reltol
+    1e-3 differed from the one with 1e-4 in cells 2 to 4, and the first fb edge came at 19.6 ns
+    instead of 32.6 ns. Each corner's CI run also began from a different state (xd2.q high at tt
+    and ff_cold, low at the two ss corners). The ring began from its metastable point, at a time
+    that the first steps' numerical error set (6.30 ns at 10 ps, 6.79 ns at a 20 ps bound). So any
+    change of settings changed the start, and the lock cycle with it: this, and not the settings'
+    accuracy, is what moved the lock by two reference cycles in run cost 1. The loop and nsel decks
+    now set one state at every corner (the one chosen at tt in the CI run of 025e5d9) and start the
+    ring's first node at 0 V, so the ring runs from t = 0.
+14. **A reference without breakpoints.** The vrefs pulse's corners are breakpoints, and every
+    looser setting stopped on one at ss_hot (run cost 12). ref now comes from a squared sine,
+    vddd/2 (1 + tanh(50 sin(2 pi 32 MHz (t - 2.1 ns)))): the same 2.1 ns rising mid-point and the
+    same mid-point slope as the 200 ps ramp, and no breakpoints. With it, reltol 1e-3 ran through
+    the 300 ns copy at ss_hot. The spo bench takes the same source, so bench and loop see one ref.
+15. **Which knob sets the accuracy.** 300 ns copies at tt with the defined start: fb's seventh
+    edge against a run at Gear, reltol 1e-4 and a 5 ps bound (191.6 s).
+
+    | setting | CPU (s) | fb, 7th edge (ps) | vc, largest difference (mV) |
+    |---|---|---|---|
+    | Gear, 1e-4, 10 ps (CI's setting) | 138.8 | +132.3 | 27.8 |
+    | Gear, 1e-3, 10 ps | 116.0 | +136.7 | 29.2 |
+    | Gear, 1e-3, 15 ps | 86.6 | +355.8 | 68.0 |
+    | Gear, 1e-3, 20 ps | 76.7 | +599.0 | 69.6 |
+    | Gear, 1e-4, 20 ps | 122.9 | +428.1 | 67.5 |
+    | trapezoidal, 1e-3, 20 ps | 64.5 | +137.8 | 30.4 |
+    | trapezoidal, 1e-4, 10 ps | 122.3 | -3.9 | 0.9 |
+
+    The step bound, not reltol, sets the error: the ring's period error grows with the square of
+    the step, and reltol 1e-3 at 10 ps sits within 4.4 ps of 1e-4. The trapezoidal rule's error
+    at 20 ps is Gear's at 10 ps.
+16. **Whole runs on the new deck** (4 us, N = 28, cp and ea extracted, commit 126d65a's circuit
+    with Rz at l = 15), against Gear at 1e-4 and 10 ps on the same deck (`signoff sim` in a
+    worktree): lock time (ns) / spo_ps (ps).
+
+    | setting | tt | ss_hot | ss_cold | ff_cold |
+    |---|---|---|---|---|
+    | Gear, 1e-4, 10 ps (reference) | 2033.35 / +6.09 | 2377.10 / +8.31 | 2252.10 / -2.22 | 1595.85 / +8.23 |
+    | trapezoidal, 1e-3, 20 ps | 2033.35 / +5.96 | 2377.10 / +8.60 | 2252.10 / -8.20 | 1595.85 / fit too poor |
+    | trapezoidal, 1e-3, 15 ps | | | | 1595.85 / +7.62, drift 0.27 ps a cycle |
+    | trapezoidal, 1e-4, 20 ps | | | | 1595.85 / +8.14 |
+    | Gear, 1e-3, 10 ps | | | 2252.10 / -2.96 | 1595.85 / +8.14 |
+    | Gear, 1e-3, 15 ps (taken) | 2033.35 / +5.48 | 2377.10 / +7.75 | 2252.10 / -3.04 | 1595.85 / +8.63 |
+
+    - The trapezoidal rule failed on the offset, not on the lock. Its settled offsets wobble from
+      cycle to cycle: a standard deviation of 2.75 ps over the last 32 cycles at ff_cold at 20 ps
+      (0.17 ps with Gear at 10 ps), and a six-cycle pattern of +-2.4 ps at 15 ps, whose drift (0.27 ps a cycle) misses spo_settled. At ss_cold the
+      tail fit extrapolates a phase still moving by 0.1 ps a cycle, so a 1 ps wobble moved
+      spo_ps by 6 ps. Decimating the Gear record to 20 ps did not add the wobble (0.17 ps), so it
+      is the integration, not the edge interpolation.
+    - Gear at 1e-3 and 15 ps passes the acceptance rule at every corner: the same lock cycle, and
+      spo_ps within 0.61, 0.56, 0.82 and 0.40 ps. Its wobble is 0.5 to 1.1 ps. spo_core_ps, which
+      no row reads, moved by up to 7 ps at tt (its tail fit is looser). Its CPU time was 1067 to
+      1249 s a corner against 1524 to 1668 s for Gear at 1e-3 and 10 ps, beside six other runs.
+    - Against the CI run of 025e5d9, the defined start and the new reference moved the lock by +93.75 ns at tt,
+      +31.25 at ss_hot, -93.75 at ss_cold and 0 at ff_cold (whole reference cycles, since
+      acquisition starts from another phase), and spo_ps by at most 0.72 ps.
+17. **nsel** takes the loop deck's reference, start and settings: `signoff sim signoff/hogback.toml
+    nsel --corner tt` at trapezoidal 1e-3 and 20 ps read 0 miscounts and 6.77 ppm (7.14 ppm in the
+    CI run of 025e5d9) in 12 min beside nine other runs.
+
+## Servo margin with UP on (issue 13, section 5)
+
+Runs: `signoff sim signoff/hogback.toml ea --corner tt,ss_hot,ss_cold,ff_cold -j 2`, with and without
+`--schematic` (branch hE, commits bbe991d before and d71fc02 after).
+
+*Cause.* The positive path through the UP source (vgp, UP current, filter, vc, inn through Rf and
+Cf) does not cost margin. With Cf replaced by an ideal 1 nF, which removes that path, the margin
+fell: ff_cold on the schematic from 61.49 to 56.63 deg, tt from 67.59 to 63.07. Rf and Cf leave the
+path at about a tenth of the replica path and nearly in phase with it, so it subtracts from the
+gain and pulls the crossover down; that is why the margin fell (62.07 to 60.67 deg) when the
+filter's R was lowered. What limits the margin is the second pole: with UP on only the replica PMOS
+drives rep (0.19 mS at tt, 0.21 mS at ff_cold), while all 15 PMOS gates load vgp. With UP off the
+steered UP source drives rep too, and those margins are 90 to 100 deg. The old Rz (about 5.1
+kOhm) equalled 1/gm of the replica and only cancelled the right-half-plane zero.
+
+*Attempts* (schematic; ff_cold pm_deg; worst gain margin with both switches off at 0.9 V):
+
+| attempt | ff_cold pm_deg | gain margin, UP off, 0.9 V |
+|---|---|---|
+| Rz l = 15 (before) | 61.49 | 12.7 dB |
+| Rz l = 18 | 65.75 | 11.2 dB |
+| Rz l = 20 (taken) | 68.52 | 10.4 dB |
+| Rz l = 22 | 71.24 | 8.8 dB |
+| Rz l = 25 | 75.21 | 7.8 dB |
+| Rz l = 20, Cc 40 x 48 um | 73.61 | 10.4 dB |
+| Rz l = 20, ea pairs at w = 5 | 71.49 | 1 to 2 dB higher |
+
+Cc at 40 x 48 um raises the margin but not the gain's high-frequency level; narrower pairs left the
+crossing fs_low_supply without a loop gain of 1 with UP on at 1.3 V, and were refused.
+
+*Fix.* Rz to l = 20 (6.9 kOhm at tt), above 1/gm of the replica, so its zero leads the crossover.
+
+| pm_deg, d71fc02 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| schematic | 74.78 | 80.08 | 81.47 | 68.52 |
+| extracted (cp and ea) | 73.61 | 79.01 | 80.88 | 67.53 |
+
+At the crossings (extracted), ff_hot_low_supply with UP on at 0.9 V went from 57.53 to 63.17 deg;
+with UP on at 1.3 V it still has no loop gain of 1 (crossing_ea).
+
+*Cost.* With UP off the loop gain levels off at gm_ea (Rz - 1/gm2) above the zero, where gm2 is
+three sources' gm. The worst gain margin (both off, 0.9 V, extracted) fell from 12.4 to 9.8 dB at
+the four corners and from 10.1 to 7.9 dB at the crossing ff_cold_high. No row reads the gain margin
+and the bench does not print it; these figures were read from the bench's saved gain curves.
+
+*Effect on the pump* (extracted, no mismatch, `signoff sim ... cp --corner tt,ss_cold --samples 0`
+and `spo --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, before the reference change of run cost
+14): mismatch_pct unchanged (0.0065% at tt, 0.0011% at ss_cold); spo_ps moved by +0.12, -0.64,
+-0.42 and -0.32 ps. cp_match_mismatch at ss_cold over 30 samples: -3.918 / +3.858% (`signoff sim
+signoff/cpcore.toml cp --corner ss_cold --samples 30`). cpcore's drc, lvs and pex pass with the
+longer Rz (`signoff run signoff/cpcore.toml --only drc,lvs,pex`, cp 19,782 um2 unchanged).

@@ -1605,7 +1605,14 @@ with 5 to 10 other runs on the machine; the CPU times compare settings, not mach
       acquisition starts from another phase), and spo_ps by at most 0.72 ps.
 17. **nsel** takes the loop deck's reference, start and settings: `signoff sim signoff/hogback.toml
     nsel --corner tt` at trapezoidal 1e-3 and 20 ps read 0 miscounts and 6.77 ppm (7.14 ppm in the
-    CI run of 025e5d9) in 12 min beside nine other runs.
+    CI run of 025e5d9) in 12 min beside nine other runs; at Gear, 1e-3 and 15 ps, as committed,
+    0 miscounts and 8.00 ppm in 19 min beside eight.
+18. **The committed decks with Rz at l = 20** (commit 6fba151's circuit, `signoff sim
+    signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 4` beside five other runs):
+    lock 2033.35, 2252.10, 2252.10 and 1595.85 ns; spo_ps +4.87, +6.55, -3.59 and +8.34 ps;
+    drift at most 0.127 ps a cycle; 23 to 25 min a corner. The spo bench without mismatch on the
+    same circuit and ref (`spo --samples 0`): +4.44, +5.58, -4.00 and +7.20 ps, within 1.14 ps of
+    the loop at every corner (tt, ss_hot, ss_cold, ff_cold).
 
 ## Servo margin with UP on (issue 13, section 5)
 

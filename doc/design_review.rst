@@ -156,8 +156,11 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - V7
      - ea_pm 61.3 deg at ff_cold
      - medium
-     - none yet: 63.1 deg on the schematic after the pump's changes (target 65); 62.1 deg extracted.
-       The bench reads the margin at the last fall through unity gain since commit 0c672a4 (design notes, cp 5)
+     - the margin is set by the second pole with UP on (only the replica drives rep), not by the
+       positive path through the filter. Rz from l = 15 to 20 (commit f5d447f), above 1/gm of the
+       replica, puts its zero in the left half-plane: 68.5 deg at ff_cold on the schematic (74.8 to
+       81.5 elsewhere), 67.5 to 80.9 deg extracted (CI of 0d8cc18). Gain margin with UP off fell from
+       12.4 to 9.8 dB extracted (no row reads it; design notes, servo margin with UP on)
      - row ``ea_pm`` extracted in CI
    * - V8
      - a failed meas keeps the previous case's value
@@ -323,7 +326,7 @@ Review of the corners and the drawn core
 ----------------------------------------
 
 Held on commit 0bbe513. The pass after it took the spo bench against the loop, the offset under
-mismatch on the drawn core and part of the CI cost (Y1, Y5, Y10, Z3; rows updated below). The pass
+mismatch on the drawn core, the CI cost and the servo's margin (Y1, Y5, Y10, Z3, V7; rows updated below). The pass
 before it took the loop's settling, the N controller in the decks, the
 lock-up at the rail, the ea bench's operating points and the README's commands (Y2, Y6, Y7, Y8,
 Y9, Z1, Z2, Z4, Z5). The offset under mismatch, the spo bench against the loop, the CI budget and
@@ -346,7 +349,8 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
        carry 24 of 26.3 ps (the kit draws 23 to 29 mV of threshold sigma for them). Those NMOS at
        2/0.5 um (commit e9ec89e) and the drain wiring redrawn (Z3). Extracted, mended bench (Y10),
        commit c8320e3: sigma 5.0, 7.7, 9.85 and 4.07 ps, without mismatch +4.35, +5.49, -4.52 and
-       +7.48 ps (tt, ss_hot, ss_cold, ff_cold); worst mean +- 3 sigma -32.7 to +30.6 ps (ss_cold)
+       +7.48 ps (tt, ss_hot, ss_cold, ff_cold); worst mean +- 3 sigma -32.7 to +30.6 ps (ss_cold).
+       CI of 0d8cc18 (squared-sine ref, Rz l = 20): sigma 4.93, 7.68, 9.74, 4.06 ps, worst -32.0 ps
      - row ``spo_mismatch`` at every corner in CI
    * - Y2
      - the phase still settles at 4 us at the slow corners: ss_hot drifts 0.93 ps a cycle against the
@@ -367,15 +371,19 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
      - the model's lock time is 12 to 18% fast at every corner
      - medium
      - not taken in this pass; the new filter widened the gap at tt to 23.3% (model 1439.6 ns,
-       transistors 1877.1 ns), past the agreement goal's 20 (design notes, lf 3)
+       transistors 1877.1 ns), past the agreement goal's 20 (design notes, lf 3); 29.2% in the CI of
+       0d8cc18, whose deck starts the divider from a defined state (transistors 2033.35 ns)
      - goal ``model_agreement_pct`` in CI; signoff/pending
    * - Y5
      - CI 253 core-minutes; the loop's 60-minute time-out against 56 min seen at ff_cold
      - medium
-     - the loop's time-out is 120 min and nsel's 90 (twice the longest corner seen). divmax in two
-       runs (commit 1e6750f, 21% less). A held-start nsel deck (1.2 us) was not taken: its windows
-       read 317 ppm against 10.8 settled. Looser step control stops at the reference source's
-       breakpoints at ss_hot (design notes, run cost 12). The budget is still missed
+     - the divider's start was the solver's choice, so every setting moved the lock; the decks now
+       set one divider state and start the ring at t = 0, ref is a squared sine without
+       breakpoints, and the loop and nsel run Gear at reltol 1e-3 with a 15 ps bound, accepted at
+       every corner by the same lock cycle and spo_ps within 0.82 ps (commit 6fba151; design notes,
+       run cost 13 to 18). divmax in two runs (commit 1e6750f). CI of 0d8cc18: 153.6 core-minutes,
+       1940 s on 8 cores, the loop 16 to 18 min a corner; time-outs 50 min (loop) and 40 (nsel).
+       Within the ceiling of 200, 3.6 over the target of 150
      - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
    * - Y6
      - ss, -40 C, passives low, 1.62 V: the chain miscounts with the VCO at vdda (1352 MHz), and a
@@ -420,7 +428,9 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
        +9.82/+10.81, +5.74/+7.58, +5.03/+6.72, +11.48/+11.35 ps, within 1.9 ps at every corner. The
        secant run lengthened after 9 of 120 samples found no lock voltage (commit c8320e3). With the
        redrawn core and the 2/0.5 um switches: loop (CI) +5.99, +7.59, -2.32, +7.87 ps against the
-       bench's +4.35, +5.49, -4.52, +7.48 (signoff sim at c8320e3), within 2.2 ps
+       bench's +4.35, +5.49, -4.52, +7.48 (signoff sim at c8320e3), within 2.2 ps. With the squared
+       sine in both decks and Rz at l = 20: loop (CI of 0d8cc18) +4.87, +6.55, -3.59, +8.34 ps
+       against the bench's +4.44, +5.58, -4.00, +7.20 (signoff sim at 6fba151), within 1.14 ps
      - row ``spo_mismatch`` in CI; design notes, the spo bench against the loop
    * - Z1
      - more loop gain slows the phase tail

@@ -7,7 +7,7 @@ N = 27, 28 or 29, set on pins. The charge pump's UP current is servoed to its DN
 replica branch held at the control voltage, so the static phase offset stays small over corners and
 mismatch without trim.
 
-Every figure below comes from one run: CI (.ci/run) on a clean clone of commit 025e5d9, 2026-12-24, 8 cores, 3368 s, 272.7 core-minutes, exit 0. Each row names its source. "model" is the Python loop
+Every figure below comes from one run: CI (.ci/run) on a clean clone of commit 0d8cc18, 2026-12-24, 8 cores, 1940 s, 153.6 core-minutes, exit 0. Each row names its source. "model" is the Python loop
 model fed by block simulations at the same corner, "schematic" is the hand-written netlist with
 estimated wire loads (the pump core cp and ea extracted from layout in every bench), "extracted" is
 the drawn pump core alone, and "logic" is the N controller's own benches and flow.
@@ -59,19 +59,19 @@ sign-off's own word for the row.
 
 | Parameter | Limit | Figure | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors | <= 3000 | 1940 | ns | tt | schematic, cp and ea extracted | met on the schematic |
-| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors, every corner | <= 3000 | 2346 | ns | ss_hot | schematic, cp and ea extracted | met on the schematic |
-| static phase offset at lock in the 4 us transient | >= -30, <= 30 | 7.875 | ps | ff_cold | schematic, cp and ea extracted | met on the schematic |
-| static phase offset of PFD, pump and filter held at the corner's lock voltage, mean +-3 sigma | >= -60, <= 60 | -32.66 | ps | ss_cold, 3sigma of 30 samples | schematic, cp and ea extracted | met on the schematic |
+| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors | <= 3000 | 2033 | ns | tt | schematic, cp and ea extracted | met on the schematic |
+| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors, every corner | <= 3000 | 2252 | ns | ss_hot | schematic, cp and ea extracted | met on the schematic |
+| static phase offset at lock in the 4 us transient | >= -30, <= 30 | 8.338 | ps | ff_cold | schematic, cp and ea extracted | met on the schematic |
+| static phase offset of PFD, pump and filter held at the corner's lock voltage, mean +-3 sigma | >= -60, <= 60 | -31.97 | ps | ss_cold, 3sigma of 30 samples | schematic, cp and ea extracted | met on the schematic |
 | UP/DN current mismatch, worst over 0.5 to 1.3 V, at 1.8 V and 27 C | >= -1, <= 1 | 0.006472 | % | tt | extracted | met |
 | UP/DN current mismatch, worst over 0.5 to 1.3 V, mean +-3 sigma, on the extracted core | >= -4, <= 4 | -3.918 | % | ss_cold, 3sigma of 30 samples | extracted | met |
 | VCO frequency at a control voltage of 0.5 V, at both ends of the supply and temperature ranges | <= 850 | 695 | MHz | ss_hot temp=-40 vdd=1.98 | schematic | met on the schematic |
 | VCO frequency at a control voltage of 1.3 V, at both ends of the supply and temperature ranges | >= 940 | 1048 | MHz | ss_hot temp=85 vdd=1.62 | schematic | met on the schematic |
-| phase margin of the error amplifier's servo loop, worst over 0.5 to 1.3 V, on transistors | >= 60 | 60.67 | deg | ff_cold | schematic, cp and ea extracted | met on the schematic |
+| phase margin of the error amplifier's servo loop, worst over 0.5 to 1.3 V, on transistors | >= 60 | 67.53 | deg | ff_cold | schematic, cp and ea extracted | met on the schematic |
 | phase margin of the synthesizer loop, on the model | >= 50 | 52.61 | deg | ff_cold | model | met on the schematic |
-| total power locked at N = 28, at 1.8 V and 27 C | <= 1.6 | 0.9586 | mW | tt | schematic, cp and ea extracted | met on the schematic |
+| total power locked at N = 28, at 1.8 V and 27 C | <= 1.6 | 0.9599 | mW | tt | schematic, cp and ea extracted | met on the schematic |
 | lock time on the model, for the agreement with transistors | <= 3000 | 1440 | ns | tt | model | met on the schematic (stretch) |
-| 32 MHz reference spur, on the model | <= -45 | -82.13 | dBc | ff_cold | model | met on the schematic (stretch) |
+| 32 MHz reference spur, on the model | <= -45 | -82.16 | dBc | ff_cold | model | met on the schematic (stretch) |
 | phase noise at 1 MHz offset, an estimate from .noise of the delay stages | <= -88 | -81.39 | dBc/Hz | ss_hot | model | missed on the schematic (stretch) |
 | failures of the self-checking bench around the reference model | <= 0 | 0 |  | tt | logic | met |
 | outputs unknown after reset, in Icarus | <= 0 | 0 |  | tt | logic | met |
@@ -79,15 +79,15 @@ sign-off's own word for the row.
 | worst setup or hold slack at the slow corner with a 5% derate | >= 0 | 0.594 | ns | tt | logic | met |
 | worst setup or hold slack at the fast corner with a 5% derate | >= 0 | 0.123 | ns | tt | logic | met |
 | UP current for vc from 0 to 0.5 V, the start-up floor that lets the loop leave rest (review R1) | >= 40 | 45.7 | uA | ss_cold | extracted | met |
-| gate of the start-up floor's enable at the corner's lock voltage, mean + 3 sigma (review V5, W5) | <= 0.1 | 2.21e-05 | V | ss_cold, 3sigma of 30 samples | schematic, cp and ea extracted | met on the schematic |
-| drift of the offset over the loop's last 16 cycles, ps a cycle: the phase settled at 4 us (review Y2) | <= 0.25 | 0.1046 | ps | ss_cold | schematic, cp and ea extracted | met on the schematic |
+| gate of the start-up floor's enable at the corner's lock voltage, mean + 3 sigma (review V5, W5) | <= 0.1 | 2.212e-05 | V | ss_cold, 3sigma of 30 samples | schematic, cp and ea extracted | met on the schematic |
+| drift of the offset over the loop's last 16 cycles, ps a cycle: the phase settled at 4 us (review Y2) | <= 0.25 | 0.1273 | ps | ss_cold | schematic, cp and ea extracted | met on the schematic |
 | VCO at vc = vdda into the divider chain at N = 31 and N = 16: VCO edges per fb period that differ from N (review R3) | <= 0 | 0 |  | tt | schematic | met on the schematic |
-| PFD: UP minus DN pulse width with ref leading fb by 1 ns at the pins (rising-edge action, R7) | >= 900, <= 1100 | 993.4 | ps | ss_hot | schematic | met on the schematic |
+| PFD: UP minus DN pulse width with ref leading fb by 1 ns at the pins (rising-edge action, R7) | >= 900, <= 1100 | 993.3 | ps | ss_hot | schematic | met on the schematic |
 | PFD: DN minus UP pulse width with fb leading ref by 1.5 ns at the pins (R7, the other lead order) | >= 1400, <= 1600 | 1517 | ps | ss_cold | schematic | met on the schematic |
 | PFD: reset pulse (UP and DN both on) with aligned inputs, >= 150 ps and <= 500 ps (R2, R12) | >= 150, <= 500 | 220.9 | ps | ff_cold | schematic | met on the schematic |
 | PFD: UP/DN skew, rising edges of up and dn with the pins' 50% points aligned (R12) | >= -10, <= 10 | -6.16 | ps | ff_cold | schematic | met on the schematic |
 | whole synthesizer at N = 27 and 29 from the pins: reference cycles without exactly N out edges, last 8 cycles of each (second review, case 1) | <= 0 | 0 |  | tt | schematic, cp and ea extracted | met on the schematic |
-| whole synthesizer at N = 27 and 29: mean out frequency against N x 32 MHz, worst of the two (second review, case 1) | <= 1000 | 7.136 | ppm | tt | schematic, cp and ea extracted | met on the schematic |
+| whole synthesizer at N = 27 and 29: mean out frequency against N x 32 MHz, worst of the two (second review, case 1) | <= 1000 | 7.996 | ppm | tt | schematic, cp and ea extracted | met on the schematic |
 | UP/DN current mismatch, worst over 0.5 to 1.3 V, mean +-3 sigma, on the extracted core (cpcore) | >= -4, <= 4 | -3.918 | % | ss_cold, 3sigma of 30 samples | extracted | met |
 
 The power row is the loop bench's supply power with the N controller in the loop through d_cosim,
@@ -127,4 +127,4 @@ The drawn pump (layout/cpcore.py).
 ## Open items
 
 The run left these items open in signoff/pending, each with its figure and reason there:
-`hogback:goals:model_agreement_pct`, `ci_budget`, `kvco_spread`, `cp_match_target`, `crossing_ea`, `ea_pm_target`, `nctl_power`, `floor_nf2`, `spo_row_label`, `loop_step_notes`.
+`hogback:goals:model_agreement_pct`, `ci_budget`, `kvco_spread`, `cp_match_target`, `crossing_ea`, `nctl_power`, `floor_nf2`, `spo_row_label`, `loop_step_notes`.

@@ -1665,3 +1665,15 @@ and `spo --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, before the reference c
 -0.42 and -0.32 ps. cp_match_mismatch at ss_cold over 30 samples: -3.918 / +3.858% (`signoff sim
 signoff/cpcore.toml cp --corner ss_cold --samples 30`). cpcore's drc, lvs and pex pass with the
 longer Rz (`signoff run signoff/cpcore.toml --only drc,lvs,pex`, cp 19,782 um2 unchanged).
+
+## CI of commit 0d8cc18
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores: 1940 s, 153.6 core-minutes, exit 0
+(272.7 in the CI run of 025e5d9); hogback SIGNOFF OPEN (the model's agreement goal only, 29.2%),
+cpcore SIGNOFF PASS, the four planted faults caught. Bench minutes summed over runs: loop 67.8 (16
+to 18 min a corner, against 40 to 48), spo 37.0, nsel 11.9, model 6.9, cp 6.0 + 5.9, divmax 4.5.
+Loop: lock 2033.35, 2252.1, 2252.1 and 1595.85 ns, spo_ps +4.87, +6.55, -3.59 and +8.34 ps, drift
+at most 0.127 ps a cycle (tt, ss_hot, ss_cold, ff_cold), the same figures as the check of run cost
+18. spo_mismatch (extracted core, 30 samples): mean +5.6, +7.4, -2.8, +8.0 ps, sigma 4.93, 7.68,
+9.74, 4.06 ps; worst mean +- 3 sigma -32.0 ps at ss_cold. ea_pm 73.6, 79.0, 80.9 and 67.5 deg
+(cp and ea extracted). cp_match_mismatch 3.92% at ss_cold, nsel 8.0 ppm, power 0.960 mW.

@@ -1,11 +1,11 @@
 * loop: the whole synthesizer from rest, N = 28, 4 us
 .include cells/hogback.spice
-* Gear at reltol = 1e-3 with a 15 ps bound (design notes, run cost 13 to 15). Gear at 1e-4 and
+* Gear at reltol = 1e-3 with a 15 ps bound (design notes, run cost 13 to 18). Gear at 1e-4 and
 * 10 ps took 40 to 48 min a corner in CI. On this deck the looser setting locks on the same
 * reference cycle at tt, ss_hot, ss_cold and ff_cold, with spo_ps within 0.82 ps. The step bound
-* sets the ring's phase error, which grows with the square of the step. The trapezoidal rule at
-* 15 or 20 ps left a cycle-to-cycle wobble of 2 to 3 ps in the settled offset, and its tail fit
-* failed at ff_cold. Looser settings used to stop at vrefs' pulse corners, so ref now comes from a
+* sets the ring's phase error, which grows with the square of the step. The trapezoidal rule left
+* the settled offset wobbling from cycle to cycle at ff_cold: 2.75 ps rms at 20 ps, where the tail
+* fit failed, and 1.6 ps at 15 ps, where the drift missed spo_settled. Looser settings used to stop at vrefs' pulse corners, so ref now comes from a
 * smooth source. The XSPICE bridges make ngspice cut trtol to 1, which doubles the run, so xtrtol
 * keeps it at 7.
 .option method=gear klu reltol=1e-3 xtrtol=7

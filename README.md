@@ -115,7 +115,7 @@ it needs. The EDA tools (signoff, ngspice, Magic, netgen, KLayout, Icarus, Yosys
 those of the design machines.
 
 - Main job, the whole loop from rest at tt with its figures and a PNG of the lock transient
-  (build/loop_tt.png, about 15 min on one thread): `make loop`
+  (build/loop_tt.png, about 20 min on one thread): `make loop`
 - Tests (the project's own: known-answer tests of the measurement and the model): `make test`
 
 While designing:

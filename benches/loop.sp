@@ -5,9 +5,9 @@
 * reference cycle at tt, ss_hot, ss_cold and ff_cold, with spo_ps within 0.82 ps. The step bound
 * sets the ring's phase error, which grows with the square of the step. The trapezoidal rule left
 * the settled offset wobbling from cycle to cycle at ff_cold: 2.75 ps rms at 20 ps, where the tail
-* fit failed, and 1.6 ps at 15 ps, where the drift missed spo_settled. Looser settings used to stop at vrefs' pulse corners, so ref now comes from a
-* smooth source. The XSPICE bridges make ngspice cut trtol to 1, which doubles the run, so xtrtol
-* keeps it at 7.
+* fit failed, and 1.6 ps at 15 ps, where the drift missed spo_settled. Looser settings used to
+* stop at vrefs' pulse corners, so ref now comes from a smooth source. The XSPICE bridges make
+* ngspice cut trtol to 1, which doubles the run, so xtrtol keeps it at 7.
 .option method=gear klu reltol=1e-3 xtrtol=7
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

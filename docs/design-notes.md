@@ -1617,7 +1617,7 @@ with 5 to 10 other runs on the machine; the CPU times compare settings, not mach
 ## Servo margin with UP on (issue 13, section 5)
 
 Runs: `signoff sim signoff/hogback.toml ea --corner tt,ss_hot,ss_cold,ff_cold -j 2`, with and without
-`--schematic` (branch hE, commits bbe991d before and d71fc02 after).
+`--schematic` (commit bbe991d before; after, the helper's commit d71fc02, landed as f5d447f with the same tree).
 
 *Cause.* The positive path through the UP source (vgp, UP current, filter, vc, inn through Rf and
 Cf) does not cost margin. With Cf replaced by an ideal 1 nF, which removes that path, the margin
@@ -1646,7 +1646,7 @@ crossing fs_low_supply without a loop gain of 1 with UP on at 1.3 V, and were re
 
 *Fix.* Rz to l = 20 (6.9 kOhm at tt), above 1/gm of the replica, so its zero leads the crossover.
 
-| pm_deg, d71fc02 | tt | ss_hot | ss_cold | ff_cold |
+| pm_deg, f5d447f | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | schematic | 74.78 | 80.08 | 81.47 | 68.52 |
 | extracted (cp and ea) | 73.61 | 79.01 | 80.88 | 67.53 |

@@ -6,7 +6,7 @@ SHELL := /bin/bash
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: deps tables sim loop model test cases signoff plots layout crossings ratios rail logic flow
+.PHONY: deps tables sim loop model test cases signoff plots layout crossings ratios rail starts logic flow
 
 # Python packages the project imports (CI uses this target too)
 PACKAGES = numpy scipy pytest matplotlib gdstk
@@ -84,6 +84,29 @@ ratios: deps layout build/outside/loop27.sp build/outside/loop29.sp
 
 rail: deps layout build/outside/loop_rail.sp
 	signoff sim crossings/crossings.toml loop_rail --corner ss_cold_low | tee build/rail.log
+
+# the loop from other start states at ss_cold: the divider's latches complemented, that with DN
+# latched high, and UP latched high (copies of the loop deck with another start include)
+build/outside/start_flip.inc: benches/start.inc
+	mkdir -p build/outside
+	sed '/^\.ic v(xdut\.xd/{s/={vddd}/=HIGH/g; s/=0/={vddd}/g; s/=HIGH/=0/g}' $< > $@
+	! cmp -s $< $@
+
+build/outside/start_flip_dn.inc: build/outside/start_flip.inc
+	(cat $<; echo '.ic v(xdut.xpfd.d)={vddd} v(xdut.xpfd.e)={vddd} v(xdut.xpfd.f)=0') > $@
+
+build/outside/start_up.inc: benches/start.inc
+	mkdir -p build/outside
+	(cat $<; echo '.ic v(xdut.xpfd.a)={vddd} v(xdut.xpfd.b)={vddd} v(xdut.xpfd.c)=0') > $@
+
+build/outside/loop_start_%.sp: benches/loop.sp build/outside/start_%.inc
+	sed 's|^\.include benches/start\.inc$$|.include build/outside/start_$*.inc|' $< > $@
+	grep -q '^\.include build/outside/start_$*\.inc$$' $@
+
+STARTS = flip flip_dn up
+
+starts: deps layout $(STARTS:%=build/outside/loop_start_%.sp)
+	signoff sim crossings/crossings.toml $(STARTS:%=loop_start_%) --corner ss_cold -j 3 | tee build/starts.log
 
 # layout PNGs for docs
 plots: deps layout

@@ -1,16 +1,17 @@
 * nsel: N = 27 and then 29 from the pins, through the N controller, in one transient
 * Icarus can't be restarted in one ngspice process: N = 27 from its preset to 1.5 us (nsel27.txt),
 * then 29 to 3 us (nsel29.txt). p follows the pins at the fourth fb edge, so the change at 1.39 us
-* reaches p at about 1.503 us, after nsel27.txt ends (design notes, N controller, second attempt).
+* reaches p at about 1.503 us, after nsel27.txt ends (design notes, nsel run length).
 .include cells/hogback.spice
-* integration, reference and divider start as in the loop deck (reasons there)
+.include benches/refclock.inc
+.include benches/start.inc
+* integration as in the loop deck (reasons there)
 .option method=gear klu reltol=1e-3 xtrtol=7
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdda ibias dc 10u
 ribias vdda ibias 10meg
-brefs refs 0 v={vddd/2}*(1+tanh(50*sin(2*pi*32e6*(time-2.1n))))
-rref refs ref 50
+xref ref refclock delay=2.1n
 * N pins through 1 kOhm: 27 (1 1 0 1 1), then 29 (1 1 1 0 1) from 1.39 us
 rn4 vddd n4 1k
 rn3 vddd n3 1k
@@ -28,11 +29,6 @@ cout out 0 50f
 cerr n_err 0 10f
 * preset near N = 27's lock voltage
 .ic v(xdut.vc)=0.80 v(xdut.xlf.vz)=0.80
-.ic v(xdut.xd1.q)={vddd} v(xdut.xd1.sw)=0 v(xdut.xd1.m)=0
-.ic v(xdut.xd2.q)={vddd} v(xdut.xd2.sw)={vddd} v(xdut.xd2.m)=0 v(xdut.xd2.ma)=0 v(xdut.xd2.bm)={vddd}
-.ic v(xdut.xd3.q)={vddd} v(xdut.xd3.sw)=0 v(xdut.xd3.m)=0 v(xdut.xd3.ma)=0 v(xdut.xd3.bm)=0
-.ic v(xdut.xd4.q)={vddd} v(xdut.xd4.sw)=0 v(xdut.xd4.m)={vddd} v(xdut.xd4.ma)=0 v(xdut.xd4.bm)=0
-.ic v(xdut.xvco.r1)=0
 .control
 * N controller, built from source
 shell iverilog -g2012 -s nctl_cosim -o nctl.vvp $ROOT/tb/nctl_cosim.sv $ROOT/rtl/nctl.sv

@@ -1,4 +1,4 @@
-* ea bench: servo loop phase margin and input-pair overlap
+* ea bench: servo loop phase and gain margins and input-pair overlap
 .include ../cells/cp.spice
 .include ../cells/ea.spice
 .include ../cells/lf.spice
@@ -69,6 +69,8 @@ set wr_singlescale
 set wr_vecnames
 * ---- phase margin, six cases ----
 let pmw = 1000
+let gmw_on = 1000
+let gmw_off = 1000
 let nok = 0
 foreach st 1 0
   foreach vv 0.5 0.9 1.3
@@ -149,16 +151,53 @@ foreach st 1 0
       end
     end
     echo "pm_{$sname}_{$vname} = $&pm"
+    * Gain margin, from the same loop gain: |T| in dB below 0 where the phase first falls
+    * through -180 deg. Cleared first because a failed meas keeps the previous case's value.
+    let f180 = -1
+    let t180 = -1
+    meas ac f180 when tp=-180 fall=1
+    meas ac t180 find tm when tp=-180 fall=1
+    if pm < -179
+      * no valid balance or no crossover: the margin fails with the phase margin
+      let gm = -99
+    else
+      if f180 > 0 and t180 > 0
+        let gm = -20*log10(t180)
+        let f180m = f180 / 1e6
+        echo "f180_{$sname}_{$vname}_mhz = $&f180m"
+      else
+        echo "note: case {$sname} {$vname}: the phase never reaches -180 deg up to 1 GHz (gain margin printed as 99)"
+        let gm = 99
+      end
+    end
+    echo "gm_{$sname}_{$vname} = $&gm"
     * loop gain for the datasheet's plot
     wrdata ea_gain_{$sname}_{$vname}.txt tm tp
     echo "tdc_{$sname}_{$vname} = $&tdc"
     if pm < pmw
       let pmw = pm
     end
+    if $st = 1
+      if gm < gmw_on
+        let gmw_on = gm
+      end
+    else
+      if gm < gmw_off
+        let gmw_off = gm
+      end
+    end
   end
 end
 * worst of the six cases
 echo "pm_deg = $&pmw"
+* gain margins: worst of UP on, worst of UP off, worst of all six
+let gmw = gmw_on
+if gmw_off < gmw
+  let gmw = gmw_off
+end
+echo "gm_on_db = $&gmw_on"
+echo "gm_off_db = $&gmw_off"
+echo "gm_db = $&gmw"
 * ---- overlap, Gm against common mode ----
 save i(vo2) cm
 dc vcm 0 $&vddc 0.05

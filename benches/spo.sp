@@ -1,4 +1,6 @@
 * spo bench: static phase offset at the lock voltage
+.include benches/refclock.inc
+.include benches/fbdrive.inc
 * parameters the runs change
 .param vctl=0.8
 .param vcoon=1
@@ -22,39 +24,10 @@ xld ckv vddd 0 c1v mov vddd 0 div23t
 coutv outv 0 50f
 * ---- PFD, pump, amplifier and filter ----
 * ref 32 MHz, the loop deck's squared sine, rising through vddd/2 at 5.1 ns
-brefs refs 0 v={vddd/2}*(1+tanh(50*sin(2*pi*(time-5.1n)/tref)))
-rref refs ref 50
-* ---- fb as the loop makes it ----
-* The loop's fb is div23t's mo: qb's pull-up, the NAND with m and the 4/2 driver into the top's
-* fb wire. The same devices here give fb the corner's own edge (120 to 150 ps 10-90 at ss, 85 at
-* ff_cold), which a fixed ramp did not.
-* ya, the TSPC stage-2 node that pulls qb up, from a 60 ps ramp
+xref ref refclock delay=5.1n period={tref}
+* fb as the loop makes it, from ya, the TSPC stage-2 node that pulls qb up (a 60 ps ramp)
 vyas ya 0 pulse({vddd} 0 {5n+toff-60p} 60p 60p 1n {tref})
-* qb driver: xmpa5 and the xmna5/xmna6 stack with ci high
-xfqp qb ya vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xfqn1 qb vddd fq1 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xfqn2 fq1 ya 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* qb's other gates: the q inverter, the co inverter, xmpa1/xmna1 and the m latch
-xfl1p fl1 qb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfl1n fl1 qb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xfl2p fl2 qb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfl2n fl2 qb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfl3p fl3 qb vddd vddd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=6.98 ps=6.98
-xfl3n fl3 qb 0 0 sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.31 as=0.31 pd=2.72 ps=2.72
-cfqb qb 0 1f
-cfl2 fl2 0 4f
-* mob = NAND(qb, m) with m high
-xfop1 mob qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfop2 mob vddd vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfon1 mob qb fo1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfon2 fo1 vddd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* fb driver
-xfdp fb mob vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfdn fb mob 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mo's own wire, the top's 150 um fb wire and the N controller's clock pin
-cfmo fb 0 2f
-cwfb fb 0 15f
-cnctlfb fb 0 2.2f
+xfb ya fb vddd fbdrive
 xpfd ref fb up upb dn dnb vddd 0 pfd
 xcp up upb dn dnb vc rep vgp ibias ib_ea vdda 0 cp
 xea rep vc vgp ib_ea vdda 0 ea
@@ -82,7 +55,7 @@ vsense lfg 0 0
 .control
 * Pass values between runs as strings, because a plot's vectors end with the next run. Preset
 * each measure to a failing value, because a failed meas keeps the previous run's.
-save v(ckv) v(ref) v(fb) i(vsense) v(vddd) v(xcp.en)
+save v(ckv) v(ref) v(fb) i(vsense) v(vddd) v(xcp.en) v(xcp.nf2) v(vdda)
 * ---- lock voltage ----
 * Four periods from the second rise: the lock voltage moves the offset by 0.005 ps a mV, so the
 * search needs tens of mV, not the 10 periods of three runs that cost half the bench.
@@ -149,9 +122,9 @@ echo "vlock_v = $&vlock_v"
 echo "f_at_vlock_mhz = $&f_at_vlock_mhz"
 * ---- charge per reference cycle ----
 * Four reference cycles a run and the charge of the last full cycle: the pump carries state from
-* cycle to cycle (at ss_cold the DN path's node nd1 recovers over the whole period, and the
-* floor's nf2 climbs for several cycles), so a single cycle from the operating point read the
-* offset 25 ps low there. Three cycles before the read one leave 0.2 ps.
+* cycle to cycle (at ss_cold the DN path's node nd1 recovers over the whole period, and before
+* the floor's keeper its nf2 climbed for several cycles), so a single cycle from the operating
+* point read the offset 25 ps low there. Three cycles before the read one leave 0.2 ps.
 * 100 ps step bound: the pulses set their own steps, and 10 ps cost three times as long for the
 * same figure within the runs' 0.5 ps scatter.
 alterparam vctl = 0
@@ -181,6 +154,13 @@ set q0 = "$&q"
 let en = 9
 meas tran en avg v(xcp.en) from=1n to=116n
 set en0 = "$&en"
+* floor's nf2, highest excursion above vdda (nf2 - vdda, at most 0 within the rail)
+let nf2d = 9
+if tr > 0
+  let nf2x = v(xcp.nf2) - v(vdda)
+  meas tran nf2d max nf2x from=0 to=116.5n
+end
+set nf2a = "$&nf2d"
 * second offset, fb 40 ps after ref
 let tof = 40p - $dstage
 set toff1 = "$&tof"
@@ -200,6 +180,19 @@ end
 let dt = tf - tr
 set d1 = "$&dt"
 set q1 = "$&q"
+let nf2d = 9
+if tr > 0
+  let nf2x = v(xcp.nf2) - v(vdda)
+  meas tran nf2d max nf2x from=0 to=116.5n
+end
+set nf2b = "$&nf2d"
+* ---- nf2 within the rails ----
+* nf2_max_v: the larger of the two charge runs' max of v(nf2) - vdda; 9 if a run failed
+let nf2max = $nf2a
+if $nf2b > nf2max
+  let nf2max = $nf2b
+end
+echo "nf2_max_v = $&nf2max"
 * ---- zero-charge crossing ----
 let d0 = $d0
 let d1 = $d1

@@ -83,7 +83,7 @@ xsrp2 rep vss pr1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * near vdda - Vt and the switches set it as the current moves between vc and rep, so their
 * thresholds' mismatch becomes charge on nd. At 1/0.15 the kit draws about 25 mV of threshold
 * sigma for each (its short-channel factors), which carried 24 of the 26 ps of offset sigma at
-* ss_cold; at 2/0.5 it is about 5 mV (docs/design-notes.md, contribution table).
+* ss_cold; at 2/0.5 it is about 5 mV (docs/design-notes.md, Contribution table at ss_cold).
 * on path to vc
 xsdon1 nd1 dn nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdon2 nd1 dn nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -123,19 +123,38 @@ xmivp en lk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xmivn en lk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * floor source, 50 uA
 xmfls nf1 vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* floor switch
-xmfsw nf2 upb nf1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* floor switch, gated by fg: upb through xmgpa while the floor is enabled, held at vdda by xmgpu
+* once it is off, so that no edge reaches nf1 and nf2 at lock. Gated on upb itself, its turn-off
+* edges pumped the floating nf2 to 0.11 V above vdda at ss_cold (review T4) and, through nf1 and
+* xmfls's gate, put 30 mV of ripple on vbpc, the bias of ea and the comparator.
+xmfsw nf2 fg nf1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS pass, on while lk is low: fg falls only to about a threshold above 0, which still turns
+* the lvt floor switch on; a CMOS gate on up instead (a NAND with en) took up's wire to the rows
+* below and made 25 fF more on up, and the PFD's UP/DN skew went from 3 to 30 ps at ss_cold.
+xmgpa fg lk upb vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fg pull-up while the floor is off
+xmgpu fg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* upb's load as before: xmfsw's gate moved to fg, so a copy of it with its channel on vdda keeps
+* the PFD's upb edge where it was
+xmfdm vdda upb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * enable switch, off at lock
 xmfen vc en nf2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nf2 keeper, on while the enable is off: nf2 at vdda, not left to leakage between two off switches
+xmfk nf2 en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- servo compensation ----
 * Cc sits here, across the replica PMOS, because inside ea it would close a positive loop.
-* Rz 6.9 kOhm at tt, above 1/gm of the replica PMOS (0.19 to 0.21 mS: 5.2 to 4.7 kOhm), so
-* its zero lies in the left half-plane and leads the crossover. With UP on only the replica drives
-* rep while the UP gates still load vgp, and the margin there rose from 61.5 to 68.5 deg at ff_cold.
-* Longer lifts it more but costs gain margin with UP off (three sources drive rep): 9 dB at l = 22.
-xrz rep nz vss sky130_fd_pr__res_high_po w=1 l=20
-* Cc, bottom plate on vgp
-xcc nz vgp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Past the zero the loop gain is flat at gm_ea (Rz - 1/gm2) up to the poles above 20 MHz, where
+* gm2 is the gm driving rep: the replica's 0.19 to 0.21 mS with UP on, three times that with UP
+* off (three sources drive rep). That flat level sets the gain margin with UP off: at l = 20 it
+* was 9.7 dB (tt, extracted). Rz is now about 1/gm of the replica (5.6 kOhm at tt, 4.7 at
+* ff_cold, 6.1 to 6.5 at ss), which keeps the UP-off flat gain low (11.9 dB margin) and leaves
+* the UP-on zero far out. The phase margin with UP on, where the 15 UP and replica gates on vgp
+* (about 3.5 pF by hand) put a pole at gm2/C(vgp) near 9 MHz, comes from Cc instead: 3.2 to
+* 4.05 pF took the crossover from 4.4 to 3.5 MHz at ff_cold and the margin to 68 deg there,
+* extracted. Cc 40 x 40 with l = 18 gave 10.7 dB and 64.8 deg (design notes, Servo gain margin).
+xrz rep nz vss sky130_fd_pr__res_high_po w=1 l=16
+* Cc 4.05 pF, bottom plate on vgp
+xcc nz vgp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 .ends cp

@@ -7,11 +7,11 @@ import gdstk
 # ---- sizes from the schematic ----
 N_UNIT = dict(w=4, l=10)         # NMOS mirror unit nfet_01v8
 P_UNIT = dict(w=12, l=3.5)       # PMOS mirror unit pfet_01v8_lvt
-N_SW = dict(w=2, l=0.5)          # NMOS switch unit, threshold sigma (docs/design-notes.md, contribution table)
+N_SW = dict(w=2, l=0.5)          # NMOS switch unit, threshold sigma (docs/design-notes.md, Contribution table at ss_cold)
 P_SW = dict(w=2, l=0.15)         # PMOS switch unit
-RZ = dict(w=1, l=20)             # cp Rz
+RZ = dict(w=1, l=16)             # cp Rz
 RREF = dict(w=0.5, l=21.6, n=5)  # cp Rref, 108 um in all
-CC = dict(w=40, l=40)            # cp Cc
+CC = dict(w=45, l=45)            # cp Cc
 RF = dict(w=0.5, l=17, n=9)      # ea Rf, 153 um in all
 CF = dict(w=40, l=40)            # ea Cf
 PAIR = dict(w=5, l=1)            # ea pair unit, two a device
@@ -465,8 +465,11 @@ def cp():
              p(["vdda", "lk"], ["vbpc"], 1, 2),
              p(["c1", "cs", "vss"], ["vc", "vref"], 4, 1),
              p(["vdda", "nf1", "vdda"], ["vbpc", "vbpc"], 10, 2),
-             p(["nf1", "nf2"], ["upb"], 4, 0.35),
+             p(["nf1", "nf2"], ["fg"], 4, 0.35),
+             p(["vdda", "vdda"], ["upb"], 4, 0.35),                          # upb's dummy load
              p(["vdda", "en"], ["lk"], 1, 0.5, lvt=False),
+             p(["upb", "fg"], ["lk"], 1, 0.35),                              # fg pass
+             p(["fg", "vdda", "nf2"], ["en", "en"], 1, 0.15, lvt=False),    # fg pull-up, nf2 keeper
              tap("vdda", "p", 4)]
     nstart = [tap("vss", "n", 4),
               n(["c1", "vss", "lk"], ["c1", "c1"], 1, 2), n(["vss", "en"], ["lk"], 1, 0.5),

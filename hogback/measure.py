@@ -16,6 +16,8 @@ FIT_RMS_PS = 2.0        # a poorer fit than this is no measurement
 TOL = 1e-3              # +-0.1% of N fref
 NOT_LOCKED_NS = 99999.0
 FAILED_PS = 9999.0
+SPUR_CYCLES = 16        # the spur's window: the record's last 16 reference periods, 0.5 us
+FAILED_DBC = 9999.0
 
 
 class BadRecord(Exception):
@@ -76,6 +78,35 @@ def rising_edges(t, v, level):
     k = np.nonzero(below & above)[0]
     frac = (level - v[k]) / (v[k + 1] - v[k])
     return t[k] + frac * (t[k + 1] - t[k])
+
+
+def fine_rising_edges(t, v, level):
+    """rising_edges, each crossing moved onto the cubic through the two samples either side.
+
+    Only where all four samples rise, that is where they lie on one edge; elsewhere (a flat next
+    to a ramp, a record's end) the linear crossing stands. On a 40 ps edge sampled at irregular
+    steps of 5 to 15 ps the cubic cuts the crossings' error by 12 dB or more (the spur's floor,
+    tests/test_measure.py). On the loop bench's records (90 to 160 ps edges, 15 ps steps) the
+    spur from the two differs by 0.003 to 0.10 dB.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    step = t[k + 1] - t[k]
+    s = -v[k] / (v[k + 1] - v[k])                           # linear, as a fraction of the step
+    inner = np.nonzero((k >= 1) & (k + 2 < len(t)))[0]
+    four = k[inner, None] + np.arange(-1, 3)
+    x = (t[four] - t[k[inner], None]) / step[inner, None]
+    on_edge = np.all(np.diff(v[four], axis=1) > 0, axis=1)
+    inner, x, y = inner[on_edge], x[on_edge], v[four][on_edge]
+    c = np.linalg.solve(x[:, :, None] ** np.arange(4), y[:, :, None])[:, :, 0]
+    r = s[inner]
+    for _ in range(4):                                      # Newton from the linear crossing
+        p = c[:, 0] + r * (c[:, 1] + r * (c[:, 2] + r * c[:, 3]))
+        slope = c[:, 1] + r * (2 * c[:, 2] + 3 * r * c[:, 3])
+        r = np.clip(r - p / np.where(slope > 0, slope, np.inf), 0.0, 1.0)
+    s[inner] = r
+    return t[k] + s * step
 
 
 def cycle_counts(ref_edges, out_edges, n):
@@ -151,6 +182,48 @@ def static_offset(ref_edges, fb_edges, period):
     return (final if abs(final) > abs(mean) else mean), drift, None
 
 
+def spur_fit(edges, fref):
+    """(amplitude of the time error at fref in s, out frequency, rms of the residual) of edge times.
+
+    Least squares of t_k = cubic in k + c cos(w t_k) + d sin(w t_k) + e cos(2 w t_k) + f sin(2 w t_k),
+    w = 2 pi fref. Over whole reference periods the tones are orthogonal to one another; the cubic
+    takes the loop's residual settling (a 1 ps ring at 1 MHz leaks -93 dBc into the tone with a
+    quadratic, -120 dBc with the cubic), and the 2 fref pair keeps 64 MHz out of the tone when an
+    edge more or less falls in the window.
+    """
+    edges = np.asarray(edges, float)
+    centre = (len(edges) - 1) / 2
+    x = (np.arange(len(edges)) - centre) / centre           # k scaled to -1..1 for conditioning
+    phase = 2 * np.pi * fref * edges
+    basis = np.column_stack([x ** p for p in range(4)] + [np.cos(phase), np.sin(phase), np.cos(2 * phase), np.sin(2 * phase)])
+    y = edges - edges[0]
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    rms = float(np.sqrt(np.mean((basis @ coef - y) ** 2)))
+    period = coef[1] / centre                               # b, the slope at the window's centre
+    return float(np.hypot(coef[4], coef[5])), 1.0 / period, rms
+
+
+def reference_spur(out_edges, since, t_end, n, fref):
+    """(32 MHz spur in dBc, None) from out's edges over the record's last 16 periods, or (None, reason).
+
+    A time error A cos(w t) is a phase modulation of the carrier by beta = 2 pi f_out A; each
+    sideband is beta / 2 of the carrier (beta << 1), so the spur is 20 log10(pi f_out A).
+    since: the earliest time the window may start (the lock time, or the record's start).
+    """
+    start = t_end - SPUR_CYCLES / fref
+    if start < since:
+        return None, f"the last {SPUR_CYCLES} reference periods start at {start * 1e9:.1f} ns, before {since * 1e9:.1f} ns"
+    edges = np.asarray(out_edges, float)
+    edges = edges[(edges > start) & (edges <= t_end)]
+    expected = SPUR_CYCLES * n
+    if abs(len(edges) - expected) > 1:
+        return None, f"{len(edges)} out edges in the last {SPUR_CYCLES} reference periods, {expected} expected"
+    amplitude, f_out, rms = spur_fit(edges, fref)
+    if rms > FIT_RMS_PS * 1e-12:
+        return None, f"the edge fit is poor (rms {rms * 1e12:.2f} ps)"
+    return 20 * math.log10(max(math.pi * f_out * amplitude, 1e-12)), None
+
+
 def measure_loop(record, n, fref, vdda, vddd):
     """All the loop bench's figures from one record. Returns a list of (name, value) and notes."""
     t = record["time"]
@@ -187,6 +260,13 @@ def measure_loop(record, n, fref, vdda, vddd):
             figures.append(("spo_drift_ps", drift * 1e12 if drift is not None else FAILED_PS))
         if why:
             notes.append(f"{name}: {why}")
+    if t_lock is None:
+        spur, why = None, "the record does not end locked"
+    else:
+        spur, why = reference_spur(fine_rising_edges(t, record["out"], vdda / 2), t_lock, t[-1], n, fref)
+    figures.append(("spur_dbc", spur if spur is not None else FAILED_DBC))
+    if why:
+        notes.append(f"spur_dbc: {why}")
     last = t >= t[-1] - 1e-6
     power = vdda * np.abs(np.trapezoid(record["i_vdda"][last], t[last])) + vddd * np.abs(np.trapezoid(record["i_vddd"][last], t[last]))
     figures.append(("power_mw", power / (t[last][-1] - t[last][0]) * 1e3))

@@ -30,6 +30,16 @@ CASES = {
     "tail_falling": "offset falling to 20 ps on a 200-cycle tail, 0.3 ps a cycle at the last 16 cycles' centre",
 }
 
+# the 32 MHz spur's records: N = 28 (896 MHz), 40 cycles, so the last 16 hold 448 out edges
+SPUR_N = 28
+SPUR_CYCLES = 40
+SPUR_CASES = {
+    "spur_50dbc_cos": ("N = 28, out's time error +A cos(2 pi fref t) at -50 dBc", {"dbc": -50}),
+    "spur_70dbc_sin_neg": ("N = 28, out's time error -A sin(2 pi fref t) at -70 dBc", {"dbc": -70, "sign": -1.0, "sine": True}),
+    "spur_64mhz": ("N = 28, a 64 MHz time error at -50 dBc and none at 32 MHz", {"dbc": -50, "harmonic": 2}),
+    "spur_offset": ("N = 28, out 200 ppm fast, no time error", {"offset": 200e-6}),
+}
+
 
 def pulse_train(rises, width):
     """(t, v) points of full-swing pulses rising at the given times."""
@@ -101,6 +111,40 @@ def make(name):
     # core inputs, inverted
     signals["refi"] = [(p, VDD - v) for p, v in pulse_train(refi_fall[:-1], T / 2)]
     signals["fbi"] = [(p, VDD - v) for p, v in pulse_train(fbi_fall[:-1], 3e-9)]
+    write(name, signals, tend)
+    return tend
+
+
+def spur_edges(name, start, tend):
+    """Out's rising edges at SPUR_N fref from start to tend, with the time error the case names."""
+    tone = SPUR_CASES[name][1]
+    f_out = SPUR_N * FREF * (1 + tone.get("offset", 0.0))
+    ideal = start + np.arange(int((tend - start) * f_out) + 1) / f_out
+    # sideband = pi f_out A of the carrier
+    amplitude = tone.get("sign", 1.0) * 10 ** (tone["dbc"] / 20) / (np.pi * SPUR_N * FREF) if "dbc" in tone else 0.0
+    phase = 2 * np.pi * tone.get("harmonic", 1) * FREF * (ideal - start) - (np.pi / 2 if tone.get("sine") else 0.0)
+    return ideal + amplitude * np.cos(phase)
+
+
+def make_spur(name):
+    """A record locked at SPUR_N from the start, fb on ref, out with a planted time error."""
+    t0 = 1e-9
+    ref = t0 + T * np.arange(SPUR_CYCLES + 1)
+    tend = ref[-1] + 0.5e-9
+    out = spur_edges(name, ref[0] + 0.1e-9, tend)
+    signals = {
+        "out": pulse_train(out, T / SPUR_N / 2 - 0.05e-9),
+        "ref": pulse_train(ref[:-1], T / 2),
+        "fb": pulse_train(ref[:-1], 3e-9),
+        "refi": [(p, VDD - v) for p, v in pulse_train(ref[:-1] + 50e-12, T / 2)],
+        "fbi": [(p, VDD - v) for p, v in pulse_train(ref[:-1] + 50e-12, 3e-9)],
+    }
+    write(name, signals, tend)
+    return tend
+
+
+def write(name, signals, tend):
+    """Sample the signals' corner points and write the record as ngspice's wrdata does, gzipped."""
     grid = np.unique(np.concatenate([[0.0, tend]] + [np.array([p for p, _ in pts]) for pts in signals.values()]))
     grid = np.unique(np.round(grid[(grid >= 0) & (grid <= tend)], 15))
     columns = [sample(signals[key], grid) for key in ("out", "ref", "fb", "refi", "fbi")]
@@ -113,12 +157,14 @@ def make(name):
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([grid] + columns), fmt="%.10e")
         handle.flush()
-    return tend
 
 
 if __name__ == "__main__":
     for case in CASES:
         make(case)
+    for case in SPUR_CASES:
+        make_spur(case)
+    described = {**CASES, **{name: what for name, (what, _) in SPUR_CASES.items()}}
     (HERE / "README").write_text("Written by tests/make_cases.py for tests/test_measure.py. Do not edit.\n"
-                                 + "".join(f"{name}.txt.gz: {what}\n" for name, what in CASES.items()))
-    print(f"wrote {len(CASES)} cases to {HERE}")
+                                 + "".join(f"{name}.txt.gz: {what}\n" for name, what in described.items()))
+    print(f"wrote {len(described)} cases to {HERE}")

@@ -245,3 +245,156 @@ def test_nsel_needs_n_and_a_whole_record(tmp_path):
     assert status == 2 and "truncated" in text
     values, text, status = nsel(f"{CASES / 'fb_lags_17ps.txt.gz'}:4:late")
     assert status == 2 and "RECORD:N" in text
+
+
+# The 32 MHz reference spur from out's edges over the last 16 reference periods
+FREF = 32e6
+SPUR_END = 4e-6
+
+
+def edge_train(n=28, dbc=None, sign=1.0, sine=False, harmonic=1, offset=0.0, end=SPUR_END):
+    """Out's rising edges at n fref (1 + offset) up to end, with a planted time error at harmonic x fref."""
+    f_out = n * FREF * (1 + offset)
+    ideal = 0.3e-9 + np.arange(int((end - 0.3e-9) * f_out) + 1) / f_out
+    if dbc is None:
+        return ideal
+    # sideband = pi f_out A of the carrier
+    amplitude = sign * 10 ** (dbc / 20) / (np.pi * n * FREF)
+    phase = 2 * np.pi * harmonic * FREF * ideal - (np.pi / 2 if sine else 0.0)
+    return ideal + amplitude * np.cos(phase)
+
+
+def spur(edges, n=28, since=0.0, end=SPUR_END):
+    value, why = measure.reference_spur(edges, since, end, n, FREF)
+    assert why is None, why
+    return value
+
+
+@pytest.mark.parametrize("dbc", [-50, -70])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("sine", [False, True])
+def test_spur_of_a_planted_tone(dbc, sign, sine):
+    assert spur(edge_train(dbc=dbc, sign=sign, sine=sine)) == pytest.approx(dbc, abs=0.5)
+
+
+def test_spur_fit_gives_amplitude_and_out_frequency():
+    edges = edge_train(dbc=-50)
+    window = edges[edges > SPUR_END - 16 / FREF]
+    amplitude, f_out, rms = measure.spur_fit(window, FREF)
+    assert amplitude == pytest.approx(10 ** (-50 / 20) / (np.pi * 896e6), rel=0.01)
+    assert f_out == pytest.approx(896e6, rel=1e-6)
+    assert rms < 1e-15
+
+
+def test_spur_scales_with_out_frequency():
+    # the same time error at 448 MHz: half the phase deviation, 6 dB down
+    edges = edge_train(dbc=-50)
+    at_448 = edge_train(n=14, dbc=-50 - 20 * np.log10(2))
+    assert spur(at_448, n=14) - spur(edges) == pytest.approx(-6.02, abs=0.1)
+
+
+@pytest.mark.parametrize("edges", [edge_train(dbc=-50, harmonic=2), edge_train(dbc=-50, harmonic=3),
+                                   edge_train(offset=200e-6), edge_train(offset=-1e-3)],
+                         ids=["64MHz", "96MHz", "offset+200ppm", "offset-0.1%"])
+def test_other_tones_and_frequency_offset_are_not_the_spur(edges):
+    assert spur(edges) < -90
+
+
+def test_residual_settling_does_not_leak_into_the_spur():
+    # a 1 ps ring at 1 MHz and a 0.2 ps a cycle drift, each well above the CI's figures
+    edges = edge_train()
+    slow = 1e-12 * np.cos(2 * np.pi * 1e6 * edges + 0.3) + 0.2e-12 * FREF * edges
+    assert spur(edges + slow) < -100
+    assert spur(edge_train(dbc=-61.5) + slow) == pytest.approx(-61.5, abs=0.05)
+
+
+def ngspice_like(edges, end, rise=40e-12, seed=1):
+    """out sampled as ngspice writes it: irregular steps of 5 to 15 ps over the last 0.6 us.
+
+    Each rising edge is a logistic squared (its 50% point off the inflection, so linear
+    interpolation errs at second order), rise time about rise; the falling edge half a period on.
+    """
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(5e-12, 15e-12, int(0.6e-6 / 5e-12))
+    t = end - 0.6e-6 + np.concatenate([[0.0], np.cumsum(steps)])
+    t = np.append(t[t < end], end)
+    half = float(np.median(np.diff(edges))) / 2
+    nearest = edges[np.clip(np.searchsorted(edges, t + half) - 1, 0, len(edges) - 1)]
+    tau = rise / 2.2
+    step = lambda x: (1 / (1 + np.exp(-np.clip(x / tau, -60, 60)))) ** 2
+    return t, 1.8 * (step(t - nearest + tau * 0.88) - step(t - nearest - half + tau * 0.88))
+
+
+def test_fine_edges_are_exact_on_a_cubic_and_linear_on_ramps():
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(5e-12, 15e-12, 40))
+    x = (t - 200e-12) / 100e-12
+    v = 0.9 + 0.8 * x + 0.1 * x ** 2 - 0.05 * x ** 3             # rising through 0.9 at 200 ps
+    assert measure.fine_rising_edges(t, v, 0.9) == pytest.approx([200e-12], abs=1e-18)
+    # ramps between flats: the linear crossing stands
+    t = np.array([0.0, 1.0, 1.04, 1.5, 1.54, 2.0, 2.04]) * 1e-9
+    v = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8])
+    assert np.allclose(measure.fine_rising_edges(t, v, 0.9), measure.rising_edges(t, v, 0.9), rtol=0, atol=1e-20)
+
+
+@pytest.mark.parametrize("seed", range(1, 6))
+def test_spur_floor_of_the_edges_on_irregular_steps(seed):
+    # The floor over seeds 1 to 20, 40 ps edges, steps of 5 to 15 ps: -94 to -110 dBc from the
+    # linear crossings (59 fs rms a crossing, at worst 7 fs of tone, 32 dB under the 0.3 ps the
+    # review read at tt), -106 to -125 dBc from the cubic ones the measurement takes (2 fs).
+    t, v = ngspice_like(edge_train(), SPUR_END, seed=seed)
+    assert spur(measure.rising_edges(t, v, 0.9)) < -90
+    assert spur(measure.fine_rising_edges(t, v, 0.9)) < -104
+    t, v = ngspice_like(edge_train(dbc=-70, sine=True), SPUR_END, seed=seed)
+    assert spur(measure.fine_rising_edges(t, v, 0.9)) == pytest.approx(-70, abs=0.15)
+    t, v = ngspice_like(edge_train(dbc=-61.5, sign=-1.0), SPUR_END, seed=seed)
+    assert spur(measure.fine_rising_edges(t, v, 0.9)) == pytest.approx(-61.5, abs=0.05)
+
+
+def test_spur_window_needs_lock_and_its_edges():
+    edges = edge_train(dbc=-50)
+    # locked only 0.3 us before the end: the window would start before lock
+    value, why = measure.reference_spur(edges, SPUR_END - 0.3e-6, SPUR_END, 28, FREF)
+    assert value is None and "before" in why
+    # a record of 0.4 us
+    value, why = measure.reference_spur(edges[edges > SPUR_END - 0.4e-6], SPUR_END - 0.4e-6, SPUR_END, 28, FREF)
+    assert value is None and "before" in why
+    # two edges missing in the window
+    value, why = measure.reference_spur(np.delete(edges, [-100, -200]), 0.0, SPUR_END, 28, FREF)
+    assert value is None and "446 out edges" in why
+    # one edge more or less at the window's ends is taken
+    assert measure.reference_spur(edges[:-1], 0.0, SPUR_END, 28, FREF)[1] is None
+
+
+@pytest.mark.parametrize("case, dbc", [("spur_50dbc_cos", -50), ("spur_70dbc_sin_neg", -70)])
+def test_spur_of_a_planted_tone_in_a_record(case, dbc):
+    values, text, status = run_measure("loop", "--file", str(CASES / f"{case}.txt.gz"), "--n", "28")
+    assert status == 0, text
+    assert values["locked"] == 1
+    assert values["spur_dbc"] == pytest.approx(dbc, abs=0.5)
+
+
+@pytest.mark.parametrize("case", ["spur_64mhz", "spur_offset"])
+def test_no_spur_in_a_record_without_a_32mhz_tone(case):
+    values, text, status = run_measure("loop", "--file", str(CASES / f"{case}.txt.gz"), "--n", "28")
+    assert status == 0, text
+    assert values["spur_dbc"] < -90
+
+
+def test_spur_of_an_unlocked_record_fails():
+    values, text, status = figures(CASES / "double_freq.txt.gz")
+    assert status == 0, text
+    assert values["spur_dbc"] == measure.FAILED_DBC
+    assert "spur_dbc: the record does not end locked" in text
+
+
+def test_truncated_spur_record_fails(tmp_path):
+    lines = gzip.open(CASES / "spur_50dbc_cos.txt.gz", "rt").read().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[: len(lines) * 9 // 10]) + "\n")
+    tend = 1e-9 + 40 / FREF + 0.5e-9
+    values, text, status = run_measure("loop", "--file", str(cut), "--n", "28", "--tstop", f"{tend:.6e}")
+    assert status == 2 and not values
+    assert "truncated" in text and "spur_dbc" not in text
+    values, text, status = run_measure("loop", "--file", str(CASES / "spur_50dbc_cos.txt.gz"), "--n", "28", "--tstop", f"{tend:.6e}")
+    assert status == 0 and values["spur_dbc"] == pytest.approx(-50, abs=0.5), text

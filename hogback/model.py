@@ -116,50 +116,88 @@ def phase_margin(icp, kvco, n, lf, fref=None):
 
 @dataclass
 class Pump:
-    """Currents into vc from the pump's DC sweeps, with the servo balanced (both switches on)."""
+    """Currents into vc from the pump's DC sweeps, the servo balanced (both switches on). The
+    servo holds the replica at the error amplifier's filtered copy of vc (vf), so while vf sits
+    below the replica's dropout the UP source gives a fraction lag(vf) of its balanced current.
+    The start-up floor does not pass the servo: its share is what the UP table carries above the
+    UP source's current at the lock voltage (servo_up)."""
     up: Table           # both on, net, plus DN alone
     dn: Table           # DN alone, out of vc
     both: Table         # both on, net into vc
+    lag: Table = None   # UP source against its balanced value, against vf
+    servo_up: float = math.inf
 
-    def current(self, up_on, dn_on, vc):
-        if up_on and dn_on:
-            return float(self.both(vc))
-        if up_on:
-            return float(self.up(vc))
-        if dn_on:
-            return -float(self.dn(vc))
-        return 0.0
+    def current(self, up_on, dn_on, vc, vf=None):
+        if not up_on:
+            return -float(self.dn(vc)) if dn_on else 0.0
+        up = float(self.up(vc))
+        if self.lag is not None and vf is not None:
+            up -= min(up, self.servo_up) * (1 - float(self.lag(vf)))
+        return up - float(self.dn(vc)) if dn_on else up
+
+
+class ChargeCurve:
+    """Charge a cycle that the transistors add to the DC currents' charge, against the offset
+    t(fb) - t(ref), from the cycle-charge sweep. The sweep spans 12 ns each way; a longer pulse
+    (in acquisition) adds no more than the longest swept pulse."""
+
+    def __init__(self, offsets, excess):
+        offsets, excess = np.asarray(offsets, float), np.asarray(excess, float)
+        if len(offsets) < 3 or np.any(np.diff(offsets) <= 0) or not np.all(np.isfinite(excess)):
+            raise ValueError("charge curve needs three or more increasing offsets")
+        self.offsets, self.excess = offsets, excess
+
+    def __call__(self, offset):
+        return float(np.interp(offset, self.offsets, self.excess))
 
 
 @dataclass
 class Detector:
-    """PFD pulse timing from a run with aligned inputs, and the charge it adds at each reset."""
+    """PFD pulse timing from a run with aligned inputs, and the charge it adds at each reset:
+    a constant, or a function of the cycle's offset and of the servo's filtered vc."""
     up_delay: float         # UP's lag behind ref
     up_width: float         # UP's reset pulse
     dn_width: float         # DN's reset pulse
     charge: float = 0.0     # extra charge a reset
+    curve: ChargeCurve = None
+    levels: dict = None     # vf -> ChargeCurve of what that vf adds to curve, below the lock voltage
+    v_lock: float = None
 
     def windows(self, offset):
         """UP and DN windows of one lock cycle, ref at 0 and fb at offset."""
         later = max(0.0, offset)
         return (self.up_delay, later + self.up_delay + self.up_width), (offset, later + self.dn_width)
 
+    def extra(self, offset, vf=None):
+        if self.curve is None:
+            return self.charge
+        return self.curve(offset) + self.servo_share(offset, vf)
 
-def cycle_current(pump, pfd, offset, vc):
+    def servo_share(self, offset, vf):
+        """What a filtered vc below the lock voltage adds, linear in vf between the swept levels,
+        the lowest level's below them, and nothing from the lock voltage up."""
+        if not self.levels or vf is None or vf >= self.v_lock:
+            return 0.0
+        points = sorted(self.levels)
+        values = [self.levels[v](offset) for v in points] + [0.0]
+        return float(np.interp(vf, points + [self.v_lock], values))
+
+
+def cycle_current(pump, pfd, offset, vc, vf=None):
     """Pump current of one lock cycle as (start, end, current) pieces."""
     (ua, ub), (da, db) = pfd.windows(offset)
     cuts = sorted({ua, ub, da, db})
     pieces = []
     for start, end in zip(cuts[:-1], cuts[1:]):
         middle = (start + end) / 2
-        current = pump.current(ua <= middle < ub, da <= middle < db, vc)
+        current = pump.current(ua <= middle < ub, da <= middle < db, vc, vf)
         if end > start and current != 0.0:
             pieces.append((start, end, current))
     return pieces
 
 
-def cycle_charge(pump, pfd, offset, vc):
-    return pfd.charge + sum((end - start) * current for start, end, current in cycle_current(pump, pfd, offset, vc))
+def cycle_charge(pump, pfd, offset, vc, vf=None):
+    return pfd.extra(offset, vf) + sum((end - start) * current for start, end, current in cycle_current(pump, pfd, offset, vc, vf))
 
 
 def lock_offset(pump, pfd, vc):
@@ -168,14 +206,17 @@ def lock_offset(pump, pfd, vc):
     return brentq(charge, -2e-9, 2e-9, xtol=1e-16)
 
 
-def reference_spur(pump, pfd, lf, kvco, vc, fref):
-    """Spur at fref in dBc: vc's ripple at fref (Fourier of one cycle's current through Z) as FM."""
-    omega = 2 * np.pi * fref
-    offset = lock_offset(pump, pfd, vc)
-    first = sum(current * (np.exp(-1j * omega * end) - np.exp(-1j * omega * start)) / (-1j * omega)
-                for start, end, current in cycle_current(pump, pfd, offset, vc))
-    first = (first + pfd.charge * np.exp(-1j * omega * max(0.0, offset))) * fref
-    ripple = 2 * abs(first) * abs(lf.impedance(1j * omega))
+def fourier(t, current, t0, fref):
+    """First Fourier coefficient (1/T) integral of i e^(-j w (t - t0)) over one period from t0."""
+    inside = (t >= t0) & (t <= t0 + 1 / fref)
+    phase = np.exp(-2j * np.pi * fref * (t[inside] - t0))
+    return np.trapezoid(current[inside] * phase, t[inside]) * fref
+
+
+def reference_spur(first, lf, kvco, fref):
+    """Spur at fref in dBc from the pump's first Fourier coefficient at lock: vc's ripple
+    2 |I1| |Z(j w)| frequency-modulates the VCO, and each sideband is KVCO V / (2 fref)."""
+    ripple = 2 * abs(first) * abs(lf.impedance(2j * np.pi * fref))
     return 20 * math.log10(kvco * ripple / (2 * fref)), ripple
 
 
@@ -189,15 +230,19 @@ class Loop:
     vco: Table          # f(vc) in Hz
     n: int = N_LOCK
     fref: float = FREF
+    servo_tau: float = 0.0      # the error amplifier's input low-pass
+    first_fb: float = None      # the loop deck's first fb edge; None: after n VCO periods
 
 
-def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12):
-    """Ref, VCO and fb edges of a run from rest, the filter exact over each step."""
+def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12, trace=None):
+    """Ref, VCO and fb edges of a run from rest, the filter exact over each step. A list given as
+    trace gets (t, vc, vz, vf, current) after each step."""
     period = 1 / loop.fref
     ref_edges = np.arange(REF_START, tstop, period)
     out_edges, fb_edges = [], []
-    t, phase = 0.0, 0.0
+    t, phase, vf = 0.0, 0.0, vc
     next_ref, next_fb = 0, loop.n
+    pending_fb = loop.first_fb
     up_flag = dn_flag = False
     up_on = dn_on = (math.inf, -math.inf)
     reset_end = -math.inf
@@ -205,14 +250,17 @@ def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12):
         events = [tstop, t + max_step]
         if next_ref < len(ref_edges):
             events.append(ref_edges[next_ref])
+        if pending_fb is not None and pending_fb > t:
+            events.append(pending_fb)
         events += [x for x in (*up_on, *dn_on, reset_end) if x > t]
         t_next = min(events)
-        current = loop.pump.current(up_on[0] <= t < up_on[1], dn_on[0] <= t < dn_on[1], vc)
+        current = loop.pump.current(up_on[0] <= t < up_on[1], dn_on[0] <= t < dn_on[1], vc,
+                                    vf if loop.servo_tau > 0 else None)
         h = t_next - t
         steps = np.linspace(0.0, h, max(3, 2 * math.ceil(h / grid / 2) + 1))
         vcs, vzs = loop.lf.step(vc, vz, current, steps)
         phases = phase + cumulative_simpson(loop.vco(vcs), x=steps, initial=0.0)
-        fb_hit = phases[-1] >= next_fb
+        fb_hit = pending_fb is None and phases[-1] >= next_fb
         if fb_hit:
             k = int(np.searchsorted(phases, next_fb))
             h = steps[k - 1] + (next_fb - phases[k - 1]) / (phases[k] - phases[k - 1]) * (steps[k] - steps[k - 1])
@@ -221,8 +269,16 @@ def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12):
             vcs, vzs = loop.lf.step(vc, vz, current, steps)
         for cycle in range(math.floor(phase) + 1, math.floor(phases[-1]) + 1):
             out_edges.append(t + np.interp(cycle, phases, steps))
+        if loop.servo_tau > 0:
+            vf = float(np.mean(vcs) + (vf - np.mean(vcs)) * math.exp(-steps[-1] / loop.servo_tau))
         vc, vz, phase = float(vcs[-1]), float(vzs[-1]), float(phases[-1])
         t = t + h if fb_hit else t_next
+        if trace is not None:
+            trace.append((t, vc, vz, vf, current))
+
+        # the deck's first fb edge, then every n VCO periods
+        if pending_fb is not None and t >= pending_fb:
+            fb_hit, pending_fb, next_fb = True, None, phase
 
         # PFD set and reset
         if next_ref < len(ref_edges) and t >= ref_edges[next_ref]:
@@ -237,11 +293,12 @@ def simulate(loop, tstop=TSTOP, vc=0.0, vz=0.0, max_step=0.5e-9, grid=20e-12):
                 dn_on = (t, math.inf)
             next_fb += loop.n
         if up_flag and dn_flag:
+            offset = dn_on[0] - (up_on[0] - loop.pfd.up_delay)
             up_on = (up_on[0], t + loop.pfd.up_delay + loop.pfd.up_width)
             dn_on = (dn_on[0], t + loop.pfd.dn_width)
             reset_end = max(up_on[1], dn_on[1])
             up_flag = dn_flag = False
-            vc += loop.pfd.charge / loop.lf.c2
+            vc += loop.pfd.extra(offset, vf if loop.servo_tau > 0 else None) / loop.lf.c2
     return ref_edges, np.array(out_edges), np.array(fb_edges)
 
 
@@ -279,6 +336,15 @@ VCO_TSTOP = 24e-9
 VCO_SETTLE = 6e-9
 PUMP_STEP = 0.05
 PFD_TSTOP = 67e-9
+SERVO_STEP = 0.05
+# t(fb) - t(ref) of the cycle-charge runs, both lead orders, a few ps to 12 ns
+CHARGE_OFFSETS = [-12e-9, -4e-9, -150e-12, -40e-12, 0.0, 40e-12, 150e-12, 4e-9, 12e-9]
+CHARGE_TSTOP = 126e-9
+# the servo's filtered vc held below the lock voltage, and the UP pulses swept there
+SERVO_LEVELS = [0.35, 0.65]
+LEVEL_OFFSETS = [0.0, 4e-9, 12e-9]
+CHARGE_READ = 4             # the run's fourth ref edge, after three cycles of the pump's own state
+START_TSTOP = 60e-9
 PFD_CYCLE = 35e-9
 
 # ibias source into four diode units, as in the vco bench
@@ -291,10 +357,11 @@ xmb{k}d nb{k} nb{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58
 """
 
 
-def pump_copy(name, up, dn, up_drive=None):
-    """One cp + ea, switch commands at DC through 1 kOhm, vc through ammeter vs{name}."""
+def pump_copy(name, up, dn, inn=None):
+    """One cp + ea, switch commands at DC through 1 kOhm, vc through ammeter vs{name}; the error
+    amplifier's vc input on vc, or on the node inn."""
     high, low = "dhi", "0"
-    up_node, upb_node = up_drive or ((high, low) if up else (low, high))
+    up_node, upb_node = (high, low) if up else (low, high)
     return f"""vs{name} vcs vc{name} dc 0
 ru{name} u{name} {up_node} 1k
 rub{name} ub{name} {upb_node} 1k
@@ -303,7 +370,7 @@ rdb{name} db{name} {low if dn else high} 1k
 ii{name} 0 ib{name} dc 10u
 rib{name} ib{name} 0 10meg
 xcp{name} u{name} ub{name} d{name} db{name} vc{name} rep{name} vgp{name} ib{name} ibea{name} vdda 0 cp
-xea{name} rep{name} vc{name} vgp{name} ibea{name} vdda 0 ea
+xea{name} rep{name} {inn or f"vc{name}"} vgp{name} ibea{name} vdda 0 ea
 """
 
 
@@ -322,6 +389,128 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata pump.txt i(vsa) i(vsb) i(vsc)
+.endc
+.end
+"""
+
+
+def servo_deck(env, v_lock):
+    """Both switches on at the lock voltage, the error amplifier's vc input on its own source vf:
+    UP against vf, and the amplifier's input low-pass from vf to innf."""
+    return f"""* model: UP current against the servo's filtered vc
+.include {env['header']}
+.include {env['netlist']}
+vsup vdda 0 {{vdd}}
+vhi dhi 0 {{vddd}}
+vcs vcs 0 dc {v_lock:.5f}
+vfs vfs 0 dc {v_lock:.5f} ac 1
+{pump_copy('f', True, True, inn='vfs')}{pump_copy('d', False, True)}.control
+dc vfs 0 {env['vdd']:.4f} {SERVO_STEP}
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata servo.txt i(vsf) i(vsd)
+ac dec 10 10k 100meg
+wrdata servo_ac.txt v(xeaf.innf)
+.endc
+.end
+"""
+
+
+def charge_deck(env, v_lock, root, offsets=CHARGE_OFFSETS, vf=None, name="charge"):
+    """PFD, pump and filter at the lock voltage, fb from div23t's output stage at a series of
+    offsets: four reference cycles a run, the filter's current written for each. With vf given,
+    the error amplifier's vc input sits on a source at vf, as when the servo's filtered copy of vc
+    lags a moving vc."""
+    dv, dvc = env["vdd"] - 1.8, v_lock - 0.9
+    targets = " ".join(f"{offset:.4g}" for offset in offsets)
+    inn = "vc" if vf is None else "vfs"
+    lag = "" if vf is None else f"vfs vfs 0 {vf:.4f}\n"
+    return f"""* model: pump charge a reference cycle against phase
+.include {env['header']}
+.include {env['netlist']}
+.include {root}/benches/refclock.inc
+.include {root}/benches/fbdrive.inc
+.param toff=0
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+ibias vdda ibias dc 10u
+ribias vdda ibias 10meg
+* ref 14.1 ns late, so that fb can lead it by 12 ns in the first cycle while ref still starts low,
+* as the PFD's idle start (a and d low) needs
+xref ref refclock delay=14.1n
+vyas ya 0 pulse({{vddd}} 0 {{14n+toff-60p}} 60p 60p 1n 31.25n)
+xfb ya fb vddd fbdrive
+xpfd ref fb up upb dn dnb vddd 0 pfd
+xcp up upb dn dnb vc rep vgp ibias ib_ea vdda 0 cp
+xea rep {inn} vgp ib_ea vdda 0 ea
+{lag}xlf vc lfg lf
+vsense lfg 0 0
+.ic v(vc)={v_lock:.5f} v(xlf.vz)={v_lock:.5f}
+.ic v(xpfd.a)=0 v(xpfd.d)=0
+.nodeset v(ibias)=0.76 v(ib_ea)={0.69 + 0.07 * dv:.4f} v(rep)={v_lock:.5f} v(vgp)={1.09 + 0.93 * dv:.4f}
+.nodeset v(xea.tn)={0.37 - 0.08 * dv + 0.85 * dvc:.4f} v(xea.tp)={1.48 + 0.34 * dv + 0.8 * dvc:.4f}
+.nodeset v(xea.xa)={0.69 + 0.09 * dv:.4f} v(xea.ga)={0.25 - 0.2 * dv:.4f} v(xea.gb)={0.25 - 0.2 * dv:.4f}
+.nodeset v(xea.fa)={1.31 + 1.27 * dv:.4f} v(xea.fb)={1.33 + 1.22 * dv:.4f}
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(ref) v(fb) i(vsense)
+* fb stage's delay at toff = 0, so that each run's offset lands near its target
+tran 5p 20n 0 10p
+let tr = 0
+let tf = 0
+meas tran tr when v(ref)={env['vddd'] / 2:.4f} rise=1
+meas tran tf when v(fb)={env['vddd'] / 2:.4f} rise=1
+* values pass between runs as strings, because a plot's vectors end with the next run
+let stage = tf - tr
+set stages = "$&stage"
+set k = "0"
+foreach target {targets}
+  let shift = $target - $stages
+  set shifts = "$&shift"
+  alterparam toff = $shifts
+  reset
+  tran 5p {CHARGE_TSTOP:.4g} 0 100p
+  wrdata {name}_{{$k}}.txt v(ref) v(fb) i(vsense)
+  let next = $k + 1
+  set k = "$&next"
+end
+.endc
+.end
+"""
+
+
+def start_deck(env, root):
+    """The loop deck's start, run to its first few fb edges."""
+    return f"""* model: the loop deck's first fb edge
+.include {env['header']}
+.include {env['netlist']}
+.include {root}/cells/hogback.spice
+.include {root}/benches/refclock.inc
+.include {root}/benches/start.inc
+.option method=gear klu reltol=1e-3 xtrtol=7
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+ibias vdda ibias dc 10u
+ribias vdda ibias 10meg
+xref ref refclock delay={REF_START:.4g}
+xn n4 n3 n2 n1 n0 npins n={N_LOCK}
+vrsts rsts 0 pwl(0 0 5n 0 5.2n {{vddd}})
+rrst rsts rst_n 1k
+xdut vdda vddd 0 ibias ref n4 n3 n2 n1 n0 rst_n n_err out hogback
+cout out 0 50f
+cerr n_err 0 10f
+.ic v(xdut.vc)=0 v(xdut.xlf.vz)=0
+.control
+save v(xdut.fb) v(xdut.vc)
+tran 5p {START_TSTOP:.4g} 0 15p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata start.txt v(xdut.fb) v(xdut.vc)
 .endc
 .end
 """
@@ -507,6 +696,48 @@ def fit_filter(data):
     return lf
 
 
+def fit_low_pass(data):
+    """Time constant of v = 1 / (1 + s tau) from an AC run (frequency, real, imaginary)."""
+    s = 2j * np.pi * data[:, 0]
+    response = data[:, 1] + 1j * data[:, 2]
+    keep = np.abs(response) > 0.1
+    tau = float(np.median(((1 / response - 1) / s)[keep].real))
+    if not tau > 0 or np.max(np.abs(1 / (1 + s[keep] * tau) - response[keep])) > 0.02:
+        raise SimulationFailed("the servo's input does not fit a single low-pass")
+    return tau
+
+
+def cycle_record(path, vddd, read=CHARGE_READ, fref=FREF):
+    """(offset, net charge, first harmonic) of the cycle around a charge run's read-th ref edge:
+    the offset is t(fb) - t(ref) of the nearest fb edge, and the cycle runs from 14 ns before
+    that ref edge for one period, so that both lead orders' pulses lie inside it."""
+    data = read_table(path, 100)
+    t, ref, fb, current = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    ref_edges = measure.rising_edges(t, ref, vddd / 2)
+    fb_edges = measure.rising_edges(t, fb, vddd / 2)
+    if len(ref_edges) < read or len(fb_edges) == 0:
+        raise SimulationFailed(f"{path.name}: {len(ref_edges)} ref edges, {read} needed")
+    t_ref = ref_edges[read - 1]
+    start = t_ref - 14e-9
+    if start < t[0] or start + 1 / fref > t[-1]:
+        raise SimulationFailed(f"{path.name}: the read cycle is not inside the run")
+    offsets = fb_edges - t_ref
+    offset = float(offsets[np.argmin(np.abs(offsets))])
+    inside = (t >= start) & (t <= start + 1 / fref)
+    charge = float(np.trapezoid(current[inside], t[inside]))
+    return offset, charge, fourier(t, current, start, fref)
+
+
+def check_sweep(runs, targets):
+    """Each charge run's offset near its target, and its long pulse's charge of the offset's sign
+    (a PFD that started in the other state gives the other sign)."""
+    for (offset, charge, _), target in zip(runs, targets):
+        if abs(offset - target) > 20e-12 + 0.05 * abs(target):
+            raise SimulationFailed(f"charge run at {target * 1e12:.0f} ps: fb is {offset * 1e12:.0f} ps from ref")
+        if abs(offset) > 100e-12 and charge * offset <= 0:
+            raise SimulationFailed(f"charge run at {offset * 1e12:.0f} ps: {charge * 1e15:.1f} fC, the wrong sign")
+
+
 def environment():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -584,6 +815,42 @@ def characterise(folder, env, times):
                              charge - cycle_charge(pump, windows, 0.0, blocks["v_lock"]))
     blocks["pfd_charge"] = charge
 
+    # servo against its filtered vc, and the filter's time constant
+    run_deck(folder, "servo", servo_deck(env, blocks["v_lock"]), times)
+    data = read_table(folder / "servo.txt", int(env["vdd"] / SERVO_STEP))
+    vf, up = data[:, 0], -data[:, 1] + data[:, 2]
+    balanced = float(np.interp(blocks["v_lock"], vf, up))
+    blocks["lag"] = Table(vf, up / balanced, "UP against vf")
+    blocks["servo_tau"] = fit_low_pass(read_table(folder / "servo_ac.txt", 10))
+
+    # cycle charge against offset, and the current's first harmonic at each offset
+    root = Path.cwd().resolve()
+    run_deck(folder, "charge", charge_deck(env, blocks["v_lock"], root), times)
+    sweep = [cycle_record(folder / f"charge_{k}.txt", env["vddd"]) for k in range(len(CHARGE_OFFSETS))]
+    check_sweep(sweep, CHARGE_OFFSETS)
+    sweep.sort()
+    blocks["charge_sweep"] = np.array([(offset, charge) for offset, charge, _ in sweep])
+    blocks["first_harmonic"] = np.array([first for _, _, first in sweep])
+
+    # the same pulses with the servo's filtered vc held low
+    blocks["charge_levels"] = {}
+    for vf in [v for v in SERVO_LEVELS if v < blocks["v_lock"] - 0.05]:
+        name = f"charge_vf{round(vf * 100)}"
+        run_deck(folder, name, charge_deck(env, blocks["v_lock"], root, LEVEL_OFFSETS, vf, name), times)
+        runs = [cycle_record(folder / f"{name}_{k}.txt", env["vddd"]) for k in range(len(LEVEL_OFFSETS))]
+        check_sweep(runs, LEVEL_OFFSETS)
+        blocks["charge_levels"][vf] = np.array([(offset, charge) for offset, charge, _ in runs])
+
+    # the loop deck's first fb edge
+    build = subprocess.run(["iverilog", "-g2012", "-s", "nctl_cosim", "-o", "nctl.vvp",
+                            str(root / "tb/nctl_cosim.sv"), str(root / "rtl/nctl.sv")],
+                           cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise SimulationFailed(f"iverilog: {build.stderr.strip()[:200]}")
+    run_deck(folder, "start", start_deck(env, root), times)
+    data = read_table(folder / "start.txt", 100)
+    blocks["first_fb"] = first_after(measure.rising_edges(data[:, 0], data[:, 1], env["vddd"] / 2), 0.0, "fb edge in the start run")
+
     # filter and noise
     run_deck(folder, "noise", noise_deck(env, blocks["v_lock"]), times)
     blocks["lf"] = fit_filter(read_table(folder / "lf_ac.txt", 10))
@@ -599,19 +866,46 @@ def characterise(folder, env, times):
     return blocks
 
 
+def build_loop(blocks):
+    """The loop from the block runs: the pump's DC currents with the servo's lag, and the PFD's
+    windows with the charge the transistors add to those currents' charge at each offset."""
+    pump = Pump(blocks["up"], blocks["dn"], blocks["both"], blocks["lag"], float(blocks["up"](blocks["v_lock"])))
+    old = blocks["pfd"]
+    windows = Detector(old.up_delay, old.up_width, old.dn_width)
+    offsets, charges = blocks["charge_sweep"].T
+    excess = [charge - cycle_charge(pump, windows, offset, blocks["v_lock"]) for offset, charge in zip(offsets, charges)]
+    curve = ChargeCurve(offsets, excess)
+    levels = {}
+    for vf, sweep in blocks.get("charge_levels", {}).items():
+        share = [charge - cycle_charge(pump, windows, offset, blocks["v_lock"], vf) - curve(offset) for offset, charge in sweep]
+        levels[vf] = ChargeCurve(sweep[:, 0], share)
+    pfd = Detector(old.up_delay, old.up_width, old.dn_width, curve=curve, levels=levels, v_lock=blocks["v_lock"])
+    return Loop(pump, pfd, blocks["lf"], blocks["vco"], servo_tau=blocks["servo_tau"], first_fb=blocks["first_fb"])
+
+
+def chord(blocks, a, b):
+    """Mean pump current between offsets a and b from the cycle-charge sweep."""
+    offsets, charges = blocks["charge_sweep"].T
+    return float((np.interp(b, offsets, charges) - np.interp(a, offsets, charges)) / (b - a))
+
+
 def figures(blocks, env):
     """The model's figures, as (name, value) pairs, notes, and the phase-noise curve."""
-    pump = Pump(blocks["up"], blocks["dn"], blocks["both"])
-    loop = Loop(pump, blocks["pfd"], blocks["lf"], blocks["vco"])
+    loop = build_loop(blocks)
+    pump = loop.pump
     v_lock = blocks["v_lock"]
     kvco = float(loop.vco.slope(v_lock))
     i_up, i_dn = float(pump.up(v_lock)), float(pump.dn(v_lock))
     icp = (i_up + i_dn) / 2
     pm, fc = phase_margin(icp, kvco, loop.n, loop.lf, loop.fref)
     pm_continuous, _ = phase_margin(icp, kvco, loop.n, loop.lf)
+    i_pulse = chord(blocks, -100e-12, 100e-12)
+    pm_pulse, fc_pulse = phase_margin(i_pulse, kvco, loop.n, loop.lf, loop.fref)
     t_lock, _ = lock_time_ns(loop)
     offset = lock_offset(pump, loop.pfd, v_lock)
-    spur, ripple = reference_spur(pump, loop.pfd, loop.lf, kvco, v_lock, loop.fref)
+    offsets = blocks["charge_sweep"][:, 0]
+    first = np.interp(offset, offsets, blocks["first_harmonic"].real) + 1j * np.interp(offset, offsets, blocks["first_harmonic"].imag)
+    spur, ripple = reference_spur(first, loop.lf, kvco, loop.fref)
     kelvin = env["temp"] + 273.15
     node_charge = blocks["node_c"] * env["vdd"]
     vco_l = ring_phase_noise(blocks["node_noise"], node_charge, PN_OFFSET)
@@ -629,7 +923,11 @@ def figures(blocks, env):
         ("i_up_min_ua", float(np.min(pump.up(np.linspace(0, 0.5, 11)))) * 1e6),
         ("cycle_charge_fc", blocks["pfd_charge"] * 1e15),
         ("reset_ps", loop.pfd.dn_width * 1e12), ("skew_ps", loop.pfd.up_delay * 1e12),
-        ("up_width_ps", loop.pfd.up_width * 1e12), ("reset_charge_fc", loop.pfd.charge * 1e15),
+        ("up_width_ps", loop.pfd.up_width * 1e12), ("reset_charge_fc", loop.pfd.extra(0.0) * 1e15),
+        ("i_pulse_ua", i_pulse * 1e6), ("pm_pulse_deg", pm_pulse), ("fc_pulse_mhz", fc_pulse / 1e6),
+        ("i_near_ua", chord(blocks, -40e-12, 40e-12) * 1e6),
+        ("i_long_up_ua", chord(blocks, 1e-9, 3e-9) * 1e6), ("i_long_dn_ua", chord(blocks, -3e-9, -1e-9) * 1e6),
+        ("servo_tau_us", loop.servo_tau * 1e6), ("first_fb_ns", loop.first_fb * 1e9),
         ("r_kohm", loop.lf.r / 1e3), ("c1_pf", loop.lf.c1 * 1e12), ("c2_pf", loop.lf.c2 * 1e12),
         ("r_noise_ratio", blocks["resistor_noise"] / (4 * K_BOLTZMANN * kelvin * loop.lf.r)),
         ("f_0v_mhz", float(loop.vco(0.0)) / 1e6), ("f_vdda_mhz", float(loop.vco(env["vdd"])) / 1e6),
@@ -637,8 +935,10 @@ def figures(blocks, env):
     ]
     notes = [
         "pm_deg: the loop linearised at the lock point with the measured KVCO and Icp = (I_up + I_dn) / 2, sampling delay e^(-sT/2) included",
-        "lock_time_ns: event-driven model from rest (vc = 0), the loop bench's count window and +-0.1% rule",
-        "spo_ps, spur_dbc: charge balance of one lock cycle from the pump's DC currents and the PFD's pulses; no charge injection or leakage (an estimate)",
+        "pm_pulse_deg: the same with the pump's mean current over offsets of +-100 ps from the cycle-charge sweep (i_pulse_ua)",
+        "lock_time_ns: event-driven model from the loop deck's start (vc = 0, its first fb edge), the loop bench's count window and +-0.1% rule; the pump from its DC currents, the servo's input lag and the cycle-charge sweeps (at the lock voltage, and with the servo's input held at 0.35 and 0.65 V); not in the model: the lift of ibias in acquisition (design notes)",
+        "spo_ps: zero of the cycle-charge sweep on transistors (PFD, pump, amplifier and filter at the lock voltage)",
+        "spur_dbc: the pump current's first harmonic at that offset, from the same sweep, through the filter's fitted impedance and KVCO",
         "pn_1mhz_dbc: an estimate; the VCO part from .noise of one ring node at its switching point (ISF estimate, eta 0.75), pump and resistor noise from .noise, reference and divider noiseless",
         "r_kohm, c1_pf, c2_pf: fitted to an AC run of the filter as netlisted at this corner",
     ]

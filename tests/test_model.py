@@ -119,3 +119,93 @@ def test_vc_leaving_the_tables_fails():
     loop.vco = model.Table([0.0, 0.5], [0.0, 0.5 * KVCO], "f(vc)")     # never reaches 896 MHz
     with pytest.raises(model.TableRange):
         model.simulate(loop, 2e-6)
+
+
+def test_spur_of_a_known_pulse_train():
+    # 1 uA for 1 ns each 31.25 ns period: first harmonic (1/T) integral = fref * (1 - e^(-j w t1)) / (j w)
+    fref, width = 32e6, 1e-9
+    t = np.linspace(0, 1 / fref, 200001)
+    current = np.where(t < width, 1e-6, 0.0)
+    first = model.fourier(t, current, 0.0, fref)
+    omega = 2 * np.pi * fref
+    exact = fref * 1e-6 * (1 - np.exp(-1j * omega * width)) / (1j * omega)
+    assert abs(first - exact) < 1e-3 * abs(exact)
+    lf = model.Filter(7e3, 36e-12, 1.1e-12)
+    spur, ripple = model.reference_spur(first, lf, 1e9, fref)
+    assert ripple == pytest.approx(2 * abs(exact) * abs(lf.impedance(1j * omega)), rel=1e-3)
+    assert spur == pytest.approx(20 * math.log10(1e9 * ripple / (2 * fref)), abs=1e-9)
+    # twice the current is 6 dB more
+    assert model.reference_spur(2 * first, lf, 1e9, fref)[0] == pytest.approx(spur + 20 * math.log10(2), abs=1e-9)
+
+
+def test_charge_curve_inside_and_past_the_sweep():
+    curve = model.ChargeCurve([-2e-9, -1e-9, 0.0, 1e-9, 2e-9], [2e-15, 1e-15, -0.5e-15, -1e-15, -3e-15])
+    assert curve(0.5e-9) == pytest.approx(-0.75e-15, rel=1e-9)
+    assert curve(-0.5e-9) == pytest.approx(0.25e-15, rel=1e-9)
+    # past the ends, no more than the longest swept pulse
+    assert curve(4e-9) == pytest.approx(-3e-15, rel=1e-9)
+    assert curve(-3e-9) == pytest.approx(2e-15, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.ChargeCurve([0.0, 1e-9, 0.5e-9, 2e-9], [0, 0, 0, 0])
+
+
+def test_charge_curve_sets_the_offset():
+    # a curve that adds a constant 1 fC acts as the reset charge does
+    pfd = model.Detector(0.0, 300e-12, 300e-12, curve=model.ChargeCurve([-1e-9, 0, 1e-9, 2e-9], [-1e-15] * 4))
+    assert model.lock_offset(pump_with(0.0), pfd, 0.9) == pytest.approx(1e-15 / ICP, rel=1e-6)
+
+
+def test_servo_lag_scales_up_only():
+    lag = model.Table([0.0, 0.2, 0.4, 1.8], [0.0, 0.5, 1.0, 1.0], "lag")
+    pump = model.Pump(flat(ICP), flat(ICP), flat(0.0), lag)
+    assert pump.current(True, False, 0.9, 0.2) == pytest.approx(ICP / 2)
+    assert pump.current(True, True, 0.9, 0.0) == pytest.approx(-ICP)
+    assert pump.current(False, True, 0.9, 0.0) == pytest.approx(-ICP)
+    # without vf the servo is balanced
+    assert pump.current(True, False, 0.9) == pytest.approx(ICP)
+
+
+def test_low_pass_fit():
+    f = np.geomspace(1e4, 1e8, 41)
+    response = 1 / (1 + 2j * np.pi * f * 0.37e-6)
+    data = np.column_stack([f, response.real, response.imag])
+    assert model.fit_low_pass(data) == pytest.approx(0.37e-6, rel=1e-6)
+    with pytest.raises(model.SimulationFailed):
+        model.fit_low_pass(np.column_stack([f, np.ones_like(f) * 0.5, np.zeros_like(f)]))
+
+
+def test_cycle_record_reads_offset_and_charge(tmp_path):
+    # ref edges at 12.1 ns + k T; fb 200 ps late; 2 uA for 1 ns after each fb edge
+    period, t = 1 / 32e6, np.arange(0, 124e-9, 5e-12)
+    ref = 1.8 * (((t - 12.1e-9) % period) < period / 2) * (t >= 12.1e-9)
+    fb_time = (t - 12.3e-9) % period
+    fb = 1.8 * (fb_time < 1e-9) * (t >= 12.3e-9)
+    current = 2e-6 * (fb_time < 1e-9) * (t >= 12.3e-9)
+    path = tmp_path / "charge_0.txt"
+    np.savetxt(path, np.column_stack([t, ref, fb, current]), header="time v(ref) v(fb) i(vsense)", comments="")
+    offset, charge, _ = model.cycle_record(path, 1.8)
+    assert offset == pytest.approx(200e-12, abs=6e-12)
+    assert charge == pytest.approx(2e-15, rel=0.02)
+    np.savetxt(path, np.column_stack([t, ref, fb, current])[: len(t) // 2], header="time v(ref) v(fb) i(vsense)", comments="")
+    with pytest.raises(model.SimulationFailed):
+        model.cycle_record(path, 1.8)
+
+
+def test_first_fb_edge_from_the_deck():
+    loop = linear_loop()
+    loop.first_fb = 25e-9
+    _, _, fb = model.simulate(loop, 200e-9)
+    assert fb[0] == pytest.approx(25e-9, abs=1e-15)
+    assert np.all(np.diff(fb) > 0)
+
+
+def test_servo_share_between_levels():
+    # 10 fC less at vf = 0.3 V, 4 fC less at 0.6 V, nothing from the lock voltage up
+    flat_curve = lambda value: model.ChargeCurve([0.0, 4e-9, 12e-9], [value] * 3)
+    pfd = model.Detector(0.0, 300e-12, 300e-12, curve=flat_curve(0.0),
+                         levels={0.3: flat_curve(-10e-15), 0.6: flat_curve(-4e-15)}, v_lock=0.9)
+    assert pfd.extra(1e-9, 0.45) == pytest.approx(-7e-15, rel=1e-9)
+    assert pfd.extra(1e-9, 0.75) == pytest.approx(-2e-15, rel=1e-9)
+    assert pfd.extra(1e-9, 0.1) == pytest.approx(-10e-15, rel=1e-9)
+    assert pfd.extra(1e-9, 0.95) == 0.0
+    assert pfd.extra(1e-9) == 0.0

@@ -4,7 +4,8 @@ Design review
 The one review table of hogback-synth: every finding of the review of the plan (R1 to R15), of
 the second review (S1 to S4), of the review of the landed circuit (V1 to V10) and of that
 revision's own review (W1 to W5), of the third part (X1 to X14), and of the review of the corners
-and the drawn core (Y1 to Y10) with its own review (Z1 to Z5). Severity: *high* breaks a locked row or the lock itself,
+and the drawn core (Y1 to Y10) with its own review (Z1 to Z5), and of the review of the settled loop
+(T1 to T10). Severity: *high* breaks a locked row or the lock itself,
 *medium* takes a row's margin or the CI budget, *low* is a bench or document fault. Figures are
 from the schematic unless marked *extracted* (cp and ea drawn, layout/cpcore.py). "CI" is the
 run of ``.ci/run`` named in the README's results table; the other runs are
@@ -33,7 +34,7 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - R3
      - VCO at vc = vdda faster than the chain follows: lock-up at the rail
      - high
-     - f(vdda) <= 0.8 fmax of the chain; no limiter that spreads with process (design notes, vco 3 to 5)
+     - f(vdda) <= 0.8 fmax of the chain; no limiter that spreads with process (design notes, Current limiters)
      - row ``divmax`` (N = 31 and 16 at vc = vdda) at every corner in CI and at the crossings
    * - R4
      - model tables extrapolated on the path from rest
@@ -128,7 +129,7 @@ run of ``.ci/run`` named in the README's results table; the other runs are
      - KLU in the loop and nsel decks; nsel 2 x 1 us from a preset near each N; spo in three VCO
        runs and two 25 ns charge runs (55 to 38 s; the VCO off for the charge runs since commit 0c672a4);
        cp mismatch samples 20 to 8.8 s. Coarser steps and device bypass were refused by the
-       acceptance rule (design notes, run cost). Not met: the loop stays above 10 min a corner
+       acceptance rule (design notes, Loop run time). Not met: the loop stays above 10 min a corner
      - run cost below; ``.ci/run``'s core-minutes; signoff/pending ``ci_budget``
    * - V3
      - lock 3283 ns at ss in CI
@@ -139,13 +140,13 @@ run of ``.ci/run`` named in the README's results table; the other runs are
      - KVCO x2 over corners; PM 46 to 51 deg at ff_cold
      - high
      - offset current mirrored from ibias (lock voltage 0.79 to 0.99 V everywhere); the KVCO
-       spread stays 2.55x, set by the ring (design notes, vco 8)
+       spread stays 2.55x, set by the ring (design notes, KVCO spread at lock)
      - ``vco`` figures ``v_lock_v``, ``kvco_ghz_per_v`` at every corner and end; ``loop_pm`` needs the model
    * - V5
      - the floor's detector trips at lock under mismatch (ss: -149 to -273 ps)
      - high
      - enable sensed on vc by a comparator against vref; vref lowered to 0.33 to 0.43 V (commit 0c672a4)
-       after it let the floor on at vc = 0.5 V in one ss_hot sample (design notes, cp 4)
+       after it let the floor on at vc = 0.5 V in one ss_hot sample (design notes, Floor on at 0.5 V at ss_hot)
      - row ``floor_off_at_lock`` (the enable's gate at lock, 30 samples, every corner) and ``cp_startup`` in CI
    * - V6
      - PFD path sigma 19.5 ps at tt
@@ -160,7 +161,7 @@ run of ``.ci/run`` named in the README's results table; the other runs are
        positive path through the filter. Rz from l = 15 to 20 (commit f5d447f), above 1/gm of the
        replica, puts its zero in the left half-plane: 68.5 deg at ff_cold on the schematic (74.8 to
        81.5 elsewhere), 67.5 to 80.9 deg extracted (CI of 0d8cc18). Gain margin with UP off fell from
-       12.4 to 9.8 dB extracted (no row reads it; design notes, servo margin with UP on)
+       12.4 to 9.8 dB extracted (no row reads it; design notes, Servo margin with UP on)
      - row ``ea_pm`` extracted in CI
    * - V8
      - a failed meas keeps the previous case's value
@@ -171,7 +172,7 @@ run of ``.ci/run`` named in the README's results table; the other runs are
    * - V9
      - cp 3 sigma 3.3% on the schematic against 4% extracted
      - high
-     - NMOS units at a larger overdrive and twice the area: 3.26% at ss_cold; PMOS options tried (design notes, cp 2)
+     - NMOS units at a larger overdrive and twice the area: 3.26% at ss_cold; PMOS options tried (design notes, UP/DN matching at ss_cold)
      - row ``cp_match_mismatch`` extracted, every corner, both configurations in CI
    * - V10
      - the review table's place and form
@@ -227,7 +228,7 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
      - high
      - the model takes UP as I_dn plus the both-on net current (the servo balanced), as the
        transistor loop's slope in acquisition shows (45 to 50 uA); why the loop's servo stays near
-       balance is not found (design notes, model)
+       balance is not found (design notes, Servo in acquisition)
      - row ``model_lock_time`` and goal ``model_agreement_pct`` at tt: 1877.1 ns, 17.8%
    * - X2
      - loop_pm at ff_cold 50.8 deg against 50 (KVCO 1.47 GHz/V there)
@@ -257,7 +258,7 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
      - high
      - not fixed: the PFD's input stages, n1 and n4 and the output chains carry about 16 ps of skew
        in the worst sample, the pump's switches about 8 ps of sigma; two sizings were refused by
-       pfd_skew and by the nominal offset (design notes, offset of the drawn core 5 and 6)
+       pfd_skew and by the nominal offset (design notes, Offset sigma from the PFD)
      - row ``spo_mismatch`` in CI; signoff/pending
 
    * - X7
@@ -271,7 +272,7 @@ and the offset's diagnosis; the N controller's cases follow from its benches.
        cycle). The controller was taken out of the decks again until the settling at ss_cold has
        margin from any start
      - ``signoff sim signoff/hogback.toml loop --corner tt,ss_hot,ss_cold,ff_cold`` at commit
-       d181cfc (design notes, N controller); then ``nctl_decks`` in signoff/pending, closed by Z5
+       d181cfc (design notes, Loop at ss_cold with the controller); then ``nctl_decks`` in signoff/pending, closed by Z5
    * - X8
      - a missing or stale nctl.vvp leaves d_cosim's outputs stuck, and ngspice runs on
      - high
@@ -365,14 +366,14 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
    * - Y3
      - the model's spur is 50 dB optimistic (-94 to -111 dBc against about -58 from the records)
      - medium
-     - not taken in this pass
-     - row ``ref_spur`` (stretch)
+     - taken with T9: the model's spur from the pump's current over one cycle, and the loop bench's
+       own spur beside it
+     - rows ``ref_spur`` and ``spur_transistors`` (stretch)
    * - Y4
      - the model's lock time is 12 to 18% fast at every corner
      - medium
-     - not taken in this pass; the new filter widened the gap at tt to 23.3% (model 1439.6 ns,
-       transistors 1877.1 ns), past the agreement goal's 20 (design notes, lf 3); 29.2% in the CI of
-       0d8cc18, whose deck starts the divider from a defined state (transistors 2033.35 ns)
+     - taken with T2: the servo's lag, the cycle charge and the deck's start in the model; the gap
+       at tt is 22.0%, and the lift of ibias in acquisition is the mechanism still missing
      - goal ``model_agreement_pct`` in CI; signoff/pending
    * - Y5
      - CI 253 core-minutes; the loop's 60-minute time-out against 56 min seen at ff_cold
@@ -381,7 +382,7 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
        set one divider state and start the ring at t = 0, ref is a squared sine without
        breakpoints, and the loop and nsel run Gear at reltol 1e-3 with a 15 ps bound, accepted at
        every corner by the same lock cycle and spo_ps within 0.82 ps (commit 6fba151; design notes,
-       run cost 13 to 18). divmax in two runs (commit 1e6750f). CI of 0d8cc18: 153.6 core-minutes,
+       Step bound and integration rule). divmax in two runs (commit 1e6750f). CI of 0d8cc18: 153.6 core-minutes,
        1940 s on 8 cores, the loop 16 to 18 min a corner; time-outs 50 min (loop) and 40 (nsel).
        Within the ceiling of 200, 3.6 over the target of 150
      - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
@@ -408,7 +409,7 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
    * - Y8
      - the review table said the model was not built (R4)
      - low
-     - R4 brought up to date
+     - R4 brought up to date; T1 to T10 added with this file's other rows kept current
      - this file
    * - Y9
      - ``make loop`` on a fresh clone stops at once (no layout, no build/, no install step)
@@ -471,6 +472,97 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
        starts at N = 28 as before
      - ``loop`` at every corner in CI (lock, offset, drift); ``nsel`` at tt
 
+Review of the settled loop and the offset on the drawn core
+-----------------------------------------------------------
+
+Held on commit 8a92cff. The pass after it took the model's agreement, the transistors' spur and
+the repairs (T1 to T10, Y3, Y4, Y8). "This change" is the working tree of that pass, run with
+``signoff sim`` before its CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - the divider and the PFD start where the deck's ``.ic`` puts them; other starts at ss_cold
+       lock in 2158 to 2346 ns against 2252
+     - low
+     - the start lives in benches/start.inc, whose comment says it is one of the states the circuit
+       can wake in; ``make starts`` runs the loop at ss_cold with the divider complemented, with
+       that and DN latched high, and with UP latched high; the model starts from the deck's first
+       fb edge, which its own start run reads (24.96 ns at tt)
+     - ``make starts`` (record in the design notes, "Loop from other start states"); the model's
+       ``first_fb_ns``
+   * - T2
+     - the model locks 29% fast at tt: it knows neither the servo's input lag nor the pump's
+       charge a cycle against phase
+     - high
+     - the model now takes the servo's lag (UP against the amplifier's filtered vc, and that
+       filter's pole from an AC run), the cycle charge from transistor sweeps at the lock voltage
+       (+-40 ps to +-12 ns) and with the servo's input held at 0.35 and 0.65 V, and the deck's start.
+       A servo that tracks vc was tried on the schematic and not taken (design notes, Servo input
+       pole above the loop's bandwidth). The gap at tt fell from 29.2% to 22.0% (18.4% before the
+       compensation of T3 slowed the transistors' lock). What the model lacks is the lift of ibias
+       in acquisition (design notes, ibias lifted in acquisition), so the goal stays open
+     - goal ``model_agreement_pct`` in CI; signoff/pending ``model_agreement_pct``,
+       ``model_corners``, ``ibias_lift``; the datasheet's table of the model against transistors
+   * - T3
+     - the servo's gain margin with UP off fell to 9.8 dB extracted, and no row read it
+     - medium
+     - the ea bench prints each case's gain margin; Rz at l = 16 and Cc 4.05 pF give 11.89 to
+       12.32 dB and 68.5 to 81.6 deg extracted at the four corners (design notes, Servo gain margin)
+     - row ``ea_gm`` (>= 10 dB) at every corner in CI
+   * - T4
+     - nf2, between the floor switch and its enable, is pumped to 1.73 V at ss_cold (vdda 1.62 V)
+     - low
+     - the floor switch's gate follows upb only while the floor is enabled and is held at vdda
+       otherwise, with a keeper on nf2; nf2 stays within 11 mV of vdda (spo without mismatch)
+     - row ``floor_nf2`` (spo bench, 30 samples at every corner, mean + 3 sigma <= 0.05 V)
+   * - T5
+     - docs/design-notes.md had grown to a 1,679-line log
+     - medium
+     - one short note a design failure with its run; the history stays in git
+     - the file
+   * - T6
+     - the datasheet was a compliance table
+     - medium
+     - performance as Min, Typ and Max with conditions, source and limit, every row's status, and
+       a table of the model against the transistors at every corner (hogback/datasheet.py)
+     - docs/datasheet.md, generated from the CI run named there; tests/test_datasheet.py
+   * - T7
+     - the reference, the divider's start and the N decode written out in three decks
+     - low
+     - benches/refclock.inc (the squared-sine reference), benches/start.inc (the N pins and the
+       start) and benches/fbdrive.inc (fb's driver, shared by the spo bench and the model)
+     - the decks; the loop in CI
+   * - T8
+     - two pending rows were untrue (a 'tool:' row whose label is right, and a note outside the
+       project)
+     - low
+     - both removed
+     - signoff/pending
+   * - T9
+     - the model's spur is 21 to 29 dB optimistic (-82 dBc against -53 to -62 from the records)
+     - medium
+     - the loop bench prints the transistors' spur from out's edge times over its last 0.5 us
+       (known-answer tests with planted tones of both signs, a truncated record fails); the
+       model's spur comes from the first harmonic of the pump's current over one cycle at the lock
+       offset, from its cycle-charge sweep. At tt -59.7 dBc (model) against -60.5 dBc (loop), and
+       within 3.1 dB at every corner (this change)
+     - rows ``ref_spur`` and ``spur_transistors`` (stretch) at every corner in CI; the datasheet
+   * - T10
+     - the same tree cost 275.7 core-minutes and 60 min on the review's machine
+     - medium
+     - the new model runs are booked from timed runs (about 285 s a corner) and the sweeps were
+       cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock time; the whole
+       run is over the target of 150
+     - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
+
 Run cost
 --------
 
@@ -490,7 +582,7 @@ from the design notes' run-cost table. Counts are those of ``signoff run``: ever
      - about 27 min (27.2 min user at tt, first circuit)
      - 4
      - target 10 min not met: 3.5 Newton iterations on each of about 440,000 points, 70% in the
-       devices' load; device bypass gave wrong answers (design notes, run cost 3 and 4)
+       devices' load; device bypass gave wrong answers (design notes, Device bypass; Loop run time)
    * - nsel
      - 20.8 min user for both runs (2 x 1.5 us, tt)
      - 1
@@ -499,11 +591,11 @@ from the design notes' run-cost table. Counts are those of ``signoff run``: ever
      - 26 s a sample with 8-period frequency runs (ss_hot, commit 0c672a4), 38 s at 6746078;
        the CI run's figure is in the README
      - 4 + 120
-     - VCO off for the charge runs; 8-period frequency runs refused (design notes, run cost 6)
+     - VCO off for the charge runs; 8-period frequency runs refused (design notes, Ring running through spo's charge runs)
    * - cp
      - 8.8 s a sample, 17 s nominal (ss_hot; about 20 s at commit 6746078)
      - 2 x (4 + 120)
-     - samples skip the start-up sweep (design notes, run cost 5)
+     - samples skip the start-up sweep (design notes, cp bench solved by gmin stepping)
    * - vco
      - 68 s a temperature-supply pair (tt)
      - 16
@@ -529,7 +621,7 @@ signoff/pending (``ci_budget``).
 In the CI run of commit 06fbe0d (8 cores, 3007 s, 253.1 core-minutes, exit 0) the benches took,
 summed over their runs as ``.ci/run`` prints them: loop 125.4 min, spo 54.3, nsel 21.5, cp 9.6
 and 8.3 (cpcore), model 8.1, divmax 7.9, vco 3.8, pfd 2.3, flow 1.3, ea 1.1; faults 4.5. The cuts
-of this pass (X5 and design notes, run cost 7) took 77 core-minutes off; the model, the flow and
+of this pass (X5 and design notes, Benches solved by gmin stepping) took 77 core-minutes off; the model, the flow and
 their faults added about 14. Still open (``ci_budget``).
 
 Crossings

@@ -19,7 +19,7 @@ devices (cells/), simulated in ngspice; the whole loop locks on transistors.
 | block | file | what it is |
 |---|---|---|
 | `pfd` | cells/pfd.spice | identical three-inverter input stages on ref and fb, 9-NAND tri-state core acting on rising edges, reset-delay chain, complementary outputs with drivers sized for steep edges at the pump's switches |
-| `cp` | cells/cp.spice | 50 uA pump; DN mirrors ibias x5; half-scale replica branch sharing vgp with the UP source; off-state current steered into the replica node; start-up floor enabled while vc is below vref (0.33 to 0.43 V over the corners); Miller compensation of the servo. Drawn: layout/cpcore.py |
+| `cp` | cells/cp.spice | 50 uA pump; DN mirrors ibias x5; half-scale replica branch sharing vgp with the UP source; off-state current steered into the replica node; start-up floor enabled while vc is below vref (0.33 to 0.43 V over the corners), its switch held off and its inner node kept at vdda once disabled; Miller compensation of the servo (Rz about 1/gm of the replica, Cc 4.05 pF). Drawn: layout/cpcore.py |
 | `ea` | cells/ea.spice | complementary-input folded-cascode error amplifier (lvt input pairs), holds rep = vc. Drawn: layout/cpcore.py |
 | `lf` | cells/lf.spice | 7.1 kOhm res_high_po in series with 36.6 pF, 1.1 pF shunt (cap_mim_m3_1), R C1 0.34 us at ss_hot; sizing in its comments |
 | `vco` | cells/vco.spice | three current-starved stages, degenerated-NMOS V-to-I with an offset current mirrored from ibias (port nb), full-swing buffers to ck and out |
@@ -28,11 +28,15 @@ devices (cells/), simulated in ngspice; the whole loop locks on transistors.
 | `nctl` | rtl/nctl.sv | the N controller, clocked by fb: two-flop synchronizer on n4..n0, a new N taken only when in band (27 to 29) and the same on two successive edges, n_err otherwise, reset to N = 28; its bench, reset test and the kit's OpenROAD flow (flow/); in the loop and nsel decks it runs in Icarus through d_cosim (tb/nctl_cosim.sv), with p at its reset value 1100 from the operating point on |
 | top | cells/hogback.spice | the synthesizer, with pins vdda, vddd, vss, ibias, ref, n4..n0, rst_n, n_err and out |
 
-The loop model (hogback/model.py) takes its parameters from block runs at each corner: the pump's
-currents and the VCO's tuning from DC and transient sweeps, the PFD's pulses from a short run, the
-filter from an AC run and the noise from .noise. It prints the loop's phase margin with the
-reference's sampling delay, the lock time from rest by the transistor bench's own rule, and two
-estimates (reference spur, phase noise at 1 MHz). The datasheet is docs/datasheet.md.
+The loop model (hogback/model.py) takes its parameters from block runs at each corner: the VCO's
+tuning from a transient sweep, the pump's DC currents, the servo's lag against the error
+amplifier's filtered copy of vc, the pump's charge a reference cycle against phase from transistor
+runs of the PFD, pump and filter (at the lock voltage and with the servo's input held low), the
+filter from an AC run, the loop deck's first fb edge from a short run of its start, and the noise
+from .noise. It prints the loop's phase margin with the reference's sampling delay, the lock time
+from the deck's start by the transistor bench's own rule, the reference spur from the first
+harmonic of the pump's current at lock, and phase noise at 1 MHz (an estimate). The loop bench
+prints the transistors' spur from out's edge times beside it. The datasheet is docs/datasheet.md.
 
 ## Results
 
@@ -137,6 +141,8 @@ Once, outside CI (crossings/crossings.toml):
 - The loop at N = 27 and 29 at ss_hot, ss_cold and ff_cold: `make ratios`
 - The loop from vc = vdda at the crossing where the divider is slowest (ss, -40 C, passives low,
   1.62 V): `make rail`
+- The loop from other start states at ss_cold (the divider's latches complemented, that with DN
+  latched high, UP latched high): `make starts`
 - The divider chain's real limit with the VCO's own clock (9 to 14 min a corner):
   `signoff sim crossings/crossings.toml divchain --corner tt,ss_cold`
 

@@ -373,7 +373,7 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
      - the model's lock time is 12 to 18% fast at every corner
      - medium
      - taken with T2: the servo's lag, the cycle charge and the deck's start in the model; the gap
-       at tt is 22.0%, and the lift of ibias in acquisition is the mechanism still missing
+       at tt is 23.5%, and the lift of ibias in acquisition is the mechanism still missing
      - goal ``model_agreement_pct`` in CI; signoff/pending
    * - Y5
      - CI 253 core-minutes; the loop's 60-minute time-out against 56 min seen at ff_cold
@@ -506,8 +506,8 @@ the repairs (T1 to T10, Y3, Y4, Y8). "This change" is the working tree of that p
        filter's pole from an AC run), the cycle charge from transistor sweeps at the lock voltage
        (+-40 ps to +-12 ns) and with the servo's input held at 0.35 and 0.65 V, and the deck's start.
        A servo that tracks vc was tried on the schematic and not taken (design notes, Servo input
-       pole above the loop's bandwidth). The gap at tt fell from 29.2% to 22.0% (18.4% before the
-       compensation of T3 slowed the transistors' lock). What the model lacks is the lift of ibias
+       pole above the loop's bandwidth). The gap at tt fell from 29.2% to 23.5% (18.4% before the
+       compensation of T3 slowed the transistors' lock; +5.2 to -17.0% at the other corners). What the model lacks is the lift of ibias
        in acquisition (design notes, ibias lifted in acquisition), so the goal stays open
      - goal ``model_agreement_pct`` in CI; signoff/pending ``model_agreement_pct``,
        ``model_corners``, ``ibias_lift``; the datasheet's table of the model against transistors

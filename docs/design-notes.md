@@ -337,8 +337,13 @@ tt), so while that copy is below the replica's dropout the UP source gives a fra
 current (5% at 0 V, 54% at 0.1 V, 97% at 0.3 V at tt). The pump's charge a cycle against phase is
 not its DC currents: 65 uA at +-40 ps, 53 at +-150 ps, 41 to 44 uA from 1.5 to 4 ns and 65 uA on
 average over a 12 ns UP pulse, whose current rises after about 4 ns. The model also starts from the
-loop deck's first fb edge (24.95 ns at tt). The model then locks in 1658.35 ns at tt (`signoff sim
-... model --corner tt` on this change's circuit). What is still missing is in "ibias lifted in
+loop deck's first fb edge (24.95 ns at tt). With the pump core before review T3's compensation
+the model then locked in 1658.35 ns against 2033.35 (18.4%). That compensation slowed the
+transistors to 2127.1 ns while the model stayed, since it does not see the servo's speed. Sweeps
+with the servo's input held at 0.35 and 0.65 V bring the model's acquisition within 1% of the
+transistors' frequency at 0.5 us, and the model locks in 1627.1, 2064.6, 2533.35 and 1377.1 ns
+against 2127.1, 2470.85, 2408.35 and 1658.35 ns (tt, ss_hot, ss_cold, ff_cold, `signoff sim ...
+model` and `loop` on this change's circuit). What is still missing is in "ibias lifted in
 acquisition".
 
 **Servo lag scaled the floor.** A first cut of the servo's lag multiplied the whole UP table by its

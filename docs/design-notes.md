@@ -289,6 +289,13 @@ stayed at 42 out edges a cycle. With the filter of "Phase still settling at 4 us
 extracted) end every run locked with at most 0.142 ps a cycle of drift: N = 27 and 29 lock in
 1533.35 to 2314.6 ns at ss_hot, ss_cold and ff_cold, and the rail run in 1689.6 ns at +2.8 ps.
 
+**Loop from other start states.** The loop deck fixes the divider's latches and the PFD's start
+by .ic, and silicon wakes in any state (review T1). `make starts` runs the deck at ss_cold with
+the divider's latches complemented, with that and DN latched high, and with UP latched high: lock
+in 2564.6, 2564.6 and 2377.1 ns against the deck's 2408.35 ns, offset +1.8, +1.8 and -1.4 ps, drift
+0.228, 0.228 and 0.149 ps a cycle (this change's circuit). Every start locks within 3 us and
+settles, but the complemented divider's drift sits close to spo_settled's 0.25 ps.
+
 **spo bench against the loop.** Without mismatch the bench read ss_cold 20.9 ps below the loop's
 settled offset (bench at 771ab75, extracted, against the CI run of 3ec2760). The pump carries state
 from cycle to cycle (about +25 ps at ss_cold), the loop's fb edge is not the bench's fixed 120 ps

@@ -58,9 +58,11 @@ vsense lfg 0 0
 save v(ckv) v(ref) v(fb) i(vsense) v(vddd) v(xcp.en) v(xcp.nf2) v(vdda)
 * ---- lock voltage ----
 * Four periods from the second rise: the lock voltage moves the offset by 0.005 ps a mV, so the
-* search needs tens of mV, not the 10 periods of three runs that cost half the bench.
+* search needs tens of mV, not the 10 periods of three runs that cost half the bench. A 20 ps step
+* bound, not 10: these runs were two thirds of a sample's time, and the frequency they need is
+* loose (1% is about 10 mV, 0.05 ps of offset).
 * run at 0.8 V, the slowest of the three
-tran 5p 10n 0 10p
+tran 5p 10n 0 20p
 * half vddd for edge times
 meas tran vh avg v(vddd) from=0 to=1n
 let vhalf = vh/2
@@ -87,7 +89,7 @@ let tstop = tb + 0.1n
 set tvco = "$&tstop"
 * run at 1.0 V
 alter vctls dc = 1.0
-tran 5p $tvco 0 10p
+tran 5p $tvco 0 20p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=2
@@ -106,7 +108,7 @@ set v3 = "$&vn"
 alter vctls dc = $v3
 * run at the secant point, 10 ns like the first: the lock voltage can lie below 0.8 V (tt and
 * ff_cold under mismatch), where this run is slower than the first
-tran 5p 10n 0 10p
+tran 5p 10n 0 20p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=2

@@ -344,7 +344,7 @@ CHARGE_TSTOP = 126e-9
 SERVO_LEVELS = [0.35, 0.65]
 LEVEL_OFFSETS = [0.0, 4e-9, 12e-9]
 CHARGE_READ = 4             # the run's fourth ref edge, after three cycles of the pump's own state
-START_TSTOP = 60e-9
+START_TSTOP = 45e-9
 PFD_CYCLE = 35e-9
 
 # ibias source into four diode units, as in the vco bench
@@ -539,7 +539,7 @@ cout out 0 50f
 {copies}.ic {starts}
 .control
 save {cks}
-tran 5p {VCO_TSTOP:.4g} 0 10p
+tran 5p {VCO_TSTOP:.4g} 0 15p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

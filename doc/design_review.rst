@@ -553,14 +553,17 @@ the repairs (T1 to T10, Y3, Y4, Y8). "This change" is the working tree of that p
        (known-answer tests with planted tones of both signs, a truncated record fails); the
        model's spur comes from the first harmonic of the pump's current over one cycle at the lock
        offset, from its cycle-charge sweep. At tt -59.7 dBc (model) against -60.5 dBc (loop), and
-       within 3.1 dB at every corner (this change)
+       within 3.1 dB at every corner (CI of aeff0ec)
      - rows ``ref_spur`` and ``spur_transistors`` (stretch) at every corner in CI; the datasheet
    * - T10
      - the same tree cost 275.7 core-minutes and 60 min on the review's machine
      - medium
      - the new model runs are booked from timed runs (about 285 s a corner) and the sweeps were
-       cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock time; the whole
-       run is over the target of 150
+       cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock time; spo's
+       lock-voltage runs at 20 ps. CI of aeff0ec: 228.1 core-minutes, 2988 s, over the ceiling of
+       200 and the target of 150 on this machine, which ran the same spo sample of either tree in
+       the same CPU time and the spo bench 43% slower than the CI of 0d8cc18 (design notes, CI
+       over its ceiling). Not met
      - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
 
 Run cost

@@ -383,6 +383,16 @@ totals that span runs are kept in the `const` plot or passed as strings.
 
 ## run cost
 
+**CI over its ceiling.** The CI run of b349ef3 cost 216.1 core-minutes and that of aeff0ec 228.1,
+against the ceiling of 200 (2950 and 2988 s on 8 cores). The model grew from about 104 to about
+285 s a corner with the servo and cycle-charge runs, and it runs twice (its fault). The rest grew
+with the machine: one spo sample at ff_cold took 31.2 s of CPU for the tree of 0d8cc18 and 31.9 s
+for this one here, while the spo bench averaged 18.5 s a sample in the CI of 0d8cc18 and 26.5 s in
+the run of b349ef3. The sweeps were cut from 15 to 9 offsets and from 3 to 2 servo levels with the
+same lock times, spo's lock-voltage runs went to a 20 ps step bound (offsets within 0.2 ps at four
+corners), and the model's VCO sweep to 15 ps (same figures). Not mended (signoff/pending,
+ci_budget).
+
 **Loop run time.** The loop deck took 27 to 29 min a corner at tt with reltol 1e-4 and a 10 ps bound
 against the 15 min booked (R10), 27.2 min with KLU: about 440,000 time points at 3.5 Newton
 iterations each, 70% of the time in the devices' load. Looser settings (KLU with reltol 3e-4, trtol

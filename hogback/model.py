@@ -728,14 +728,17 @@ def cycle_record(path, vddd, read=CHARGE_READ, fref=FREF):
     return offset, charge, fourier(t, current, start, fref)
 
 
-def check_sweep(runs, targets):
-    """Each charge run's offset near its target, and its long pulse's charge of the offset's sign
-    (a PFD that started in the other state gives the other sign)."""
+def read_sweep(folder, name, targets, vddd):
+    """The cycle records of one charge deck's runs, in the order of their targets, each checked:
+    its offset near its target, and its long pulse's charge of the offset's sign (a PFD that
+    started in the other state gives the other sign)."""
+    runs = [cycle_record(folder / f"{name}_{k}.txt", vddd) for k in range(len(targets))]
     for (offset, charge, _), target in zip(runs, targets):
         if abs(offset - target) > 20e-12 + 0.05 * abs(target):
             raise SimulationFailed(f"charge run at {target * 1e12:.0f} ps: fb is {offset * 1e12:.0f} ps from ref")
         if abs(offset) > 100e-12 and charge * offset <= 0:
             raise SimulationFailed(f"charge run at {offset * 1e12:.0f} ps: {charge * 1e15:.1f} fC, the wrong sign")
+    return runs
 
 
 def environment():
@@ -826,9 +829,7 @@ def characterise(folder, env, times):
     # cycle charge against offset, and the current's first harmonic at each offset
     root = Path.cwd().resolve()
     run_deck(folder, "charge", charge_deck(env, blocks["v_lock"], root), times)
-    sweep = [cycle_record(folder / f"charge_{k}.txt", env["vddd"]) for k in range(len(CHARGE_OFFSETS))]
-    check_sweep(sweep, CHARGE_OFFSETS)
-    sweep.sort()
+    sweep = sorted(read_sweep(folder, "charge", CHARGE_OFFSETS, env["vddd"]))
     blocks["charge_sweep"] = np.array([(offset, charge) for offset, charge, _ in sweep])
     blocks["first_harmonic"] = np.array([first for _, _, first in sweep])
 
@@ -837,8 +838,7 @@ def characterise(folder, env, times):
     for vf in [v for v in SERVO_LEVELS if v < blocks["v_lock"] - 0.05]:
         name = f"charge_vf{round(vf * 100)}"
         run_deck(folder, name, charge_deck(env, blocks["v_lock"], root, LEVEL_OFFSETS, vf, name), times)
-        runs = [cycle_record(folder / f"{name}_{k}.txt", env["vddd"]) for k in range(len(LEVEL_OFFSETS))]
-        check_sweep(runs, LEVEL_OFFSETS)
+        runs = read_sweep(folder, name, LEVEL_OFFSETS, env["vddd"])
         blocks["charge_levels"][vf] = np.array([(offset, charge) for offset, charge, _ in runs])
 
     # the loop deck's first fb edge

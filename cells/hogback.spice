@@ -1,7 +1,9 @@
 * hogback: integer-N synthesizer, top level (included by the decks, never listed in signoff)
 .subckt hogback vdda vddd vss ibias ref n4 n3 n2 n1 n0 rst_n n_err out
 xpfd ref fb up upb dn dnb vddd vss pfd
-xcp up upb dn dnb vc rep vgp ibias ib_ea vdda vss cp
+* the pump's diode on its own copy of ibias; the pin's diode feeds the VCO
+xbias ibias ibcp vdda vss bias
+xcp up upb dn dnb vc rep vgp ibcp ib_ea vdda vss cp
 xea rep vc vgp ib_ea vdda vss ea
 xlf vc vss lf
 xvco vc ck out ibias vdda vss vco

@@ -21,6 +21,7 @@ devices (cells/), simulated in ngspice; the whole loop locks on transistors.
 | `pfd` | cells/pfd.spice | identical three-inverter input stages on ref and fb, 9-NAND tri-state core acting on rising edges, reset-delay chain, complementary outputs with drivers sized for steep edges at the pump's switches |
 | `cp` | cells/cp.spice | 50 uA pump; DN mirrors ibias x5; half-scale replica branch sharing vgp with the UP source; off-state current steered into the replica node; start-up floor enabled while vc is below vref (0.33 to 0.43 V over the corners), its switch held off and its inner node kept at vdda once disabled; Miller compensation of the servo (Rz about 1/gm of the replica, Cc 4.05 pF). Drawn: layout/cpcore.py |
 | `ea` | cells/ea.spice | complementary-input folded-cascode error amplifier (lvt input pairs), holds rep = vc. Drawn: layout/cpcore.py |
+| `bias` | cells/bias.spice | the ibias pin's NMOS diode, which the VCO's offset mirror shares, and a 10 uA PMOS copy into the pump's own diode, so that the pump's switching kicks on its mirrors' gates stay off the VCO's bias |
 | `lf` | cells/lf.spice | 7.1 kOhm res_high_po in series with 36.6 pF, 1.1 pF shunt (cap_mim_m3_1), R C1 0.34 us at ss_hot; sizing in its comments |
 | `vco` | cells/vco.spice | three current-starved stages, degenerated-NMOS V-to-I with an offset current mirrored from ibias (port nb), full-swing buffers to ck and out |
 | `div23t` | cells/div23t.spice | 2/3 cell in TSPC, first cell of the Vaucher chain |

@@ -517,34 +517,35 @@ wrdata start.txt v(xdut.fb) v(xdut.vc)
 
 
 def vco_deck(env):
-    """f(vc): one copy of the vco a point, each loaded as in the loop (filter, div23t, 50 fF)."""
+    """f(vc): one copy of the vco, loaded as in the loop (filter, div23t, 50 fF), one run a point.
+
+    Runs one after another, not copies side by side: fourteen rings in one circuit made every
+    step follow every ring's edges, and the sweep took 82 s at tt."""
     points = VCO_POINTS + [env["vdd"]]
-    copies = "".join(f"vc{k} s{k} 0 {v:.4f}\nx{k} s{k} ck{k} vdda vdda vcoload\n" for k, v in enumerate(points))
-    starts = " ".join(f"v(x{k}.xv.r1)=0" for k in range(len(points)))
-    cks = " ".join(f"v(ck{k})" for k in range(len(points)))
+    runs = "".join(f"""alter vcs dc = {v:.4f}
+tran 5p {VCO_TSTOP:.4g} 0 15p
+wrdata vco_{k}.txt v(ck)
+""" for k, v in enumerate(points))
     return f"""* model: vco frequency against vc
 .include {env['header']}
 .include {env['netlist']}
 vsup vdda 0 {{vdd}}
-.subckt vcoload vcs ck vdd vb
+vcs vcs 0 0
 rvc vcs vc 10k
 xlf vc 0 lf
-xv vc ck out nb0 vdd 0 vco
-xdiv ck vdd 0 dco dmo vdd 0 div23t
+xv vc ck out nb0 vdda 0 vco
+xdiv ck vdda 0 dco dmo vdda 0 div23t
 cdco dco 0 5f
 cdmo dmo 0 5f
 cwck ck 0 5f
 cout out 0 50f
-{BIAS.format(k=0, supply='vb')}.ends vcoload
-{copies}.ic {starts}
+{BIAS.format(k=0, supply='vdda')}.ic v(xv.r1)=0
 .control
-save {cks}
-tran 5p {VCO_TSTOP:.4g} 0 15p
+save v(ck)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata vco.txt {cks}
-.endc
+{runs}.endc
 .end
 """, points
 
@@ -774,11 +775,10 @@ def characterise(folder, env, times):
     # VCO tuning
     text, points = vco_deck(env)
     run_deck(folder, "vco", text, times)
-    data = read_table(folder / "vco.txt", 100)
-    t = data[:, 0]
     freqs = []
     for k in range(len(points)):
-        edges = measure.rising_edges(t, data[:, k + 1], env["vdd"] / 2)
+        data = read_table(folder / f"vco_{k}.txt", 100)
+        edges = measure.rising_edges(data[:, 0], data[:, 1], env["vdd"] / 2)
         edges = edges[edges > VCO_SETTLE]
         freqs.append((len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else 0.0)
     blocks["vco"] = Table(points, freqs, "f(vc)")

@@ -61,8 +61,10 @@ save v(ckv) v(ref) v(fb) i(vsense) v(vddd) v(xcp.en) v(xcp.nf2) v(vdda)
 * search needs tens of mV, not the 10 periods of three runs that cost half the bench. A 20 ps step
 * bound, not 10: these runs were two thirds of a sample's time, and the frequency they need is
 * loose (1% is about 10 mV, 0.05 ps of offset).
-* run at 0.8 V, the slowest of the three
-tran 5p 10n 0 20p
+* run at 0.8 V, the slowest of the three: its sixth rise came at 7.51 ns at most (ss_cold under
+* mismatch, CI of aeff0ec), so 9 ns; a run that misses it leaves f at 0 and the bench prints its
+* failure
+tran 5p 9n 0 20p
 * half vddd for edge times
 meas tran vh avg v(vddd) from=0 to=1n
 let vhalf = vh/2
@@ -106,9 +108,9 @@ if $f2 > $f1
 end
 set v3 = "$&vn"
 alter vctls dc = $v3
-* run at the secant point, 10 ns like the first: the lock voltage can lie below 0.8 V (tt and
-* ff_cold under mismatch), where this run is slower than the first
-tran 5p 10n 0 20p
+* run at the secant point, near 896 MHz at every corner: its sixth rise came at 6.10 ns at most
+* (CI of aeff0ec), so 7.5 ns
+tran 5p 7.5n 0 20p
 let ta = 0
 let tb = 0
 meas tran ta when v(ckv)=0.9 rise=2
@@ -127,8 +129,9 @@ echo "f_at_vlock_mhz = $&f_at_vlock_mhz"
 * cycle to cycle (at ss_cold the DN path's node nd1 recovers over the whole period, and before
 * the floor's keeper its nf2 climbed for several cycles), so a single cycle from the operating
 * point read the offset 25 ps low there. Three cycles before the read one leave 0.2 ps.
-* 100 ps step bound: the pulses set their own steps, and 10 ps cost three times as long for the
-* same figure within the runs' 0.5 ps scatter.
+* 200 ps step bound: the pulses set their own steps, and between them nothing moves but the
+* servo's settling. 10 ps cost three times as long as 100 ps for the same figure within the runs'
+* 0.5 ps scatter, and 200 ps took a fifth off the charge runs (design notes, spo's run length).
 alterparam vctl = 0
 alterparam vcoon = 0
 alterparam vlock = $v3
@@ -137,7 +140,7 @@ let tof = -40p - $dstage
 set toff0 = "$&tof"
 alterparam toff = $toff0
 reset
-tran 5p 116.5n 0 100p
+tran 5p 116.5n 0 200p
 let tr = 0
 let tf = 0
 let q = 0
@@ -168,7 +171,7 @@ let tof = 40p - $dstage
 set toff1 = "$&tof"
 alterparam toff = $toff1
 reset
-tran 5p 116.5n 0 100p
+tran 5p 116.5n 0 200p
 let tr = 0
 let tf = 0
 let q = 0

@@ -350,8 +350,10 @@ transistors to 2127.1 ns while the model stayed, since it does not see the servo
 with the servo's input held at 0.35 and 0.65 V bring the model's acquisition within 1% of the
 transistors' frequency at 0.5 us, and the model locks in 1627.1, 2064.6, 2533.35 and 1377.1 ns
 against 2127.1, 2470.85, 2408.35 and 1658.35 ns (tt, ss_hot, ss_cold, ff_cold, `signoff sim ...
-model` and `loop` on this change's circuit). What is still missing is in "ibias lifted in
-acquisition".
+model` and `loop` on this change's circuit). With the bias block of "ibias lifted in
+acquisition" the transistors lock in 1939.6, 2283.3, 2314.6 and 1502.1 ns and the model, whose VCO
+sweep also moved by up to 0.07% (one run a point, commit 64edfc3), in 1595.8, 2064.6, 2533.35 and
+1377.1 ns: -17.7, -9.6, +9.4 and -8.3% (`signoff sim ... loop` and `model`, commit 5f5e442).
 
 **Servo lag scaled the floor.** A first cut of the servo's lag multiplied the whole UP table by its
 factor, the start-up floor included, so at vf near 0 the model's UP current was 7 uA where the
@@ -365,14 +367,22 @@ UP for most of a period. ref is now 14.1 ns late, the sweep spans +-12 ns, and t
 run whose offset misses its target or whose long pulse has the wrong sign.
 
 **ibias lifted in acquisition.** In the loop at tt ibias, which the pump's mirrors and the VCO's
-offset current share, rises by a mean of 17 mV during acquisition and by up to 35 mV just after
-each long UP pulse, and it recovers with about 250 ns. The VCO then runs up to 15% above its static
-f(vc) (949 against 876 MHz at 0.85 us), and the loop leaves acquisition with C1 0.13 V low, which
-makes the slow tail. A copy of the loop deck with the VCO on a bias of its own locks in 1908 ns
-against 2033 ns. Block runs of the pump, amplifier and filter with ideal switch drives lift ibias
-by less than 1 mV, with or without the servo's input held at 0.4 V, and with the VCO running it
-dips by 4 to 15 mV, so the source of the lift is not found. These were scratch copies at this
-change's working tree, not kept. The model does not carry the lift.
+offset current shared, rose by a mean of 17 mV during acquisition and by up to 35 mV just after
+each long UP pulse, and recovered with about 250 ns: about 14 pF of l = 10 gates held by the
+diode's 1/gm. The VCO then ran up to 15% above its static f(vc) (949 against 876 MHz at 0.85 us),
+and the loop left acquisition with C1 0.13 V low, which made the slow tail. In those pulses rep
+falls to about 0.1 V (scratch copy of the loop deck at tt with rep saved), below what keeps the DN
+and replica sources' drains in saturation, which is the likely path of the kicks; their drains
+were not saved. Block runs of the pump with ideal switch drives lifted ibias by less than 1 mV. The
+fix isolates rather than removes the kicks: the new bias block (cells/bias.spice) gives the pin's
+diode to the VCO alone, as in the vco bench, and feeds the pump's own diode 10 uA from a PMOS
+mirror. In a 1.3 us copy of the loop deck at tt with this circuit the VCO's bias stays within
+0.3 mV while the pump's node still lifts by up to 38 mV. The loop at 15 ps now locks in 1939.6,
+2283.3, 2314.6 and 1502.1 ns (tt, ss_hot, ss_cold, ff_cold; `signoff sim ... loop`, commit
+aa9eda1) against 2127.1, 2470.85, 2408.35 and 1658.35 ns, for 18 uW more. Four NMOS gates of
+40 x 20 um (about 34 pF) on the pump's diode node locked one cycle earlier at tt (1908.35 ns,
+scratch copy), for 3,200 um2; not taken. The lift of the pump's own currents is still not in the
+model.
 
 **Test tolerance at femtocoulombs.** A test of the model's charge curve passed with values 4 fC
 apart, because pytest.approx takes an absolute tolerance of 1e-12 by default. The tests on fC and
@@ -392,6 +402,19 @@ the run of b349ef3. The sweeps were cut from 15 to 9 offsets and from 3 to 2 ser
 same lock times, spo's lock-voltage runs went to a 20 ps step bound (offsets within 0.2 ps at four
 corners), and the model's VCO sweep to 15 ps (same figures). Not mended (signoff/pending,
 ci_budget).
+
+**spo's run length.** The lock-voltage runs went from 10 to 9 and 7.5 ns (the sixth rise came at
+7.51 and 6.10 ns at most over the 120 samples of the CI of aeff0ec) and the charge runs from a 100
+to a 200 ps step bound: samples 1 to 3 at four corners read within 0.36 ps of that CI with the same
+lock voltages (`signoff sim ... spo --samples 3`, commit 5f5e442). One six-cycle charge run that
+read both offsets, with one cycle between them, read 0.2 to 0.8 ps below the two runs for about
+1 s a sample less; not taken.
+
+**Loop at a 20 ps bound.** With the bias block the loop at a 20 ps bound locked on the same cycle
+as at 15 ps at all four corners, but spo_ps moved by up to 3.4 ps (ss_cold), the drift at ss_hot
+rose from 0.138 to 0.206 ps a cycle against the row's 0.25, and the spur read up to 5.5 dB apart
+(tt: -65.0 against -59.5 dBc), for 12% less time (ff_cold, held by the ring's edges, not at all;
+scratch copies of commit aa9eda1's tree, `signoff sim ... loop` at four corners). Not taken.
 
 **Loop run time.** The loop deck took 27 to 29 min a corner at tt with reltol 1e-4 and a 10 ps bound
 against the 15 min booked (R10), 27.2 min with KLU: about 440,000 time points at 3.5 Newton

@@ -353,7 +353,7 @@ against 2127.1, 2470.85, 2408.35 and 1658.35 ns (tt, ss_hot, ss_cold, ff_cold, `
 model` and `loop` on this change's circuit). With the bias block of "ibias lifted in
 acquisition" the transistors lock in 1939.6, 2283.3, 2314.6 and 1502.1 ns and the model, whose VCO
 sweep also moved by up to 0.07% (one run a point, commit 64edfc3), in 1595.8, 2064.6, 2533.35 and
-1377.1 ns: -17.7, -9.6, +9.4 and -8.3% (`signoff sim ... loop` and `model`, commit 5f5e442).
+1377.1 ns: -17.7, -9.6, +9.5 and -8.3% (`signoff sim ... loop` and `model`, commit 5f5e442).
 
 **Servo lag scaled the floor.** A first cut of the servo's lag multiplied the whole UP table by its
 factor, the start-up floor included, so at vf near 0 the model's UP current was 7 uA where the
@@ -394,14 +394,17 @@ totals that span runs are kept in the `const` plot or passed as strings.
 ## run cost
 
 **CI over its ceiling.** The CI run of b349ef3 cost 216.1 core-minutes and that of aeff0ec 228.1,
-against the ceiling of 200 (2950 and 2988 s on 8 cores). The model grew from about 104 to about
-285 s a corner with the servo and cycle-charge runs, and it runs twice (its fault). The rest grew
-with the machine: one spo sample at ff_cold took 31.2 s of CPU for the tree of 0d8cc18 and 31.9 s
-for this one here, while the spo bench averaged 18.5 s a sample in the CI of 0d8cc18 and 26.5 s in
-the run of b349ef3. The sweeps were cut from 15 to 9 offsets and from 3 to 2 servo levels with the
-same lock times, spo's lock-voltage runs went to a 20 ps step bound (offsets within 0.2 ps at four
-corners), and the model's VCO sweep to 15 ps (same figures). Not mended (signoff/pending,
-ci_budget).
+against the ceiling of 200 (2950 and 2988 s on 8 cores). The model had grown from about 104 to
+about 285 s a corner with the servo and cycle-charge runs, and it ran twice, once more for the
+lf_resistor_decade fault. That fault is now aimed at the filter's own row (lf_rc1, a one-point AC
+run), the VCO sweep runs one ring at a time (82 to 17 s at tt), and spo's runs are shorter (next
+entry): the CI run of 8a00d75 cost 205.3 core-minutes in 2464 s, still over, with the loop at 88.2
+bench-minutes and spo at 48.3. Eight simulations side by side cost CPU time of their own: 16 spo
+samples at tt took 26.6 s of CPU a sample with eight at once and 22.8 s with four (`signoff sim
+... spo --samples 16 -j 8` and `-j 4`, commit 8a00d75), so .ci/run now gives signoff at most four
+cores. Earlier: the sweeps cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock
+times, spo's lock-voltage runs at a 20 ps step bound (offsets within 0.2 ps at four corners), the
+model's VCO sweep at 15 ps (same figures). signoff/pending, ci_budget, holds the last run's cost.
 
 **spo's run length.** The lock-voltage runs went from 10 to 9 and 7.5 ns (the sixth rise came at
 7.51 and 6.10 ns at most over the 120 samples of the CI of aeff0ec) and the charge runs from a 100

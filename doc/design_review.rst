@@ -477,7 +477,9 @@ Review of the settled loop and the offset on the drawn core
 
 Held on commit 8a92cff. The pass after it took the model's agreement, the transistors' spur and
 the repairs (T1 to T10, Y3, Y4, Y8). "This change" is the working tree of that pass, run with
-``signoff sim`` before its CI.
+``signoff sim`` before its CI. A second pass (commits aa9eda1 to 70f3bf8) found the rest of T2's
+gap in the circuit and took up T10 again; its figures are from the CI runs of 8a00d75 and
+70f3bf8.
 
 .. list-table::
    :header-rows: 1
@@ -502,15 +504,21 @@ the repairs (T1 to T10, Y3, Y4, Y8). "This change" is the working tree of that p
      - the model locks 29% fast at tt: it knows neither the servo's input lag nor the pump's
        charge a cycle against phase
      - high
-     - the model now takes the servo's lag (UP against the amplifier's filtered vc, and that
-       filter's pole from an AC run), the cycle charge from transistor sweeps at the lock voltage
-       (+-40 ps to +-12 ns) and with the servo's input held at 0.35 and 0.65 V, and the deck's start.
-       A servo that tracks vc was tried on the schematic and not taken (design notes, Servo input
-       pole above the loop's bandwidth). The gap at tt fell from 29.2% to 23.5% (18.4% before the
-       compensation of T3 slowed the transistors' lock; +5.2 to -17.0% at the other corners). What the model lacks is the lift of ibias
-       in acquisition (design notes, ibias lifted in acquisition), so the goal stays open
-     - goal ``model_agreement_pct`` in CI; signoff/pending ``model_agreement_pct``,
-       ``model_corners``, ``ibias_lift``; the datasheet's table of the model against transistors
+     - the model takes the servo's lag (UP against the amplifier's filtered vc, and that filter's
+       pole from an AC run), the cycle charge from transistor sweeps at the lock voltage (+-40 ps
+       to +-12 ns) and with the servo's input held at 0.35 and 0.65 V, and the deck's start. A
+       servo that tracks vc was tried on the schematic and not taken (design notes, Servo input
+       pole above the loop's bandwidth). The gap at tt fell from 29.2% to 23.5%. The rest was in
+       the circuit: the pump's mirrors and the VCO's offset current shared one diode node, which
+       the pump's switching lifted by up to 35 mV in acquisition, so the VCO ran up to 15% above
+       its f(vc). The bias block (cells/bias.spice) gives the pin's diode to the VCO alone and the
+       pump a PMOS copy into its own diode; the transistors lock in 1939.6, 2283.35, 2314.6 and
+       1502.1 ns (tt, ss_hot, ss_cold, ff_cold) and the model in 1595.85, 2064.6, 2533.35 and
+       1377.1 ns: 17.7% at tt (goal met), within 9.6% at the other three (design notes, ibias
+       lifted in acquisition). Within 10% at tt is not reached
+     - goal ``model_agreement_pct`` in CI (17.7%, CI of 8a00d75 and of 70f3bf8, where hogback
+       ended SIGNOFF PASS); signoff/pending
+       ``model_corners``; the datasheet's table of the model against transistors
    * - T3
      - the servo's gain margin with UP off fell to 9.8 dB extracted, and no row read it
      - medium
@@ -552,18 +560,19 @@ the repairs (T1 to T10, Y3, Y4, Y8). "This change" is the working tree of that p
      - the loop bench prints the transistors' spur from out's edge times over its last 0.5 us
        (known-answer tests with planted tones of both signs, a truncated record fails); the
        model's spur comes from the first harmonic of the pump's current over one cycle at the lock
-       offset, from its cycle-charge sweep. At tt -59.7 dBc (model) against -60.5 dBc (loop), and
-       within 3.1 dB at every corner (CI of aeff0ec)
+       offset, from its cycle-charge sweep. At tt -59.7 dBc (model) against -59.5 dBc (loop), and
+       within 2.5 dB at every corner (CI of 8a00d75; -60.5 and within 3.1 dB before the bias
+       block, CI of aeff0ec)
      - rows ``ref_spur`` and ``spur_transistors`` (stretch) at every corner in CI; the datasheet
    * - T10
      - the same tree cost 275.7 core-minutes and 60 min on the review's machine
      - medium
-     - the new model runs are booked from timed runs (about 285 s a corner) and the sweeps were
-       cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock time; spo's
-       lock-voltage runs at 20 ps. CI of aeff0ec: 228.1 core-minutes, 2988 s, over the ceiling of
-       200 and the target of 150 on this machine, which ran the same spo sample of either tree in
-       the same CPU time and the spo bench 43% slower than the CI of 0d8cc18 (design notes, CI
-       over its ceiling). Not met
+     - the model's fault is aimed at the filter's own row (lf_rc1) so the model runs once; its
+       VCO sweep runs one ring at a time (82 to 17 s at tt); spo's lock-voltage runs are shorter
+       and its charge runs at a 200 ps bound. CI of 8a00d75: 205.3 core-minutes in 2464 s; CI of
+       70f3bf8 (signoff on four cores): 248.5 in 4612 s, every bench about a fifth slower on this
+       shared machine, and no CPU saved by fewer runs side by side (design notes, CI over its
+       ceiling). Over the ceiling of 200 and the target of 150: not met
      - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
 
 Run cost

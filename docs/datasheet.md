@@ -7,7 +7,7 @@ N = 27, 28 or 29, set on pins. The charge pump's UP current is servoed to its DN
 replica branch held at the control voltage, so the static phase offset stays small over corners and
 mismatch without trim.
 
-Every figure below comes from one run: CI (.ci/run) on a clean clone of commit aeff0ec, 2026-12-25, 8 cores, 2988 s, 228.1 core-minutes, exit 0. Each row names its source. "model" is the Python loop
+Every figure below comes from one run: CI (.ci/run) on a clean clone of commit 70f3bf8, 2026-12-25, 8 cores (signoff on 4), 4612 s, 248.5 core-minutes, exit 0. Each row names its source. "model" is the Python loop
 model fed by block simulations at the same corner, "schematic" is the hand-written netlist with
 estimated wire loads (the pump core cp and ea extracted from layout in every bench), "extracted" is
 the drawn pump core alone, and "logic" is the N controller's own benches and flow.
@@ -29,7 +29,7 @@ the drawn pump core alone, and "logic" is the N controller's own benches and flo
 | vdda | supply | pump, error amplifier, VCO and filter, 1.62 to 1.98 V |
 | vddd | supply | PFD, divider and N controller, at the same voltage as vdda |
 | vss | ground | the one ground |
-| ibias | in, analog | 10 uA bias current from the SoC, into the pump's NMOS diode |
+| ibias | in, analog | 10 uA bias current from the SoC, into the bias block's NMOS diode (the VCO's offset current; a PMOS copy feeds the pump's own diode) |
 | ref | in | 32 MHz CMOS reference clock, vddd levels |
 | n4 | in | N, bit 4 (N = 16 to 31 on n4..n0; 27 to 29 in band) |
 | n3 | in | N, bit 3 |
@@ -53,7 +53,7 @@ the drawn pump core alone, and "logic" is the N controller's own benches and flo
 
 ## Performance
 
-Figures from: CI (.ci/run) on a clean clone of commit aeff0ec, 2026-12-25, 8 cores, 2988 s, 228.1 core-minutes, exit 0. Min and Max are the least and greatest figure of the row over the corners it
+Figures from: CI (.ci/run) on a clean clone of commit 70f3bf8, 2026-12-25, 8 cores (signoff on 4), 4612 s, 248.5 core-minutes, exit 0. Min and Max are the least and greatest figure of the row over the corners it
 ran at and, where the row asks for mismatch, over its samples: for those rows signoff judges the
 mean - 3 sigma and mean + 3 sigma of the samples at each corner, and Min and Max are the outermost
 of these. Typ is the figure at tt at its nominal supply and temperature (for a mismatch row, the
@@ -65,40 +65,41 @@ The loop bench's spur row is measured on transistors, from out's edge times.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors | tt, 1.8 V, 27 C | 2127 | 2127 | 2127 | ns | schematic, cp and ea extracted | <= 3000 | met |
-| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors, every corner | tt, ss_hot, ss_cold, ff_cold | 1658 | 2127 | 2471 | ns | schematic, cp and ea extracted | <= 3000 | met |
-| static phase offset at lock in the 4 us transient | tt, ss_hot, ss_cold, ff_cold | -5.802 | -5.802 | 8.421 | ps | schematic, cp and ea extracted | >= -30, <= 30 | met |
-| static phase offset of PFD, pump and filter held at the corner's lock voltage, mean +-3 sigma | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -34.64 | 5.845 | 36.21 | ps | schematic, cp and ea extracted | >= -60, <= 60 | met |
+| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors | tt, 1.8 V, 27 C | 1940 | 1940 | 1940 | ns | schematic, cp and ea extracted | <= 3000 | met |
+| lock from rest to +-0.1% of 896 MHz, N = 28, whole circuit on transistors, every corner | tt, ss_hot, ss_cold, ff_cold | 1502 | 1940 | 2315 | ns | schematic, cp and ea extracted | <= 3000 | met |
+| static phase offset at lock in the 4 us transient | tt, ss_hot, ss_cold, ff_cold | -1.482 | 5.175 | 8.289 | ps | schematic, cp and ea extracted | >= -30, <= 30 | met |
+| static phase offset of PFD, pump and filter held at the corner's lock voltage, mean +-3 sigma | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -34.63 | 5.843 | 36.04 | ps | schematic, cp and ea extracted | >= -60, <= 60 | met |
 | UP/DN current mismatch, worst over 0.5 to 1.3 V, at 1.8 V and 27 C | tt, 1.8 V, 27 C | 0.006467 | 0.006467 | 0.006467 | % | extracted | >= -1, <= 1 | met |
 | UP/DN current mismatch, worst over 0.5 to 1.3 V, mean +-3 sigma, on the extracted core | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -3.697 | -0.302 | 3.02 | % | extracted | >= -4, <= 4 | met |
 | VCO frequency at a control voltage of 0.5 V, at both ends of the supply and temperature ranges | tt, ss_hot, ss_cold, ff_cold; each at -40 and 85 C, 1.62 and 1.98 V | 554.5 |  | 695 | MHz | schematic | <= 850 | met |
 | VCO frequency at a control voltage of 1.3 V, at both ends of the supply and temperature ranges | tt, ss_hot, ss_cold, ff_cold; each at -40 and 85 C, 1.62 and 1.98 V | 1048 |  | 1554 | MHz | schematic | >= 940 | met |
 | phase margin of the error amplifier's servo loop, worst over 0.5 to 1.3 V, on transistors | tt, ss_hot, ss_cold, ff_cold | 68.45 | 73.67 | 81.64 | deg | schematic, cp and ea extracted | >= 60 | met |
 | phase margin of the synthesizer loop, on the model | tt, ss_hot, ss_cold, ff_cold | 52.61 | 56.27 | 58.38 | deg | model | >= 50 | met |
-| total power locked at N = 28, at 1.8 V and 27 C | tt, 1.8 V, 27 C | 0.9608 | 0.9608 | 0.9608 | mW | schematic, cp and ea extracted | <= 1.6 | met |
-| lock time on the model, for the agreement with transistors | tt, 1.8 V, 27 C | 1627 | 1627 | 1627 | ns | model | <= 3000 (stretch) | met, stretch |
-| 32 MHz reference spur, on the model | tt, ss_hot, ss_cold, ff_cold | -62.29 | -59.67 | -54.37 | dBc | model | <= -45 (stretch) | met, stretch |
-| phase noise at 1 MHz offset, an estimate from .noise of the delay stages | tt, ss_hot, ss_cold, ff_cold | -84.98 | -83.83 | -81.39 | dBc/Hz | model | <= -88 (stretch) | missed, stretch |
+| total power locked at N = 28, at 1.8 V and 27 C | tt, 1.8 V, 27 C | 1 | 1 | 1 | mW | schematic, cp and ea extracted | <= 1.6 | met |
+| lock time on the model, for the agreement with transistors | tt, 1.8 V, 27 C | 1596 | 1596 | 1596 | ns | model | <= 3000 (stretch) | met, stretch |
+| 32 MHz reference spur, on the model | tt, ss_hot, ss_cold, ff_cold | -62.26 | -59.69 | -54.41 | dBc | model | <= -45 (stretch) | met, stretch |
+| phase noise at 1 MHz offset, an estimate from .noise of the delay stages | tt, ss_hot, ss_cold, ff_cold | -84.97 | -83.82 | -81.38 | dBc/Hz | model | <= -88 (stretch) | missed, stretch |
 | failures of the self-checking bench around the reference model | Icarus, no corner | 0 | 0 | 0 |  | logic | <= 0 | met |
 | outputs unknown after reset, in Icarus | Icarus, no corner | 0 | 0 | 0 |  | logic | <= 0 | met |
 | violations after routing in the kit's stock OpenROAD flow | the flow's slow and fast corners (flow/config.mk) | 0 | 0 | 0 |  | logic | <= 0 | met |
 | worst setup or hold slack at the slow corner with a 5% derate | the flow's slow and fast corners (flow/config.mk) | 0.594 | 0.594 | 0.594 | ns | logic | >= 0 | met |
 | worst setup or hold slack at the fast corner with a 5% derate | the flow's slow and fast corners (flow/config.mk) | 0.123 | 0.123 | 0.123 | ns | logic | >= 0 | met |
 | UP current for vc from 0 to 0.5 V, the start-up floor that lets the loop leave rest (review R1) | tt, ss_hot, ss_cold, ff_cold | 43.68 | 48.8 | 48.8 | uA | extracted | >= 40 (project) | met |
-| gate of the start-up floor's enable at the corner's lock voltage, mean + 3 sigma (review V5, W5) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -1.006e-06 | -4.393e-07 | -2.967e-07 | V | schematic, cp and ea extracted | <= 0.1 (project) | met |
-| the start-up floor's node nf2 above vdda at the corner's lock voltage, mean + 3 sigma: held at the rail, not pumped past it (review T4) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | 0.009456 | 0.01088 | 0.01219 | V | schematic, cp and ea extracted | <= 0.05 (project) | met |
+| gate of the start-up floor's enable at the corner's lock voltage, mean + 3 sigma (review V5, W5) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -1.043e-06 | -4.415e-07 | -2.91e-07 | V | schematic, cp and ea extracted | <= 0.1 (project) | met |
+| the start-up floor's node nf2 above vdda at the corner's lock voltage, mean + 3 sigma: held at the rail, not pumped past it (review T4) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | 0.009452 | 0.01088 | 0.01219 | V | schematic, cp and ea extracted | <= 0.05 (project) | met |
 | gain margin of the error amplifier's servo loop, worst of UP on and off at 0.5 to 1.3 V, on transistors (review T3) | tt, ss_hot, ss_cold, ff_cold | 11.89 | 11.89 | 12.32 | dB | schematic, cp and ea extracted | >= 10 (project) | met |
-| 32 MHz reference spur from out's edge times over the loop's last 0.5 us, on transistors | tt, ss_hot, ss_cold, ff_cold | -60.5 | -60.5 | -53.49 | dBc | schematic, cp and ea extracted | <= -45 (project, stretch) | met, stretch |
-| drift of the offset over the loop's last 16 cycles, ps a cycle: the phase settled at 4 us (review Y2) | tt, ss_hot, ss_cold, ff_cold | 0.04219 | 0.08527 | 0.1384 | ps | schematic, cp and ea extracted | <= 0.25 (project) | met |
+| 32 MHz reference spur from out's edge times over the loop's last 0.5 us, on transistors | tt, ss_hot, ss_cold, ff_cold | -61.17 | -59.48 | -53.59 | dBc | schematic, cp and ea extracted | <= -45 (project, stretch) | met, stretch |
+| the loop filter's R C1, its zero's time constant, against its design values at the four corners (0.193 to 0.338 us, cells/lf.spice) with room for the kit's spread: a slip in drawing R or C1 moves it out | tt, ss_hot, ss_cold, ff_cold | 0.1931 | 0.2599 | 0.3385 | us | schematic | >= 0.15, <= 0.45 (project) | met |
+| drift of the offset over the loop's last 16 cycles, ps a cycle: the phase settled at 4 us (review Y2) | tt, ss_hot, ss_cold, ff_cold | 0.02022 | 0.02022 | 0.1515 | ps | schematic, cp and ea extracted | <= 0.25 (project) | met |
 | VCO at vc = vdda into the divider chain at N = 31 and N = 16: VCO edges per fb period that differ from N (review R3) | tt, ss_hot, ss_cold, ff_cold | 0 | 0 | 0 |  | schematic | <= 0 (project) | met |
 | PFD: UP minus DN pulse width with ref leading fb by 1 ns at the pins (rising-edge action, R7) | tt, ss_hot, ss_cold, ff_cold | 993.4 | 999 | 1003 | ps | schematic | >= 900, <= 1100 (project) | met |
 | PFD: DN minus UP pulse width with fb leading ref by 1.5 ns at the pins (R7, the other lead order) | tt, ss_hot, ss_cold, ff_cold | 1501 | 1507 | 1517 | ps | schematic | >= 1400, <= 1600 (project) | met |
 | PFD: reset pulse (UP and DN both on) with aligned inputs, >= 150 ps and <= 500 ps (R2, R12) | tt, ss_hot, ss_cold, ff_cold | 220.9 | 293.2 | 428.4 | ps | schematic | >= 150, <= 500 (project) | met |
 | PFD: UP/DN skew, rising edges of up and dn with the pins' 50% points aligned (R12) | tt, ss_hot, ss_cold, ff_cold | -6.16 | -2.87 | 3.29 | ps | schematic | >= -10, <= 10 (project) | met |
 | whole synthesizer at N = 27 and 29 from the pins: reference cycles without exactly N out edges, last 8 cycles of each (second review, case 1) | tt, 1.8 V, 27 C | 0 | 0 | 0 |  | schematic, cp and ea extracted | <= 0 (project) | met |
-| whole synthesizer at N = 27 and 29: mean out frequency against N x 32 MHz, worst of the two (second review, case 1) | tt, 1.8 V, 27 C | 7.703 | 7.703 | 7.703 | ppm | schematic, cp and ea extracted | <= 1000 (project) | met |
+| whole synthesizer at N = 27 and 29: mean out frequency against N x 32 MHz, worst of the two (second review, case 1) | tt, 1.8 V, 27 C | 8.641 | 8.641 | 8.641 | ppm | schematic, cp and ea extracted | <= 1000 (project) | met |
 | UP/DN current mismatch, worst over 0.5 to 1.3 V, mean +-3 sigma, on the extracted core (cpcore) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -3.697 | -0.302 | 3.02 | % | extracted | >= -4, <= 4 | met |
-| goal model_agreement_pct = abs(model_lock_time - lock_time_tt) / lock_time_tt * 100 | tt, 1.8 V, 27 C |  | 23.51 |  | % | model against schematic, cp and ea extracted | <= 20 (goal) | missed, signoff/pending (hogback:goals:model_agreement_pct) |
+| goal model_agreement_pct = abs(model_lock_time - lock_time_tt) / lock_time_tt * 100 | tt, 1.8 V, 27 C |  | 17.72 |  | % | model against schematic, cp and ea extracted | <= 20 (goal) | met |
 
 The power row is the loop bench's supply power with the N controller in the loop through d_cosim,
 which draws no supply current there. Its flow estimates 29 uW at tt, to be added to the row's
@@ -106,7 +107,7 @@ figure.
 
 ## Model against transistors
 
-Figures from: CI (.ci/run) on a clean clone of commit aeff0ec, 2026-12-25, 8 cores, 2988 s, 228.1 core-minutes, exit 0. At each corner, the loop bench's lock from rest and 32 MHz spur on
+Figures from: CI (.ci/run) on a clean clone of commit 70f3bf8, 2026-12-25, 8 cores (signoff on 4), 4612 s, 248.5 core-minutes, exit 0. At each corner, the loop bench's lock from rest and 32 MHz spur on
 transistors against the model's at the same corner (Model - loop is the lock-time difference
 relative to the loop's).
 
@@ -114,12 +115,12 @@ relative to the loop's).
 |---|---|---|---|---|---|
 | source | transistors (schematic, cp and ea extracted) | model | | transistors (schematic, cp and ea extracted) | model |
 | figure | loop.lock_time_ns, ns | model.lock_time_ns, ns | % | loop.spur_dbc, dBc | model.spur_dbc, dBc |
-| tt | 2127 | 1627 | -23.5 | -60.5 | -59.67 |
-| ss_hot | 2471 | 2065 | -16.4 | -59.18 | -62.29 |
-| ss_cold | 2408 | 2533 | +5.2 | -53.49 | -54.54 |
-| ff_cold | 1658 | 1377 | -17.0 | -57.04 | -54.37 |
+| tt | 1940 | 1596 | -17.7 | -59.48 | -59.69 |
+| ss_hot | 2283 | 2065 | -9.6 | -61.17 | -62.26 |
+| ss_cold | 2315 | 2533 | +9.5 | -53.59 | -54.54 |
+| ff_cold | 1502 | 1377 | -8.3 | -56.88 | -54.41 |
 
-The locked agreement goal (model_agreement_pct, the model's lock time within 20% of the transistors') is at tt only (tt, 1.8 V, 27 C), and the other corners judge nothing: 23.5% in this run, missed, signoff/pending (hogback:goals:model_agreement_pct).
+The locked agreement goal (model_agreement_pct, the model's lock time within 20% of the transistors') is at tt only (tt, 1.8 V, 27 C), and the other corners judge nothing: 17.7% in this run, met.
 
 ## Curves
 
@@ -154,4 +155,4 @@ The drawn pump (layout/cpcore.py).
 ## Open items
 
 The run left these items open in signoff/pending, each with its figure and reason there:
-`hogback:goals:model_agreement_pct`, `model_corners`, `ibias_lift`, `ci_budget`, `kvco_spread`, `cp_match_target`, `crossing_ea`, `nctl_power`.
+`model_corners`, `ci_budget`, `kvco_spread`, `cp_match_target`, `crossing_ea`, `nctl_power`.

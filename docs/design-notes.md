@@ -399,10 +399,14 @@ about 285 s a corner with the servo and cycle-charge runs, and it ran twice, onc
 lf_resistor_decade fault. That fault is now aimed at the filter's own row (lf_rc1, a one-point AC
 run), the VCO sweep runs one ring at a time (82 to 17 s at tt), and spo's runs are shorter (next
 entry): the CI run of 8a00d75 cost 205.3 core-minutes in 2464 s, still over, with the loop at 88.2
-bench-minutes and spo at 48.3. Eight simulations side by side cost CPU time of their own: 16 spo
-samples at tt took 26.6 s of CPU a sample with eight at once and 22.8 s with four (`signoff sim
-... spo --samples 16 -j 8` and `-j 4`, commit 8a00d75), so .ci/run now gives signoff at most four
-cores. Earlier: the sweeps cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock
+bench-minutes and spo at 48.3. 16 spo samples at tt took 28.6 s of CPU a sample with eight side by
+side and 24.6 s with four (user and system time of the whole command; 26.6 and 22.8 in the commit
+message of 70f3bf8, counted over 17 runs) (`signoff sim ... spo --samples 16 -j 8`, then `-j 4`, commit 8a00d75),
+so the CI run of 70f3bf8 gave signoff four cores: it cost 248.5 core-minutes in 4612 s, every
+bench slower, nsel and the model among them, which run alone. Run again in the order -j 4, -j 8,
+-j 4, the same 16 samples took 23.4, 23.1 and 22.9 s a sample: the first pair had measured the
+machine's drift, not the side-by-side runs, and .ci/run gives signoff all cores again. On this
+shared machine the same benches cost about a fifth more CPU from one hour to the next. Earlier: the sweeps cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock
 times, spo's lock-voltage runs at a 20 ps step bound (offsets within 0.2 ps at four corners), the
 model's VCO sweep at 15 ps (same figures). signoff/pending, ci_budget, holds the last run's cost.
 

@@ -372,9 +372,10 @@ the model's agreement (Y1, Y3, Y4, Y5, Y10, Z3) were left to the next passes. Lo
    * - Y4
      - the model's lock time is 12 to 18% fast at every corner
      - medium
-     - taken with T2: the servo's lag, the cycle charge and the deck's start in the model; the gap
-       at tt is 23.5%, and the lift of ibias in acquisition is the mechanism still missing
-     - goal ``model_agreement_pct`` in CI; signoff/pending
+     - taken with T2: the servo's lag, the cycle charge and the deck's start in the model, and the
+       bias block that keeps the pump's kicks off the VCO's bias; the model is 17.7% fast at tt and
+       within 9.6% at the other corners (CI of 70f3bf8)
+     - goal ``model_agreement_pct`` in CI; signoff/pending ``model_corners``
    * - Y5
      - CI 253 core-minutes; the loop's 60-minute time-out against 56 min seen at ff_cold
      - medium

@@ -573,7 +573,8 @@ gap in the circuit and took up T10 again; its figures are from the CI runs of 8a
        and its charge runs at a 200 ps bound. CI of 8a00d75: 205.3 core-minutes in 2464 s; CI of
        70f3bf8 (signoff on four cores): 248.5 in 4612 s, every bench about a fifth slower on this
        shared machine, and no CPU saved by fewer runs side by side (design notes, CI over its
-       ceiling). Over the ceiling of 200 and the target of 150: not met
+       ceiling); CI of 3b8513d, all cores again: 243.9 in 2758 s. Over the ceiling of 200 and the
+       target of 150: not met
      - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
 
 Run cost

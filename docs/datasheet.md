@@ -7,7 +7,7 @@ N = 27, 28 or 29, set on pins. The charge pump's UP current is servoed to its DN
 replica branch held at the control voltage, so the static phase offset stays small over corners and
 mismatch without trim.
 
-Every figure below comes from one run: CI (.ci/run) on a clean clone of commit 70f3bf8, 2026-12-25, 8 cores (signoff on 4), 4612 s, 248.5 core-minutes, exit 0. Each row names its source. "model" is the Python loop
+Every figure below comes from one run: CI (.ci/run) on a clean clone of commit 3b8513d, 2026-12-25, 8 cores, 2758 s, 243.9 core-minutes, exit 0. Each row names its source. "model" is the Python loop
 model fed by block simulations at the same corner, "schematic" is the hand-written netlist with
 estimated wire loads (the pump core cp and ea extracted from layout in every bench), "extracted" is
 the drawn pump core alone, and "logic" is the N controller's own benches and flow.
@@ -53,7 +53,7 @@ the drawn pump core alone, and "logic" is the N controller's own benches and flo
 
 ## Performance
 
-Figures from: CI (.ci/run) on a clean clone of commit 70f3bf8, 2026-12-25, 8 cores (signoff on 4), 4612 s, 248.5 core-minutes, exit 0. Min and Max are the least and greatest figure of the row over the corners it
+Figures from: CI (.ci/run) on a clean clone of commit 3b8513d, 2026-12-25, 8 cores, 2758 s, 243.9 core-minutes, exit 0. Min and Max are the least and greatest figure of the row over the corners it
 ran at and, where the row asks for mismatch, over its samples: for those rows signoff judges the
 mean - 3 sigma and mean + 3 sigma of the samples at each corner, and Min and Max are the outermost
 of these. Typ is the figure at tt at its nominal supply and temperature (for a mismatch row, the
@@ -107,7 +107,7 @@ figure.
 
 ## Model against transistors
 
-Figures from: CI (.ci/run) on a clean clone of commit 70f3bf8, 2026-12-25, 8 cores (signoff on 4), 4612 s, 248.5 core-minutes, exit 0. At each corner, the loop bench's lock from rest and 32 MHz spur on
+Figures from: CI (.ci/run) on a clean clone of commit 3b8513d, 2026-12-25, 8 cores, 2758 s, 243.9 core-minutes, exit 0. At each corner, the loop bench's lock from rest and 32 MHz spur on
 transistors against the model's at the same corner (Model - loop is the lock-time difference
 relative to the loop's).
 

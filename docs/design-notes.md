@@ -406,7 +406,8 @@ so the CI run of 70f3bf8 gave signoff four cores: it cost 248.5 core-minutes in 
 bench slower, nsel and the model among them, which run alone. Run again in the order -j 4, -j 8,
 -j 4, the same 16 samples took 23.4, 23.1 and 22.9 s a sample: the first pair had measured the
 machine's drift, not the side-by-side runs, and .ci/run gives signoff all cores again. On this
-shared machine the same benches cost about a fifth more CPU from one hour to the next. Earlier: the sweeps cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock
+shared machine the same benches cost about a fifth more CPU from one hour to the next. The CI run of 3b8513d, on all
+cores again, cost 243.9 core-minutes in 2758 s. Earlier: the sweeps cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock
 times, spo's lock-voltage runs at a 20 ps step bound (offsets within 0.2 ps at four corners), the
 model's VCO sweep at 15 ps (same figures). signoff/pending, ci_budget, holds the last run's cost.
 

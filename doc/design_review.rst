@@ -5,7 +5,7 @@ The one review table of hogback-synth: every finding of the review of the plan (
 the second review (S1 to S4), of the review of the landed circuit (V1 to V10) and of that
 revision's own review (W1 to W5), of the third part (X1 to X14), and of the review of the corners
 and the drawn core (Y1 to Y10) with its own review (Z1 to Z5), and of the review of the settled loop
-(T1 to T10). Severity: *high* breaks a locked row or the lock itself,
+(T1 to T10), and of issue 27 (I27). Severity: *high* breaks a locked row or the lock itself,
 *medium* takes a row's margin or the CI budget, *low* is a bench or document fault. Figures are
 from the schematic unless marked *extracted* (cp and ea drawn, layout/cpcore.py). "CI" is the
 run of ``.ci/run`` named in the README's results table; the other runs are
@@ -576,6 +576,11 @@ gap in the circuit and took up T10 again; its figures are from the CI runs of 8a
        ceiling); CI of 3b8513d, all cores again: 243.9 in 2758 s. Over the ceiling of 200 and the
        target of 150: not met
      - ``.ci/run``'s printed cost; signoff/pending ``ci_budget``
+   * - I27
+     - the lock rows' start and ``ea_gm``'s "UP on" claimed more than their benches
+     - low
+     - the text names the loop deck's start and both switch states
+     - docs/datasheet.md, README, ``ea_gm``'s text
 
 Run cost
 --------

@@ -538,6 +538,12 @@ The loop bench's spur row is measured on transistors, from out's edge times.
 
 {performance(build)}
 
+The two lock rows count from t = 0 of the loop bench, whose operating point has vdda, vddd and the
+10 uA ibias on and vc and the filter's C1 at 0 V; a start with the supplies ramping from 0 V takes
+longer, by the bias's own start-up. The servo's two rows (phase and gain margin) take the worst of
+UP and DN on together (the PFD's reset pulse) and both off (between reference edges), the two
+states at lock; UP on alone is not among them.
+
 The power row is the loop bench's supply power with the N controller in the loop through d_cosim,
 which draws no supply current there. Its flow estimates 29 uW at tt, to be added to the row's
 figure.

@@ -99,8 +99,10 @@ The lock transient above is from the CI run named in the results (commit 3b8513d
 controller in the loop through d_cosim, cp and ea extracted, the rest schematic): the mean `out`
 frequency of each reference cycle, as hogback/measure.py counts it, and the control voltage. The
 deck starts the divider from one defined state and the ring from t = 0, and it locks from vc = 0 in
-1939.6 ns. At every corner the loop locks in 1502.1 to 2314.6 ns with its offset at -1.5 to
-+8.3 ps, drifting at most 0.152 ps a cycle over the last 16 cycles. Under mismatch on the spo bench
+1939.6 ns. The lock time counts from t = 0 with vdda, vddd and the 10 uA ibias on from the deck's
+operating point and vc at 0 V; a start with the supplies ramping from 0 V takes longer, by the
+bias's own start-up. At every corner the loop locks in 1502.1 to 2314.6 ns with its offset at
+-1.5 to +8.3 ps, drifting at most 0.152 ps a cycle over the last 16 cycles. Under mismatch on the spo bench
 (30 samples a corner), the offset's mean +- 3 sigma lies within -34.6 to +36.0 ps. The model
 locks in 1595.85 ns at tt, 17.7% short of the transistors (the goal is 20%), and within 9.6% at
 the other three corners; its 32 MHz spur reads -54.4 to -62.3 dBc against the transistors' -53.6
@@ -114,8 +116,8 @@ of 150: the same benches cost about a fifth more CPU from one hour to the next o
 machine); the N controller's
 power (29 uW against its 10 uA block budget); the KVCO spread; the matching target of the review
 (3.70% at ss_cold against 3%); and the servo at the crossings (no crossover at ff, 85 C, 1.62 V
-with UP on at 1.3 V; 9.19 dB of gain margin at ff, -40 C, 1.98 V). The stretch row phase_noise
-reads -81.4 to -85.0 dBc/Hz against -88 (an estimate, on the model; a stretch row gates nothing).
+with both switches on at 1.3 V; 9.19 dB of gain margin at ff, -40 C, 1.98 V). The stretch row
+phase_noise reads -81.4 to -85.0 dBc/Hz against -88 (an estimate, on the model; a stretch row gates nothing).
 Design failures, with causes and fixes, are in docs/design-notes.md; the review table is
 doc/design_review.rst; the datasheet, with its curves, is docs/datasheet.md.
 

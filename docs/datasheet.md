@@ -7,7 +7,7 @@ N = 27, 28 or 29, set on pins. The charge pump's UP current is servoed to its DN
 replica branch held at the control voltage, so the static phase offset stays small over corners and
 mismatch without trim.
 
-Every figure below comes from one run: CI (.ci/run) on a clean clone of commit 3b8513d, 2026-12-25, 8 cores, 2758 s, 243.9 core-minutes, exit 0. Each row names its source. "model" is the Python loop
+Every figure below comes from one run: CI (.ci/run) on a clean clone of commit 6b04ca0, 2026-12-25, 8 cores, 2023 s, 169.4 core-minutes, exit 0. Each row names its source. "model" is the Python loop
 model fed by block simulations at the same corner, "schematic" is the hand-written netlist with
 estimated wire loads (the pump core cp and ea extracted from layout in every bench), "extracted" is
 the drawn pump core alone, and "logic" is the N controller's own benches and flow.
@@ -53,7 +53,7 @@ the drawn pump core alone, and "logic" is the N controller's own benches and flo
 
 ## Performance
 
-Figures from: CI (.ci/run) on a clean clone of commit 3b8513d, 2026-12-25, 8 cores, 2758 s, 243.9 core-minutes, exit 0. Min and Max are the least and greatest figure of the row over the corners it
+Figures from: CI (.ci/run) on a clean clone of commit 6b04ca0, 2026-12-25, 8 cores, 2023 s, 169.4 core-minutes, exit 0. Min and Max are the least and greatest figure of the row over the corners it
 ran at and, where the row asks for mismatch, over its samples: for those rows signoff judges the
 mean - 3 sigma and mean + 3 sigma of the samples at each corner, and Min and Max are the outermost
 of these. Typ is the figure at tt at its nominal supply and temperature (for a mismatch row, the
@@ -87,7 +87,7 @@ The loop bench's spur row is measured on transistors, from out's edge times.
 | UP current for vc from 0 to 0.5 V, the start-up floor that lets the loop leave rest (review R1) | tt, ss_hot, ss_cold, ff_cold | 43.68 | 48.8 | 48.8 | uA | extracted | >= 40 (project) | met |
 | gate of the start-up floor's enable at the corner's lock voltage, mean + 3 sigma (review V5, W5) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -1.043e-06 | -4.415e-07 | -2.91e-07 | V | schematic, cp and ea extracted | <= 0.1 (project) | met |
 | the start-up floor's node nf2 above vdda at the corner's lock voltage, mean + 3 sigma: held at the rail, not pumped past it (review T4) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | 0.009452 | 0.01088 | 0.01219 | V | schematic, cp and ea extracted | <= 0.05 (project) | met |
-| gain margin of the error amplifier's servo loop, worst of UP on and off at 0.5 to 1.3 V, on transistors (review T3) | tt, ss_hot, ss_cold, ff_cold | 11.89 | 11.89 | 12.32 | dB | schematic, cp and ea extracted | >= 10 (project) | met |
+| gain margin of the error amplifier's servo loop, worst of both switches on and both off at 0.5 to 1.3 V, on transistors (review T3) | tt, ss_hot, ss_cold, ff_cold | 11.89 | 11.89 | 12.32 | dB | schematic, cp and ea extracted | >= 10 (project) | met |
 | 32 MHz reference spur from out's edge times over the loop's last 0.5 us, on transistors | tt, ss_hot, ss_cold, ff_cold | -61.17 | -59.48 | -53.59 | dBc | schematic, cp and ea extracted | <= -45 (project, stretch) | met, stretch |
 | the loop filter's R C1, its zero's time constant, against its design values at the four corners (0.193 to 0.338 us, cells/lf.spice) with room for the kit's spread: a slip in drawing R or C1 moves it out | tt, ss_hot, ss_cold, ff_cold | 0.1931 | 0.2599 | 0.3385 | us | schematic | >= 0.15, <= 0.45 (project) | met |
 | drift of the offset over the loop's last 16 cycles, ps a cycle: the phase settled at 4 us (review Y2) | tt, ss_hot, ss_cold, ff_cold | 0.02022 | 0.02022 | 0.1515 | ps | schematic, cp and ea extracted | <= 0.25 (project) | met |
@@ -101,13 +101,19 @@ The loop bench's spur row is measured on transistors, from out's edge times.
 | UP/DN current mismatch, worst over 0.5 to 1.3 V, mean +-3 sigma, on the extracted core (cpcore) | tt, ss_hot, ss_cold, ff_cold; 30 mismatch samples each, mean +- 3 sigma | -3.697 | -0.302 | 3.02 | % | extracted | >= -4, <= 4 | met |
 | goal model_agreement_pct = abs(model_lock_time - lock_time_tt) / lock_time_tt * 100 | tt, 1.8 V, 27 C |  | 17.72 |  | % | model against schematic, cp and ea extracted | <= 20 (goal) | met |
 
+The two lock rows count from t = 0 of the loop bench, whose operating point has vdda, vddd and the
+10 uA ibias on and vc and the filter's C1 at 0 V; a start with the supplies ramping from 0 V takes
+longer, by the bias's own start-up. The servo's two rows (phase and gain margin) take the worst of
+UP and DN on together (the PFD's reset pulse) and both off (between reference edges), the two
+states at lock; UP on alone is not among them.
+
 The power row is the loop bench's supply power with the N controller in the loop through d_cosim,
 which draws no supply current there. Its flow estimates 29 uW at tt, to be added to the row's
 figure.
 
 ## Model against transistors
 
-Figures from: CI (.ci/run) on a clean clone of commit 3b8513d, 2026-12-25, 8 cores, 2758 s, 243.9 core-minutes, exit 0. At each corner, the loop bench's lock from rest and 32 MHz spur on
+Figures from: CI (.ci/run) on a clean clone of commit 6b04ca0, 2026-12-25, 8 cores, 2023 s, 169.4 core-minutes, exit 0. At each corner, the loop bench's lock from rest and 32 MHz spur on
 transistors against the model's at the same corner (Model - loop is the lock-time difference
 relative to the loop's).
 

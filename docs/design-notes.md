@@ -409,7 +409,10 @@ machine's drift, not the side-by-side runs, and .ci/run gives signoff all cores 
 shared machine the same benches cost about a fifth more CPU from one hour to the next. The CI run of 3b8513d, on all
 cores again, cost 243.9 core-minutes in 2758 s. Earlier: the sweeps cut from 15 to 9 offsets and from 3 to 2 servo levels with the same lock
 times, spo's lock-voltage runs at a 20 ps step bound (offsets within 0.2 ps at four corners), the
-model's VCO sweep at 15 ps (same figures). signoff/pending, ci_budget, holds the last run's cost.
+model's VCO sweep at 15 ps (same figures). signoff/pending, ci_budget, holds the costs up to the
+CI run of 3b8513d. The CI run of 6b04ca0 (a change to text alone, same figures) cost 169.4
+core-minutes in 2023 s, loop 72.0 and spo 42.3 bench-minutes against 110.0 and 62.9 at 3b8513d:
+under the ceiling, over the target.
 
 **spo's run length.** The lock-voltage runs went from 10 to 9 and 7.5 ns (the sixth rise came at
 7.51 and 6.10 ns at most over the 120 samples of the CI of aeff0ec) and the charge runs from a 100

@@ -113,7 +113,8 @@ What is open (signoff/pending holds each item with its figure and reason): the m
 within 10% at every corner (-17.7% at tt); the CI budget (169.4 core-minutes in the run above,
 under the ceiling of 200 and over the target of 150; 243.9 in that of 3b8513d, 248.5 in that of
 70f3bf8 and 205.3 in that of 8a00d75: the same benches cost up to about a half more CPU from one
-hour to the next on this shared machine); the N controller's power (29 uW against its 10 uA block budget); the KVCO spread; the matching target of the review
+run to another on this shared machine); the N controller's power (29 uW against its 10 uA block
+budget); the KVCO spread; the matching target of the review
 (3.70% at ss_cold against 3%); and the servo at the crossings (no crossover at ff, 85 C, 1.62 V
 with both switches on at 1.3 V; 9.19 dB of gain margin at ff, -40 C, 1.98 V). The stretch row
 phase_noise reads -81.4 to -85.0 dBc/Hz against -88 (an estimate, on the model; a stretch row gates nothing).
